@@ -1,0 +1,125 @@
+.subckt lna_core g_p g_n s_p s_n d_p d_n ibias icas isense mc0 mc1 mc2 mc3 vdd vss
+
+* INPUT PAIR
+* W_opt = 1/(3 w L Cox Rs) is about 540 um; Cex takes over part of Ct, so 240 um (120 x 2 um) at 2 mA gives
+* gm/Id near 14 and gm near 28 mS, and gm Ls/Ct stays high enough for 50 ohm behind the pad
+* 2 um fingers, Rg under 1 ohm
+xm1p x_p g_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm1n x_n g_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+
+* CASCODE
+* as wide as M1
+xm2p d_p icas x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm2n d_n icas x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+
+* MATCH ARRAYS
+* Cex is 1, 2, 4 and 8 units of 34 fF across each gate-source, top plate on the gate. An off bit still
+* leaves its switch's drain capacitance in series at the gate, so the step is sized as on minus off.
+* Switches scale with the bit at 30 um per unit (Ron near 26 ohm), so the summed (Cbit/Ct)^2 Ron is
+* about 1.5 ohm.
+xcex0p0 g_p b0_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex1p0 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex1p1 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2p0 g_p b2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2p1 g_p b2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2p2 g_p b2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2p3 g_p b2_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p0 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p1 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p2 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p3 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p4 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p5 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p6 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3p7 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xsw0p b0_p mc0 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw1p b1_p mc1 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw2p b2_p mc2 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xsw3p b3_p mc3 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* off bottom plates held at vdd through 80 kohm, so an off bit adds no shunt conductance at the gate
+xpu0p pu0_p mc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu0p pu0_p b0_p vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu1p pu1_p mc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu1p pu1_p b1_p vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu2p pu2_p mc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu2p pu2_p b2_p vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu3p pu3_p mc3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu3p pu3_p b3_p vss sky130_fd_pr__res_high_po w=0.35 l=84
+
+xcex0n0 g_n b0_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex1n0 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex1n1 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2n0 g_n b2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2n1 g_n b2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2n2 g_n b2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex2n3 g_n b2_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n0 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n1 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n2 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n3 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n4 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n5 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n6 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xcex3n7 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
+xsw0n b0_n mc0 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw1n b1_n mc1 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw2n b2_n mc2 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xsw3n b3_n mc3 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* off bottom plates held at vdd through 80 kohm, so an off bit adds no shunt conductance at the gate
+xpu0n pu0_n mc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu0n pu0_n b0_n vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu1n pu1_n mc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu1n pu1_n b1_n vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu2n pu2_n mc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu2n pu2_n b2_n vss sky130_fd_pr__res_high_po w=0.35 l=84
+xpu3n pu3_n mc3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrpu3n pu3_n b3_n vss sky130_fd_pr__res_high_po w=0.35 l=84
+
+* GATE BIAS
+* 10 kohm against the 22 pF board DC block settles in about 0.2 us and costs about 0.09 dB
+xrbp ibias g_p vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrbn ibias g_n vss sky130_fd_pr__res_high_po w=0.35 l=9
+
+* BIAS REPLICA
+* MB carries the pair current over 20 under a replica cascode, so M1, MB and MS share one Vds
+xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* gate decoupling, about 1.9 pF
+xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* CASCODE REPLICA
+* vcas = Vgs of a cascode replica at M2's current density plus icas times 8 kohm. icas follows iref, which
+* the chip sets as a bandgap voltage over res_high_po, so the 0.4 V offset holds over the res corners.
+* M2 over 40 at icas 50 uA
+xmcr icas icas cas_r vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
+* cascode gate decoupling
+xccas icas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* SENSE REPLICA
+* MS is as wide as both input devices, so isense copies the pair current with sigma near 1%
+xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+
+* WIRE LOADS
+* estimates until the core is drawn and extracted; MIM bottom plates at 2% of the cap plus 1 fF
+cw_g_p g_p vss 12f
+cw_s_p s_p vss 15f
+cw_x_p x_p vss 6f
+cw_d_p d_p vss 20f
+cbp0_p b0_p vss 1.68f
+cbp1_p b1_p vss 2.36f
+cbp2_p b2_p vss 3.72f
+cbp3_p b3_p vss 6.44f
+cw_g_n g_n vss 12f
+cw_s_n s_n vss 15f
+cw_x_n x_n vss 6f
+cw_d_n d_n vss 20f
+cbp0_n b0_n vss 1.68f
+cbp1_n b1_n vss 2.36f
+cbp2_n b2_n vss 3.72f
+cbp3_n b3_n vss 6.44f
+cw_ibias ibias vss 10f
+cw_icas icas vss 10f
+cw_isense isense vss 10f
+.ends lna_core

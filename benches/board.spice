@@ -3,7 +3,7 @@
 * transients, or the two 50 ohm .sp ports in their place.
 
 .param mc=8 bc=3
-.param en0={vdd} ten=0
+.param en0={vdd} ten=1n
 .param vsense=0
 .param lg=11.2n ls=2.0n lbond=1.0n ld=10n
 .param qlg=40 qld=10 qbond=50 f0=1575e6

@@ -1,0 +1,190 @@
+import math
+from dataclasses import dataclass
+
+from lofnoise import rf
+
+# BIAS DAC
+BIAS_NOMINAL = 4.0e-3       # pair current, A
+BIAS_START_CODE = 3
+BIAS_DAC_OFFSET = 15.5      # pair current = I_unit * (offset + bc)
+BIAS_TOP_CODE = 7
+BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
+BIAS_SANE = (0.5, 1.5)      # first reading against nominal
+
+# MATCH ARRAY
+MATCH_START_CODE = 8
+MATCH_TOP_CODE = 15
+MATCH_TARGET = 1575e6
+MATCH_FRACTION_PER_CODE = 0.0165  # half the 3.3 % Ct step, since f goes as Ct^-1/2
+MATCH_S11_LIMIT_DB = -10.0
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class BiasTrim:
+    code: int
+    current: float                              # A, at the chosen code
+    error_pct: float
+    readings: tuple[tuple[int, float], ...]     # (code, A) in reading order
+    accepted: bool
+    reason: str
+
+
+@dataclass(frozen=True)
+class MatchTrim:
+    code: int
+    resonance: float                            # Hz, at the chosen code
+    s11_db: float                               # worst in band, at the chosen code
+    margin: int
+    resonances: tuple[tuple[int, float], ...]   # (code, Hz) in sweep order
+    accepted: bool
+    reason: str
+
+
+@dataclass(frozen=True)
+class Trim:
+    bias: BiasTrim
+    match: MatchTrim
+
+    @property
+    def accepted(self):
+        return self.bias.accepted and self.match.accepted
+
+
+def code_margin(code, top=MATCH_TOP_CODE):
+    if not 0 <= code <= top:
+        raise ValueError(f"code {code} lies outside 0 to {top}")
+    return min(code, top - code)
+
+
+def _clamp(code, top):
+    return max(0, min(top, code))
+
+
+def _round_half_up(value):
+    return int(math.floor(value + 0.5))
+
+
+# BIAS STEP
+
+def trim_bias(
+    read_isense,
+    nominal=BIAS_NOMINAL,
+    start_code=BIAS_START_CODE,
+    dac_offset=BIAS_DAC_OFFSET,
+    top=BIAS_TOP_CODE,
+    limit_pct=BIAS_LIMIT_PCT,
+):
+    """Pick the bias code from isense readings, read_isense(code) -> A."""
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            current = float(read_isense(code))
+            if not math.isfinite(current):
+                raise TrimError(f"isense reading at bc {code} is not a number")
+            readings[code] = current
+        return readings[code]
+
+    first = read(start_code)
+    low, high = BIAS_SANE
+    if not low * nominal <= first <= high * nominal:
+        raise TrimError(
+            f"isense reads {first * 1e3:.4g} mA at bc {start_code}, "
+            f"outside {low:.0%} to {high:.0%} of {nominal * 1e3:.4g} mA"
+        )
+
+    predicted = _clamp(_round_half_up(nominal * (dac_offset + start_code) / first - dac_offset), top)
+    at_predicted = read(predicted)
+    step = 1 if at_predicted < nominal else -1
+    neighbour = _clamp(predicted + step, top)
+    read(neighbour)
+
+    code = min((predicted, neighbour), key=lambda c: (abs(readings[c] - nominal), c != predicted))
+    current = readings[code]
+    error_pct = 100 * (current - nominal) / nominal
+
+    reason = ""
+    if abs(error_pct) > limit_pct:
+        reason = f"pair current {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %"
+    return BiasTrim(
+        code=code,
+        current=current,
+        error_pct=error_pct,
+        readings=tuple(readings.items()),
+        accepted=not reason,
+        reason=reason,
+    )
+
+
+# MATCH STEP
+
+def trim_match(
+    sweep_match,
+    target=MATCH_TARGET,
+    fraction_per_code=MATCH_FRACTION_PER_CODE,
+    start_code=MATCH_START_CODE,
+    top=MATCH_TOP_CODE,
+    band=rf.BAND,
+    s11_limit_db=MATCH_S11_LIMIT_DB,
+):
+    """Pick the match code from swept Sdd11, sweep_match(code) -> (freq, sdd11).
+
+    A higher code lowers the input resonance by fraction_per_code of its
+    frequency per step.
+    """
+    if fraction_per_code <= 0:
+        raise ValueError("fraction_per_code must be positive")
+    sweeps = {}
+    resonances = {}
+
+    def measure(code):
+        if code not in sweeps:
+            freq, sdd11 = sweep_match(code)
+            try:
+                impedance = rf.differential_impedance(sdd11)
+                resonances[code] = rf.series_resonance(freq, impedance)
+            except ValueError as exc:
+                raise TrimError(f"match sweep at mc {code}: {exc}") from exc
+            sweeps[code] = (freq, sdd11)
+        return resonances[code]
+
+    start = measure(start_code)
+    steps = (start - target) / (start * fraction_per_code)
+    predicted = _clamp(start_code + _round_half_up(steps), top)
+    candidates = sorted({_clamp(predicted + offset, top) for offset in (-1, 0, 1)})
+    for candidate in candidates:
+        measure(candidate)
+
+    code = min(candidates, key=lambda c: (abs(resonances[c] - target), abs(c - predicted)))
+    freq, sdd11 = sweeps[code]
+    try:
+        s11_db = rf.worst_s11_db(freq, sdd11, *band)
+    except ValueError as exc:
+        raise TrimError(f"match sweep at mc {code}: {exc}") from exc
+    margin = code_margin(code, top)
+
+    reasons = []
+    if margin == 0:
+        reasons.append(f"match code {code} sits at the end of 0 to {top}")
+    if s11_db > s11_limit_db:
+        reasons.append(f"worst in-band S11 {s11_db:.2f} dB at mc {code}, limit {s11_limit_db} dB")
+    return MatchTrim(
+        code=code,
+        resonance=resonances[code],
+        s11_db=s11_db,
+        margin=margin,
+        resonances=tuple(resonances.items()),
+        accepted=not reasons,
+        reason="; ".join(reasons),
+    )
+
+
+def trim(read_isense, sweep_match, **match_options):
+    """Bias first, then match, as on the tester."""
+    bias = trim_bias(read_isense)
+    match = trim_match(sweep_match, **match_options)
+    return Trim(bias=bias, match=match)

@@ -1,0 +1,9 @@
+nfet drain current, mismatch seed 2, batch
+.param MC_MM_SWITCH=1
+.option seed=2
+.include mismatch_nfet.inc
+.control
+op
+print i(vd)
+.endc
+.end

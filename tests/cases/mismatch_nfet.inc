@@ -1,0 +1,23 @@
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.temp 27
+.param vdd=1.8
+.param vgs=0.7
+vd d 0 dc {vdd}
+vg g 0 dc {vgs}
+xm1 d g 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,252 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from lofnoise import trim
+from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match
+
+NOMINAL = 4.0e-3
+FREQ = np.linspace(1.2e9, 2.0e9, 161)
+
+
+class Instrument:
+    """Records every code it is asked for, as a tester log would."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.codes = []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return self.answer(code)
+
+
+def dac(unit):
+    return Instrument(lambda code: unit * (15.5 + code))
+
+
+def table(readings):
+    return Instrument(lambda code: readings[code])
+
+
+def input_match(resonance_at_8, fraction=trim.MATCH_FRACTION_PER_CODE, resistance=100.0):
+    """Series-resonant differential input whose resonance falls with the code."""
+
+    def sweep(code):
+        resonance = resonance_at_8 * (1 - fraction * (code - 8))
+        reactance = 150.0 * (FREQ / resonance - resonance / FREQ)
+        z = resistance + 1j * reactance
+        return FREQ, (z - 100) / (z + 100)
+
+    return Instrument(sweep)
+
+
+# BIAS
+
+def test_bias_reads_the_predicted_code_and_its_neighbour():
+    instrument = dac(NOMINAL / 20.5)
+    result = trim_bias(instrument)
+    assert result.code == 5
+    assert result.current == pytest.approx(NOMINAL)
+    assert result.error_pct == pytest.approx(0.0, abs=1e-9)
+    assert result.accepted and result.reason == ""
+    assert instrument.codes == [3, 5, 4]
+
+
+def test_bias_typical_dac_lands_between_codes():
+    result = trim_bias(dac(NOMINAL / 19))
+    assert result.code in (3, 4)
+    assert abs(result.error_pct) == pytest.approx(100 * 0.5 / 19)
+    assert result.accepted
+
+
+@pytest.mark.parametrize(
+    "readings, chosen",
+    [
+        ({3: 3.6e-3, 5: 4.15e-3, 4: 3.95e-3}, 4),   # neighbour below is nearer
+        ({3: 3.6e-3, 5: 4.03e-3, 4: 3.90e-3}, 5),   # predicted above is nearer
+        ({3: 3.6e-3, 5: 3.90e-3, 6: 4.02e-3}, 6),   # neighbour above is nearer
+        ({3: 3.6e-3, 5: 3.97e-3, 6: 4.10e-3}, 5),   # predicted below is nearer
+    ],
+)
+def test_bias_keeps_the_nearer_reading(readings, chosen):
+    instrument = table(readings)
+    result = trim_bias(instrument)
+    assert result.code == chosen
+    assert result.current == readings[chosen]
+    assert sorted(instrument.codes) == sorted(readings)
+    assert dict(result.readings) == readings
+
+
+def test_bias_clamps_at_the_top_code():
+    instrument = dac(0.6 * NOMINAL / 18.5)
+    result = trim_bias(instrument)
+    assert result.code == 7
+    assert max(instrument.codes) == 7
+    assert not result.accepted
+    assert "off nominal" in result.reason
+    assert result.error_pct < -5
+
+
+def test_bias_clamps_at_the_bottom_code():
+    instrument = dac(1.4 * NOMINAL / 18.5)
+    result = trim_bias(instrument)
+    assert result.code == 0
+    assert min(instrument.codes) == 0
+    assert not result.accepted
+    assert result.error_pct > 5
+
+
+@pytest.mark.parametrize("share", [0.4, 1.6])
+def test_bias_impossible_first_reading_raises(share):
+    instrument = Instrument(lambda code: share * NOMINAL)
+    with pytest.raises(TrimError, match="outside 50% to 150%"):
+        trim_bias(instrument)
+    assert instrument.codes == [3]
+
+
+@pytest.mark.parametrize("share", [0.5, 1.5])
+def test_bias_first_reading_at_the_limits_is_used(share):
+    result = trim_bias(Instrument(lambda code: share * NOMINAL))
+    assert not result.accepted
+
+
+def test_bias_garbled_reading_raises():
+    with pytest.raises(TrimError, match="not a number"):
+        trim_bias(Instrument(lambda code: float("nan")))
+    with pytest.raises(TrimError, match="bc 5"):
+        trim_bias(table({3: 3.6e-3, 5: float("nan")}))
+
+
+def test_bias_result_is_frozen():
+    result = trim_bias(dac(NOMINAL / 20.5))
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        result.code = 0
+
+
+# MATCH
+
+def test_match_known_resonance_above_target_raises_the_code():
+    fraction = trim.MATCH_FRACTION_PER_CODE
+    instrument = input_match(1575e6 / (1 - 3 * fraction))
+    result = trim_match(instrument)
+    assert result.code == 11
+    assert result.resonance == pytest.approx(1575e6, rel=1e-3)
+    assert result.margin == 4
+    assert result.s11_db < -20
+    assert result.accepted and result.reason == ""
+    assert instrument.codes == [8, 10, 11, 12]
+
+
+def test_match_known_resonance_below_target_lowers_the_code():
+    fraction = trim.MATCH_FRACTION_PER_CODE
+    result = trim_match(input_match(1575e6 / (1 + 3 * fraction)))
+    assert result.code == 5
+    assert result.resonance == pytest.approx(1575e6, rel=1e-3)
+    assert result.accepted
+
+
+def test_match_at_mc_8_reuses_its_first_sweep():
+    instrument = input_match(1575e6)
+    result = trim_match(instrument)
+    assert result.code == 8
+    assert instrument.codes == [8, 7, 9]
+
+
+@pytest.mark.parametrize(
+    "actual_fraction, chosen",
+    [
+        (0.012, 13),   # slope shallower than assumed, so the code above is nearer
+        (0.025, 11),   # slope steeper than assumed, so the code below is nearer
+        (0.0165, 12),
+    ],
+)
+def test_match_keeps_the_nearest_resonance(actual_fraction, chosen):
+    result = trim_match(input_match(1700e6, fraction=actual_fraction))
+    assert result.code == chosen
+    resonances = dict(result.resonances)
+    assert sorted(resonances) == [8, 11, 12, 13]
+    assert all(abs(resonances[chosen] - 1575e6) <= abs(f - 1575e6) for f in resonances.values())
+
+
+def test_match_fraction_per_code_is_a_parameter():
+    result = trim_match(input_match(1700e6, fraction=0.03), fraction_per_code=0.03)
+    assert result.code == 8 + round((1700 - 1575) / (1700 * 0.03))
+
+
+def test_match_clamps_at_the_top_code():
+    fraction = trim.MATCH_FRACTION_PER_CODE
+    instrument = input_match(1575e6 / (1 - 10 * fraction))
+    result = trim_match(instrument)
+    assert result.code == 15
+    assert max(instrument.codes) == 15
+    assert result.margin == 0
+    assert not result.accepted
+    assert "end of 0 to 15" in result.reason
+
+
+def test_match_clamps_at_the_bottom_code():
+    fraction = trim.MATCH_FRACTION_PER_CODE
+    instrument = input_match(1575e6 / (1 + 10 * fraction))
+    result = trim_match(instrument)
+    assert result.code == 0
+    assert min(instrument.codes) == 0
+    assert not result.accepted
+
+
+def test_match_poor_s11_is_not_accepted():
+    result = trim_match(input_match(1575e6, resistance=300.0))
+    assert result.code == 8
+    assert result.s11_db == pytest.approx(20 * np.log10(0.5), abs=0.01)
+    assert not result.accepted
+    assert "S11" in result.reason
+
+
+def test_match_without_resonance_raises():
+    capacitive = Instrument(lambda code: (FREQ, (50 - 80j - 100) / (50 - 80j + 100) * np.ones(FREQ.size)))
+    with pytest.raises(TrimError, match="no series resonance"):
+        trim_match(capacitive)
+    assert capacitive.codes == [8]
+
+
+def test_match_resonance_lost_at_a_neighbour_raises():
+    good = input_match(1575e6 / (1 - 3 * trim.MATCH_FRACTION_PER_CODE))
+
+    def sweep(code):
+        if code == 12:
+            return FREQ, np.full(FREQ.size, (100 + 80j - 100) / (100 + 80j + 100))
+        return good(code)
+
+    with pytest.raises(TrimError, match="mc 12"):
+        trim_match(sweep)
+
+
+def test_match_sweep_short_of_the_band_raises():
+    narrow = np.linspace(1.56e9, 2.0e9, 100)
+
+    def sweep(code):
+        z = 100 + 150j * (narrow / 1.7e9 - 1.7e9 / narrow)
+        return narrow, (z - 100) / (z + 100)
+
+    with pytest.raises(TrimError, match="does not cover"):
+        trim_match(sweep, fraction_per_code=0.0165)
+
+
+# MARGIN AND WHOLE TRIM
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (1, 1), (7, 7), (8, 7), (14, 1), (15, 0)])
+def test_code_margin(code, margin):
+    assert code_margin(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_code_margin_outside_range_raises(code):
+    with pytest.raises(ValueError):
+        code_margin(code)
+
+
+def test_whole_trim():
+    result = trim.trim(dac(NOMINAL / 20.5), input_match(1575e6 / (1 - 3 * trim.MATCH_FRACTION_PER_CODE)))
+    assert (result.bias.code, result.match.code) == (5, 11)
+    assert result.accepted

@@ -6,7 +6,7 @@ from lofnoise import rf
 # BIAS DAC
 BIAS_NOMINAL = 4.0e-3       # pair current, A
 BIAS_START_CODE = 3
-BIAS_DAC_OFFSET = 15.5      # pair current = I_unit * (offset + bc)
+BIAS_DAC_OFFSET = 15.0      # pair current = I_unit * (offset + bc)
 BIAS_TOP_CODE = 7
 BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
 BIAS_SANE = (0.5, 1.5)      # first reading against nominal
@@ -15,7 +15,7 @@ BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 MATCH_START_CODE = 8
 MATCH_TOP_CODE = 15
 MATCH_TARGET = 1575e6
-MATCH_FRACTION_PER_CODE = 0.0165  # half the 3.3 % Ct step, since f goes as Ct^-1/2
+MATCH_INVERSE_SQUARE_PER_CODE = 0.025  # relative step of 1/f^2 per code, from the transistor sweeps at tt
 MATCH_S11_LIMIT_DB = -10.0
 
 
@@ -125,7 +125,7 @@ def trim_bias(
 def trim_match(
     sweep_match,
     target=MATCH_TARGET,
-    fraction_per_code=MATCH_FRACTION_PER_CODE,
+    inverse_square_per_code=MATCH_INVERSE_SQUARE_PER_CODE,
     start_code=MATCH_START_CODE,
     top=MATCH_TOP_CODE,
     band=rf.BAND,
@@ -133,11 +133,11 @@ def trim_match(
 ):
     """Pick the match code from swept Sdd11, sweep_match(code) -> (freq, sdd11).
 
-    A higher code lowers the input resonance by fraction_per_code of its
-    frequency per step.
+    A higher code adds capacitance, so 1/f^2 of the input resonance grows by
+    inverse_square_per_code of its value at the start code per step.
     """
-    if fraction_per_code <= 0:
-        raise ValueError("fraction_per_code must be positive")
+    if inverse_square_per_code <= 0:
+        raise ValueError("inverse_square_per_code must be positive")
     sweeps = {}
     resonances = {}
 
@@ -153,7 +153,7 @@ def trim_match(
         return resonances[code]
 
     start = measure(start_code)
-    steps = (start - target) / (start * fraction_per_code)
+    steps = ((start / target) ** 2 - 1) / inverse_square_per_code
     predicted = _clamp(start_code + _round_half_up(steps), top)
     candidates = sorted({_clamp(predicted + offset, top) for offset in (-1, 0, 1)})
     for candidate in candidates:

@@ -17,12 +17,13 @@ xsn mirror_source en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=2.9 as=
 xmp pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=304 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04   ; 19 units of iref/19
 
 * DAC
-* One unit is two 8 um fingers at L 2 um, long enough that ibias moves under 1% for its node
-* at 0.6 to 1.0 V.
-xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=496 nf=62 ad=143.84 as=143.84 pd=1027.96 ps=1027.96   ; 31 fixed units
-xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=32 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32   ; 2 units
-xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64   ; 4 units
-xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=128 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28   ; 8 units
+* One output unit is four 8 um fingers at L 2 um (two diode units, 2 iref/19), long enough that ibias
+* moves under 1% for its node at 0.6 to 1.0 V. The fixed part is 30 units rather than 31 because the
+* mirrors read about 2% high at tt, so the nominal falls between codes 3 and 4 with room at both ends.
+xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=960 nf=120 ad=278.4 as=278.4 pd=1989.6 ps=1989.6   ; 30 fixed units
+xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64   ; 2 units
+xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=128 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28   ; 4 units
+xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=256 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56   ; 8 units
 
 * BIT SWITCHES
 * The bits switch the group gates, not the drains, so no switch drop enters the ratio. The pfet gate

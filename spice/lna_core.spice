@@ -81,9 +81,10 @@ xrbp ibias g_p vss sky130_fd_pr__res_high_po w=0.35 l=9
 xrbn ibias g_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * BIAS REPLICA
-* MB carries the pair current over 20 under a replica cascode, so M1, MB and MS share one Vds
-xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* MB carries the pair current over 10 under a replica cascode, so M1, MB and MS share one Vds.
+* At 48 um its offset is near 2.5% sigma, which the bias code must absorb at both ends of its range.
+xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
+xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 * gate decoupling, about 1.9 pF
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -97,9 +98,11 @@ xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
 xccas icas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * SENSE REPLICA
-* MS is as wide as both input devices, so isense copies the pair current with sigma near 1%
-xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
-xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=240 ad=69.6 as=70.18 pd=549.6 ps=554.18
+* MS is as wide as both input devices, so isense copies the pair current with sigma near 1%.
+* It is two fingers short of the pair because the source bond wires drop about 0.8 mV at DC
+* under M1 and nothing under MS, which would read the pair 0.8% high.
+xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
+xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
 
 * WIRE LOADS
 * estimates until the core is drawn and extracted; MIM bottom plates at 2% of the cap plus 1 fF

@@ -23,18 +23,18 @@ class Instrument:
 
 
 def dac(unit):
-    return Instrument(lambda code: unit * (15.5 + code))
+    return Instrument(lambda code: unit * (trim.BIAS_DAC_OFFSET + code))
 
 
 def table(readings):
     return Instrument(lambda code: readings[code])
 
 
-def input_match(resonance_at_8, fraction=trim.MATCH_FRACTION_PER_CODE, resistance=100.0):
+def input_match(resonance_at_8, step=trim.MATCH_INVERSE_SQUARE_PER_CODE, resistance=100.0):
     """Series-resonant differential input whose resonance falls with the code."""
 
     def sweep(code):
-        resonance = resonance_at_8 * (1 - fraction * (code - 8))
+        resonance = resonance_at_8 / np.sqrt(1 + step * (code - 8))
         reactance = 150.0 * (FREQ / resonance - resonance / FREQ)
         z = resistance + 1j * reactance
         return FREQ, (z - 100) / (z + 100)
@@ -45,7 +45,7 @@ def input_match(resonance_at_8, fraction=trim.MATCH_FRACTION_PER_CODE, resistanc
 # BIAS
 
 def test_bias_reads_the_predicted_code_and_its_neighbour():
-    instrument = dac(NOMINAL / 20.5)
+    instrument = dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5))
     result = trim_bias(instrument)
     assert result.code == 5
     assert result.current == pytest.approx(NOMINAL)
@@ -55,9 +55,9 @@ def test_bias_reads_the_predicted_code_and_its_neighbour():
 
 
 def test_bias_typical_dac_lands_between_codes():
-    result = trim_bias(dac(NOMINAL / 19))
+    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 3.5)))
     assert result.code in (3, 4)
-    assert abs(result.error_pct) == pytest.approx(100 * 0.5 / 19)
+    assert abs(result.error_pct) == pytest.approx(100 * 0.5 / (trim.BIAS_DAC_OFFSET + 3.5))
     assert result.accepted
 
 
@@ -120,7 +120,7 @@ def test_bias_garbled_reading_raises():
 
 
 def test_bias_result_is_frozen():
-    result = trim_bias(dac(NOMINAL / 20.5))
+    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)))
     with pytest.raises(dataclasses.FrozenInstanceError):
         result.code = 0
 
@@ -128,8 +128,8 @@ def test_bias_result_is_frozen():
 # MATCH
 
 def test_match_known_resonance_above_target_raises_the_code():
-    fraction = trim.MATCH_FRACTION_PER_CODE
-    instrument = input_match(1575e6 / (1 - 3 * fraction))
+    step = trim.MATCH_INVERSE_SQUARE_PER_CODE
+    instrument = input_match(1575e6 * np.sqrt(1 + 3 * step))
     result = trim_match(instrument)
     assert result.code == 11
     assert result.resonance == pytest.approx(1575e6, rel=1e-3)
@@ -140,8 +140,8 @@ def test_match_known_resonance_above_target_raises_the_code():
 
 
 def test_match_known_resonance_below_target_lowers_the_code():
-    fraction = trim.MATCH_FRACTION_PER_CODE
-    result = trim_match(input_match(1575e6 / (1 + 3 * fraction)))
+    step = trim.MATCH_INVERSE_SQUARE_PER_CODE
+    result = trim_match(input_match(1575e6 * np.sqrt(1 - 3 * step)))
     assert result.code == 5
     assert result.resonance == pytest.approx(1575e6, rel=1e-3)
     assert result.accepted
@@ -155,29 +155,29 @@ def test_match_at_mc_8_reuses_its_first_sweep():
 
 
 @pytest.mark.parametrize(
-    "actual_fraction, chosen",
+    "actual_step, chosen",
     [
-        (0.012, 13),   # slope shallower than assumed, so the code above is nearer
-        (0.025, 11),   # slope steeper than assumed, so the code below is nearer
-        (0.0165, 12),
+        (0.0195, 13),   # slope shallower than assumed, so the code above is nearer
+        (0.0325, 11),   # slope steeper than assumed, so the code below is nearer
+        (0.025, 12),
     ],
 )
-def test_match_keeps_the_nearest_resonance(actual_fraction, chosen):
-    result = trim_match(input_match(1700e6, fraction=actual_fraction))
+def test_match_keeps_the_nearest_resonance(actual_step, chosen):
+    result = trim_match(input_match(1650e6, step=actual_step))
     assert result.code == chosen
     resonances = dict(result.resonances)
     assert sorted(resonances) == [8, 11, 12, 13]
     assert all(abs(resonances[chosen] - 1575e6) <= abs(f - 1575e6) for f in resonances.values())
 
 
-def test_match_fraction_per_code_is_a_parameter():
-    result = trim_match(input_match(1700e6, fraction=0.03), fraction_per_code=0.03)
-    assert result.code == 8 + round((1700 - 1575) / (1700 * 0.03))
+def test_match_inverse_square_per_code_is_a_parameter():
+    result = trim_match(input_match(1700e6, step=0.03), inverse_square_per_code=0.03)
+    assert result.code == 8 + round(((1700 / 1575) ** 2 - 1) / 0.03)
 
 
 def test_match_clamps_at_the_top_code():
-    fraction = trim.MATCH_FRACTION_PER_CODE
-    instrument = input_match(1575e6 / (1 - 10 * fraction))
+    step = trim.MATCH_INVERSE_SQUARE_PER_CODE
+    instrument = input_match(1575e6 * np.sqrt(1 + 10 * step))
     result = trim_match(instrument)
     assert result.code == 15
     assert max(instrument.codes) == 15
@@ -187,8 +187,8 @@ def test_match_clamps_at_the_top_code():
 
 
 def test_match_clamps_at_the_bottom_code():
-    fraction = trim.MATCH_FRACTION_PER_CODE
-    instrument = input_match(1575e6 / (1 + 10 * fraction))
+    step = trim.MATCH_INVERSE_SQUARE_PER_CODE
+    instrument = input_match(1575e6 * np.sqrt(1 - 10 * step))
     result = trim_match(instrument)
     assert result.code == 0
     assert min(instrument.codes) == 0
@@ -211,7 +211,7 @@ def test_match_without_resonance_raises():
 
 
 def test_match_resonance_lost_at_a_neighbour_raises():
-    good = input_match(1575e6 / (1 - 3 * trim.MATCH_FRACTION_PER_CODE))
+    good = input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE))
 
     def sweep(code):
         if code == 12:
@@ -230,7 +230,7 @@ def test_match_sweep_short_of_the_band_raises():
         return narrow, (z - 100) / (z + 100)
 
     with pytest.raises(TrimError, match="does not cover"):
-        trim_match(sweep, fraction_per_code=0.0165)
+        trim_match(sweep, inverse_square_per_code=0.025)
 
 
 # MARGIN AND WHOLE TRIM
@@ -247,6 +247,6 @@ def test_code_margin_outside_range_raises(code):
 
 
 def test_whole_trim():
-    result = trim.trim(dac(NOMINAL / 20.5), input_match(1575e6 / (1 - 3 * trim.MATCH_FRACTION_PER_CODE)))
+    result = trim.trim(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
     assert (result.bias.code, result.match.code) == (5, 11)
     assert result.accepted

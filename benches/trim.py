@@ -1,0 +1,193 @@
+"""Trim bench: the production trim on the transistors, then the binding figures at the chosen codes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lofnoise import rf  # noqa: E402
+from lofnoise.ngspice import Session, SimulationError  # noqa: E402
+from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+R_SOURCE = 100.0
+F0 = 1575e6
+SWEEP = "sp lin 161 1.2g 2.0g"
+BAND_AC = "ac lin 51 1.55g 1.60g"
+POWER_TRAN = "tran 1n 1u"
+SETTLED_FROM = 0.9e-6
+NOMINAL_LG = 11.2e-9
+NOMINAL_LBOND = 1.0e-9
+NOMINAL_LS = 2.0e-9
+
+# Lg +-5% and every bond wire +-20%, the two ends that move the input resonance furthest
+EXTREMES = {
+    "low": {"lg": NOMINAL_LG * 1.05, "lbond": NOMINAL_LBOND * 1.2, "ls": NOMINAL_LS * 1.2},
+    "high": {"lg": NOMINAL_LG * 0.95, "lbond": NOMINAL_LBOND * 0.8, "ls": NOMINAL_LS * 0.8},
+}
+NOMINAL = {"lg": NOMINAL_LG, "lbond": NOMINAL_LBOND, "ls": NOMINAL_LS}
+
+DECK = """trim bench
+.include {header}
+.include {netlist}
+.include {root}/spice/lofnoise_lna.spice
+.include {root}/benches/board.spice
+
+* SOURCE PORTS
+* two 50 ohm ports in place of the source resistors; driven in antiphase they are the differential source
+vport_p port_p 0 dc 0 ac 0.5 portnum 1 z0 50
+vport_n port_n 0 dc 0 ac 0.5 180 portnum 2 z0 50
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"trim: {name} is not set")
+    return value
+
+
+class Bench:
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+
+    def set(self, **parameters):
+        self.session.alter(**{name: f"{value:.6g}" for name, value in parameters.items()})
+
+    def read_isense(self, code):
+        self.set(bc=code, vsense=self.vdd)
+        self.session.command("op")
+        return -self.session.value("i(vsense)")
+
+    def sweep_match(self, code):
+        self.set(mc=code, vsense=0)
+        self.session.run(SWEEP)
+        vectors = self.session.vectors(["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+        network = rf.network_from_sp(vectors)
+        return network.f, rf.sdd11(network)
+
+
+def figures_at_codes(bench, iref):
+    session = bench.session
+    bench.set(vsense=0)
+
+    session.run(BAND_AC)
+    ac = session.vectors(["v(mg_p)", "v(mg_n)", "v(pad_p)", "v(pad_n)", "i(vport_p)"])
+    freq = np.real(ac["frequency"])
+    v_out = ac["v(mg_p)"] - ac["v(mg_n)"]
+    v_pin = ac["v(pad_p)"] - ac["v(pad_n)"]
+    gain = rf.gain_db(v_out, v_pin)
+    centre = int(np.argmin(np.abs(freq - F0)))
+    if abs(freq[centre] - F0) > 1.0:
+        raise SimulationError("the band sweep misses 1575 MHz")
+
+    # the ports carry no noise, so the source's own noise is added as 4kT0 R against the EMF gain
+    contributions = noise_at_f0(session)
+    output_density = contributions.pop("onoise_spectrum")
+    emf_gain = abs(v_out[centre])
+    noise_factor = 1 + output_density**2 / (4 * BOLTZMANN * T0 * R_SOURCE * emf_gain**2)
+
+    pad_current = -ac["i(vport_p)"][centre]
+    pad_impedance = v_pin[centre] / pad_current
+
+    session.run(POWER_TRAN)
+    tran = session.vectors(["i(vsupply)", "i(ls_p)", "i(ls_n)"])
+    settled = np.real(tran["time"]) >= SETTLED_FROM
+    if np.count_nonzero(settled) < 10:
+        raise SimulationError("the settled window of the transient holds too few points")
+    supply = -np.mean(np.real(tran["i(vsupply)"][settled]))
+    pair = np.mean(np.real(tran["i(ls_p)"][settled] + tran["i(ls_n)"][settled]))
+
+    return {
+        "gain_db": gain[centre],
+        "flatness_db": rf.flatness_db(freq, gain),
+        "imbalance_db": rf.imbalance_db(ac["v(mg_p)"][centre], ac["v(mg_n)"][centre]),
+        "nf_db": 10 * np.log10(noise_factor),
+        "rpad_ohm": np.real(pad_impedance) / 2,
+        "power_mw": 1e3 * bench.vdd * (supply + iref),
+        "pair_ma": 1e3 * pair,
+        "bias_error_pct": 100 * (pair - 4.0e-3) / 4.0e-3,
+    }, contributions, output_density
+
+
+def noise_at_f0(session):
+    before = set(session.plots())
+    session.command(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
+    created = [plot for plot in session.plots() if plot not in before]
+    if not created:
+        raise SimulationError("the noise run made no plot")
+    session.command(f"setplot {created[0]}")
+    values = {}
+    for line in session.command("print all"):
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name == "onoise_spectrum" or (name.startswith("onoise.") and name.count(".") > 0):
+            values[name] = float(value.split(",")[0])
+    if "onoise_spectrum" not in values:
+        raise SimulationError("the noise run gave no onoise_spectrum")
+    return values
+
+
+def largest_contributors(contributions, total, count=5):
+    # a device's own line is its whole noise; lines below it (.id, .rd, ...) are its parts
+    devices = {name: value for name, value in contributions.items()
+               if not name.rsplit(".", 1)[-1] in ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg",
+                                                   "rbpb", "rbpd", "rbps", "rbdb", "rbsb")}
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
+    return [(name.removeprefix("onoise."), 100 * value**2 / total**2) for name, value in ranked]
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    run_dir = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    iref = float(environment("SIGNOFF_IREF"))
+
+    deck = run_dir / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+
+    with Session(deck, run_dir, kit=True) as session:
+        bench = Bench(session, vdd)
+        bias = trim_bias(bench.read_isense)
+        bench.set(bc=bias.code, vsense=0)
+        match = trim_match(bench.sweep_match)
+
+        extreme_margins = {}
+        for name, values in EXTREMES.items():
+            bench.set(**values)
+            extreme_margins[name] = trim_match(bench.sweep_match).margin
+        bench.set(**NOMINAL, mc=match.code, bc=bias.code)
+
+        figures, contributions, total = figures_at_codes(bench, iref)
+
+    print(f"bias_code = {bias.code}")
+    print(f"match_code = {match.code}")
+    print(f"isense_ma = {1e3 * bias.current:.4f}")
+    print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
+    print(f"s11_db = {match.s11_db:.3f}")
+    print(f"code_margin = {code_margin(match.code)}")
+    print(f"code_margin_extremes = {min(extreme_margins.values())}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
+    for reason in (bias.reason, match.reason):
+        if reason:
+            print(f"trim rejects the die: {reason}")
+    print("noise contributors at 1575 MHz (share of output noise power, no induced gate noise):")
+    for name, share in largest_contributors(contributions, total):
+        print(f"  {name}: {share:.1f} %")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, SimulationError, ValueError) as error:
+        sys.exit(f"trim: {error}")

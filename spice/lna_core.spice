@@ -32,10 +32,17 @@ xcex3p4 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p5 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p6 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p7 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xsw0p b0_p mc0 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xsw1p b1_p mc1 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xsw2p b2_p mc2 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
-xsw3p b3_p mc3 s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xsw0p b0_p swg0_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw1p b1_p swg1_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw2p b2_p swg2_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xsw3p b3_p swg3_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* Each switch gate sits behind 10 kohm, so at RF it floats with the channel. Tied straight to the
+* code line, the on-channel capacitance loaded the source to ground, and with Ls above resonance the
+* input showed negative resistance near 4 GHz at mc 15.
+xrsg0p mc0 swg0_p vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg1p mc1 swg1_p vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg2p mc2 swg2_p vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg3p mc3 swg3_p vss sky130_fd_pr__res_high_po w=0.35 l=9
 * off bottom plates held at vdd through 80 kohm, so an off bit adds no shunt conductance at the gate
 xpu0p pu0_p mc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpu0p pu0_p b0_p vss sky130_fd_pr__res_high_po w=0.35 l=84
@@ -61,10 +68,14 @@ xcex3n4 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n5 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n6 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n7 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xsw0n b0_n mc0 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xsw1n b1_n mc1 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xsw2n b2_n mc2 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
-xsw3n b3_n mc3 s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xsw0n b0_n swg0_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw1n b1_n swg1_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw2n b2_n swg2_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xsw3n b3_n swg3_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xrsg0n mc0 swg0_n vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg1n mc1 swg1_n vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg2n mc2 swg2_n vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrsg3n mc3 swg3_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 * off bottom plates held at vdd through 80 kohm, so an off bit adds no shunt conductance at the gate
 xpu0n pu0_n mc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpu0n pu0_n b0_n vss sky130_fd_pr__res_high_po w=0.35 l=84
@@ -94,8 +105,9 @@ xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * M2 over 40 at icas 50 uA
 xmcr icas icas cas_r vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
-* cascode gate decoupling
-xccas icas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cascode gate decoupling, returned to vdd like the load tanks, so the cascode gate follows the
+* supply in common mode. Returned to vss it left the common-mode mu near 0.98 at ff_cold.
+xccas icas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * SENSE REPLICA
 * MS is as wide as both input devices, so isense copies the pair current with sigma near 1%.
@@ -122,6 +134,14 @@ cbp0_n b0_n vss 1.68f
 cbp1_n b1_n vss 2.36f
 cbp2_n b2_n vss 3.72f
 cbp3_n b3_n vss 6.44f
+cw_swg0_p swg0_p vss 2f
+cw_swg1_p swg1_p vss 3f
+cw_swg2_p swg2_p vss 4f
+cw_swg3_p swg3_p vss 5f
+cw_swg0_n swg0_n vss 2f
+cw_swg1_n swg1_n vss 3f
+cw_swg2_n swg2_n vss 4f
+cw_swg3_n swg3_n vss 5f
 cw_ibias ibias vss 10f
 cw_icas icas vss 10f
 cw_isense isense vss 10f

@@ -1,0 +1,259 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+CELL = "lna_core"
+DEVICES = ("xm1p", "xm1n")
+MODEL = "sky130_fd_pr__nfet_01v8"
+NODE_COUNT = 4
+SHEET_FILE = "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
+SHEET_PARAMETER = "sw_rp1"
+BOARD = "benches/board.spice"
+BOARD_PARAMETER = "rg_finger"
+TOLERANCE = 0.02
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SHEET_VALUE = re.compile(
+    r"^\{\s*(?P<nominal>\d*\.?\d+(?:e[+-]?\d+)?)\s*(?:\+\s*corner_factor\s*\*\s*(?P<corner>\d*\.?\d+(?:e[+-]?\d+)?)\s*)?\}"
+    r"\s*(?P<rest>.*)$",
+    re.IGNORECASE,
+)
+MONTE_CARLO_TERM = re.compile(r"^\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*GAUSS\([^)]*\)$", re.IGNORECASE)
+
+
+class GateError(Exception):
+    pass
+
+
+# SPICE READING
+
+def spice_number(text, what):
+    match = NUMBER.match(text.strip())
+    if match is None:
+        raise GateError(f"{what} = {text!r} is not a number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise GateError(f"can't read {what} {path}: {error.strerror}") from None
+
+
+def logical_lines(path, what, followed=None):
+    """Lines of a SPICE file with continuations joined, comments dropped and includes followed."""
+    path = Path(path)
+    followed = set() if followed is None else followed
+    if path.resolve() in followed:
+        raise GateError(f"{path} includes itself")
+    followed.add(path.resolve())
+
+    joined = []
+    for number, raw in enumerate(read_text(path, what).splitlines(), start=1):
+        line = re.split(r"\s;|^;|\s\$\s|//", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise GateError(f"{path}:{number}: continuation with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
+            continue
+        joined.append((f"{path}:{number}", stripped))
+
+    lines = []
+    for where, line in joined:
+        words = line.split()
+        if words[0].lower() in (".include", ".inc"):
+            if len(words) != 2:
+                raise GateError(f"{where}: unparsed include {line!r}")
+            target = Path(words[1].strip("\"'"))
+            if not target.is_absolute():
+                beside = path.parent / target
+                target = beside if beside.exists() else target
+            lines.extend(logical_lines(target, "included file", followed))
+        else:
+            lines.append((where, line))
+    return lines
+
+
+def subcircuit(lines, name):
+    """Body lines of the one subcircuit of that name."""
+    found = []
+    inside = None
+    for where, line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if inside is not None:
+                raise GateError(f"{where}: .subckt inside another subcircuit")
+            if len(words) < 2:
+                raise GateError(f"{where}: unparsed .subckt line")
+            inside = words[1]
+            if inside == name:
+                found.append([])
+        elif words[0] == ".ends":
+            inside = None
+        elif inside == name:
+            found[-1].append((where, line))
+    if not found:
+        raise GateError(f"the netlist has no subcircuit {name}")
+    if len(found) > 1:
+        raise GateError(f"the netlist defines {name} {len(found)} times")
+    return found[0]
+
+
+def device_sizes(body, device):
+    """l, w and nf of one nfet_01v8 instance, in the netlist's own length unit."""
+    matches = [(where, line) for where, line in body if line.split()[0].lower() == device]
+    if not matches:
+        raise GateError(f"{CELL} has no device {device}")
+    if len(matches) > 1:
+        raise GateError(f"{CELL} has {len(matches)} devices named {device}")
+    where, line = matches[0]
+
+    words = line.split()[1:]
+    positional = []
+    parameters = {}
+    for word in words:
+        if "=" in word:
+            name, _, value = word.partition("=")
+            if not name or not value:
+                raise GateError(f"{where}: unparsed parameter {word!r} (write name=value without spaces)")
+            parameters[name.lower()] = value
+        elif parameters:
+            raise GateError(f"{where}: unparsed word {word!r} after the parameters")
+        else:
+            positional.append(word)
+    if len(positional) != NODE_COUNT + 1:
+        raise GateError(f"{where}: {device} has {len(positional) - 1} nodes, expected {NODE_COUNT}")
+    if positional[-1].lower() != MODEL:
+        raise GateError(f"{where}: {device} is a {positional[-1]}, expected {MODEL}")
+
+    for name in ("m", "mult"):
+        if name in parameters and spice_number(parameters[name], f"{where}: {name}") != 1:
+            raise GateError(f"{where}: {device} has {name}={parameters[name]}; only single devices are handled")
+    sizes = {}
+    for name in ("l", "w", "nf"):
+        if name not in parameters:
+            raise GateError(f"{where}: {device} has no {name}")
+        sizes[name] = spice_number(parameters[name], f"{where}: {name}")
+        if sizes[name] <= 0:
+            raise GateError(f"{where}: {device} has {name} = {parameters[name]}")
+    if sizes["nf"] != int(sizes["nf"]):
+        raise GateError(f"{where}: {device} has a fractional nf = {parameters['nf']}")
+    return sizes
+
+
+# KIT AND BOARD VALUES
+
+def sheet_resistance(path):
+    """Nominal poly sheet resistance in ohm per square from the kit's parameter file."""
+    pattern = re.compile(rf"^\.param\s+{SHEET_PARAMETER}\s*=\s*(.*)$", re.IGNORECASE)
+    values = [(where, pattern.match(line).group(1)) for where, line in logical_lines(path, "kit file") if pattern.match(line)]
+    if not values:
+        raise GateError(f"{path} sets no {SHEET_PARAMETER}")
+    if len(values) > 1:
+        raise GateError(f"{path} sets {SHEET_PARAMETER} {len(values)} times")
+    where, text = values[0]
+
+    match = SHEET_VALUE.match(text.strip())
+    if match is None:
+        value = spice_number(text, f"{where}: {SHEET_PARAMETER}")
+    else:
+        if match.group("corner") is not None and float(match.group("corner")) != 0:
+            raise GateError(f"{where}: {SHEET_PARAMETER} has a corner term, so it is not the nominal value")
+        rest = match.group("rest").strip()
+        if rest and MONTE_CARLO_TERM.match(rest) is None:
+            raise GateError(f"{where}: unparsed {SHEET_PARAMETER} value {text!r}")
+        value = float(match.group("nominal"))
+    if value <= 0:
+        raise GateError(f"{where}: {SHEET_PARAMETER} = {value}")
+    return value
+
+
+def board_value(path):
+    """The gate resistance that the bench environment places in series with each gate."""
+    found = []
+    for where, line in logical_lines(path, "bench environment"):
+        if line.split()[0].lower() != ".param":
+            continue
+        for item in re.finditer(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+            if item.group(1).lower() == BOARD_PARAMETER:
+                found.append((where, item.group(2)))
+    if not found:
+        raise GateError(f"{path} sets no {BOARD_PARAMETER}")
+    if len(found) > 1:
+        raise GateError(f"{path} sets {BOARD_PARAMETER} {len(found)} times")
+    where, text = found[0]
+    return spice_number(text, f"{where}: {BOARD_PARAMETER}")
+
+
+# GATE RESISTANCE
+
+def finger_resistance(sheet, sizes):
+    """Rg of nf fingers in parallel, each contacted at both ends."""
+    finger = sizes["w"] / sizes["nf"]
+    return sheet * finger / (12 * sizes["l"] * sizes["nf"])
+
+
+def input_gate_resistances(netlist, sheet):
+    body = subcircuit(logical_lines(netlist, "netlist"), CELL)
+    return {device: finger_resistance(sheet, device_sizes(body, device)) for device in DEVICES}
+
+
+def board_errors(resistances, board):
+    errors = []
+    for device, resistance in resistances.items():
+        if abs(board - resistance) > TOLERANCE * resistance:
+            errors.append(
+                f"{BOARD_PARAMETER} = {board:.4g} ohm in the bench environment is "
+                f"{100 * (board / resistance - 1):+.1f}% from {device}'s {resistance:.4g} ohm"
+            )
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Finger gate resistance of the input pair")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--board", default=BOARD)
+    parser.add_argument("--sheet-file")
+    args = parser.parse_args(argv)
+
+    if not args.netlist:
+        raise GateError("SIGNOFF_NETLIST is not set and no --netlist was given")
+    sheet_file = args.sheet_file
+    if sheet_file is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise GateError("PDK_ROOT is not set, so the poly sheet resistance can't be read")
+        sheet_file = Path(pdk_root) / SHEET_FILE
+
+    sheet = sheet_resistance(sheet_file)
+    resistances = input_gate_resistances(args.netlist, sheet)
+    board = board_value(args.board)
+
+    print(f"poly sheet resistance {sheet:.4g} ohm per square")
+    for device, resistance in resistances.items():
+        print(f"rg_{device[1:]}_ohm = {resistance:.6g}")
+    print(f"rg_ohm = {max(resistances.values()):.6g}")
+
+    errors = board_errors(resistances, board)
+    if errors:
+        raise GateError("; ".join(errors))
+    print(f"{BOARD_PARAMETER} of {board:.4g} ohm agrees within {100 * TOLERANCE:.0f}%")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except GateError as error:
+        print(f"error: gate: {error}", file=sys.stderr)
+        sys.exit(1)

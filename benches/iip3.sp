@@ -1,0 +1,50 @@
+iip3: two tones at 1570 and 1580 MHz into the differential input, mc 8, bc 3
+.include benches/board.spice
+.include spice/lofnoise_lna.spice
+
+* TWO-TONE SOURCE
+* ptone is the available power of each tone from the 100 ohm differential source, so its
+* open-circuit amplitude is sqrt(8 R P).
+.param ptone=-30 f1=1570e6 f2=1580e6
+.param atone={sqrt(8*100*1e-3*pow(10, ptone/10))}
+vtone1 vin tone_mid dc 0 ac 1 sin(0 {atone} {f1})
+vtone2 tone_mid 0 dc 0 sin(0 {atone} {f2})
+ebal_p bal_p 0 vin 0 0.5
+ebal_n bal_n 0 vin 0 -0.5
+rsrc_p bal_p port_p 50
+rsrc_n bal_n port_n 50
+
+.csparam tone_dbm={ptone} tone1_hz={f1} tone2_hz={f2}
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* SMALL-SIGNAL GAIN
+* at both tones and both third-order products
+ac lin 4 1560e6 1590e6
+let gain = v(mg_p, mg_n)/v(vin)
+wrdata iip3_gain.dat gain
+
+* TWO TONES
+* en is high from the start, so the operating point is settled. The first 200 ns let the input
+* and tank networks ring out, and the last 200 ns are two whole periods of the 10 MHz spacing.
+* Two levels 10 dB apart let the post check the 1:1 and 3:1 slopes before it trusts an intercept.
+foreach level -30 -20
+  alterparam ptone=$level
+  reset
+  save v(mg_p) v(mg_n)
+  tran 10p 400n 200n 10p
+  linearize v(mg_p) v(mg_n)
+  let vdiff = v(mg_p) - v(mg_n)
+  * the stimulus goes with the record as constant columns, so the post needs no copy of it
+  let ptone_dbm = 0*vdiff + tone_dbm
+  let f1_hz = 0*vdiff + tone1_hz
+  let f2_hz = 0*vdiff + tone2_hz
+  wrdata iip3_tran_at{$level}.dat vdiff ptone_dbm f1_hz f2_hz
+end
+
+quit 0
+.endc
+
+.end

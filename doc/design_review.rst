@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan, each hunting one kind of failure. A second reading of the plan against the
+specification added three cases (R1 to R3). Each fault below was shown with a failing case.
+The "covered by" column names the test or run that checks it now; where a part is not built
+yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With vcas at vdd, M1 sits at 0.8 to 1.15 V of Vds while a plain diode MB sits near 0.5 V,
+       so DIBL moves the trimmed pair current by -11 to +16% over corners and the old DAC law
+       runs out of codes at ff_cold.
+     - blocks bias
+     - vcas from a replica of the cascode stack fed by icas, MB under a replica cascode, MS
+       with its own cascode, the tester holds isense at vdd, long-L pfet DAC, codes clamped.
+     - ``bias`` at every corner (trim bench), ``headroom`` lists MB, MS and the replicas.
+   * - DR2
+     - MS of half an input device has about 1.8% of current offset against M1, so a 20-sample
+       run fails in about half of all seeds.
+     - blocks bias_mismatch
+     - MS as wide as the whole pair, so isense copies the pair current.
+     - ``bias_mismatch`` (20 samples), met with thin statistical margin, see design notes.
+   * - DR3
+     - Pad, ESD and Miller capacitance pull the real part at the pad to 29 ohm, and S11 reads
+       -9.4 dB at tt with gm/Id near 13.
+     - blocks s11, match_code
+     - Real part sized at the pad plane, Ls of 2.0 nH, Ct and Lg chosen with the pad in place.
+     - ``s11`` and ``match_code`` at every corner; the trim bench prints ``rpad_ohm``.
+   * - DR4
+     - The MIM edge term moves a small unit by +17.6/-15.7%, so with Lg, bond-wire, pad and
+       Cgs spreads the code needs about 25% of Ct while a 2.5% LSB gives 18%.
+     - blocks match_code
+     - Larger step from one unit cell, trim centres the resonance, then confirms S11.
+     - ``match_code`` at every corner; the project row ``match_code_extremes``.
+   * - DR5
+     - An ngspice .sp port loads its node in every analysis. On a mixer gate it pulls the bias
+       to ground and reads the gain 9 dB low. A port added to a source resistor reads a perfect
+       match as -9.5 dB.
+     - false fails of gain and s11
+     - Gain from .ac with only the mixer as load, the ports replace the source resistors,
+       stability ports on the mixer gates with a high Z0 and the gate bias as DC.
+     - pytest known-answer cases (matched, mismatched and floating loads, series RLC,
+       attenuator); function bench gain against the trim bench's .ac gain.
+   * - DR6
+     - The sign-off tool exempts dB figures from its sign test, so a signed imbalance,
+       flatness or model error passes its maximum while unmet.
+     - rows pass while unmet
+     - Imbalance, flatness and model error are printed as absolute values.
+     - pytest cases with unequal values in both orders.
+   * - DR7
+     - A 20 kohm gate resistor on a 47 pF DC block settles in about 6.5 us, so a function
+       window in the first microsecond reads low and an unsettled transient reads power low.
+     - blocks function
+     - 22 pF DC block and 10 kohm, en at 20 ns and the window after 2 us, settle time printed.
+     - ``function_tt`` and ``function``; ``settle_ns``.
+   * - DR8
+     - tnoimod 1 gives M1 about 2.5 gm of drain noise, off Cex bits held through 2.5 kohm add
+       a 0.6 mS shunt at the gate, and the later stages add 0.45 dB.
+     - eats noise margin
+     - Budget restated, off bottom plates held through 80 kohm behind a pfet, five largest
+       noise contributors printed.
+     - ``nf`` and ``nf_stretch`` at every corner.
+   * - R1
+     - Only the noise figure is simulated on the extracted core, so drawn wiring that shifts
+       the resonance or unbalances the halves would pass gain, S11 and imbalance unseen.
+     - would ship S11 or imbalance out of limits
+     - Once lna_core is drawn, the build extracts it and the trim, function, headroom and
+       stability benches use that netlist inside the whole macro, failing if it is missing.
+     - Not built yet (``core_layout`` in ``signoff/pending``).
+   * - R2
+     - At ff_cold the old DAC law gives the nominal at code 0, so an MB offset of more than
+       2.2 sigma has no code left and the trim clamps and accepts the die.
+     - blocks bias at fast corners
+     - DAC recentred to (15 + bc) units after the mirrors' own 2% offset, MB at a tenth of the
+       pair, and the trim rejects a final reading outside 5%.
+     - ``bias`` at ff_cold and ss corners (trim bench prints ``bias_code``); pytest rejection
+       cases.
+   * - R3
+     - An off bit keeps about half of its capacitance behind its switch, so the trim range is
+       half of what was planned and cannot cover Lg +5%.
+     - blocks match_code
+     - Range budgeted as on-minus-off capacitance with about 1.5 ohm of switch loss, the trim
+       run again at the Lg and bond-wire extremes, and codes 0 and 15 rejected.
+     - ``match_code`` and the project row ``match_code_extremes`` at every corner.

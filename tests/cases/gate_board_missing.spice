@@ -1,0 +1,3 @@
+* no rg_finger
+.param mc=8 bc=3
+.param lg=11.2n ls=2.0n lbond=1.0n ld=10n

@@ -1,0 +1,2 @@
+* the cells by include, as a netlist of several files is given
+.include gate_core.spice

@@ -25,7 +25,28 @@ Worst corner of tt, ss_cold, ss_hot and ff_cold, after trim, on the schematic wi
 loads (no layout is drawn yet). Mismatch rows use the sign-off tool's 20 fixed seeds at tt. ngspice
 carries no induced gate noise, so every noise figure here leaves it out.
 
-RESULTS_TABLE
+Every figure below is schematic, from one `signoff run signoff/lna.toml` (the run that `make check`
+makes), taken from its spec/table.md.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Gain, input pins to mixer gates, 1575 MHz | at least 12 dB | 14.98 dB | ss_hot |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.43 dB | ss_hot |
+| Noise figure, 1575 MHz | at most 3.5 dB (stretch 3.0) | 2.44 dB | ss_hot |
+| Worst S11dd in band | at most -10 dB | -14.5 dB | ss_hot |
+| Match code margin | at least 1 | 5 (codes 5 to 10) | ss_hot |
+| Match code margin, Lg +-5% and bond wires +-20% (own row) | at least 1 | 4 | ss_hot |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.21 dB | tt sample 12 |
+| Pair current against 4.0 mA | within 5% | -3.23% | ff_cold |
+| Pair current, 20 samples | within 5% | -3.85% | tt sample 2 |
+| Total power | at most 22 mW | 11.4 mW | tt |
+| Headroom, Vds - Vdsat | at least 100 mV | 102.8 mV | ss_cold |
+| Finger gate resistance | at most 5 ohm | 0.45 ohm | netlist |
+| Transient gain after enable | at least 12 dB | 14.4 dB (16.1 dB at tt) | ss_hot |
+| Stability, least mu | at least 1 | 1.0065 | ff_cold |
+| IIP3 (stretch) | at least -10 dBm | -3.7 dBm | tt |
+| Model against transistors, NF | at most 0.3 dB | not built | |
+| Extracted core NF | at most 3.5 dB | not drawn | |
 
 Only `SIGNOFF PASS` is signed off. The verdict of both configurations is OPEN: every failure
 stands in `signoff/pending`, which CI prints.

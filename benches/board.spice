@@ -1,12 +1,17 @@
 * BENCH ENVIRONMENT
-* The bench attaches its source to port_p and port_n: 50 ohm at 290 K per side for .ac, .noise and
-* transients, or the two 50 ohm .sp ports in their place.
+* The bench attaches its source to port_p and port_n: 50 ohm per side, or the two 50 ohm .sp ports
+* in their place. Noise figures come from noiseless ports with the source's 4kT0 100 ohm added, since
+* temp= on an ngspice resistor does not give it 290 K of noise.
 
 .param mc=8 bc=3
 .param en0={vdd} ten=1n
 .param vsense=0
+* Ls of 2.0 nH, the top of the bond-wire range, gives the most real part behind the pad; Lg of
+* 11.2 nH centres the corners' input resonances on codes 5 to 10
 .param lg=11.2n ls=2.0n lbond=1.0n ld=10n
-.param qlg=40 qld=10 qbond=50 f0=1575e6
+.param qlg=40 qld=10 f0=1575e6
+* gold bond wires, about 0.2 ohm per nH at 1575 MHz
+.param qbond=50
 .param rg_finger=0.446
 
 * code pins from the integer codes

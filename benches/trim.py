@@ -1,5 +1,3 @@
-"""Trim bench: the production trim on the transistors, then the binding figures at the chosen codes."""
-
 import os
 import sys
 from pathlib import Path

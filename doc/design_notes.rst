@@ -74,6 +74,9 @@ Bias
   mirrors read about 2% high at tt. MB is now a tenth of the pair (offset sigma near 2.5%)
   and the DAC's fixed part is 30 units, so the corners need bc 0 (ff_cold, nominal near
   0.6) to bc 6 (ss corners, near 6.4) and each end keeps about 8% of room.
+- The bias branches draw about 0.7 mA at tt (11.45 mW in all at 1.8 V, with 4.09 mA in the
+  pair and about 1.6 mA in the followers), above the 0.4 mA of the first budget, because MB
+  and its DAC now carry a tenth of the pair rather than a twentieth.
 - **Sense read 0.8% above the pair.** The source bond wires drop about 0.8 mV at DC under
   M1 and nothing under MS. MS is two fingers short of the pair (476 um), which brings isense
   within 0.2% of the pair current at tt.

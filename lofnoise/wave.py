@@ -1,5 +1,3 @@
-"""Tone amplitude and settling from sampled transient waveforms."""
-
 import numpy as np
 
 

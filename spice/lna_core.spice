@@ -1,9 +1,11 @@
 .subckt lna_core g_p g_n s_p s_n d_p d_n ibias icas isense mc0 mc1 mc2 mc3 vdd vss
 
 * INPUT PAIR
-* W_opt = 1/(3 w L Cox Rs) is about 540 um; Cex takes over part of Ct, so 240 um (120 x 2 um) at 2 mA gives
-* gm/Id near 14 and gm near 28 mS, and gm Ls/Ct stays high enough for 50 ohm behind the pad
-* 2 um fingers, Rg under 1 ohm
+* W_opt = 1/(3 w L Cox Rs) is about 540 um. Cex takes over part of Ct, so 240 um (120 x 2 um) at
+* 2 mA gives gm/Id near 14, gm near 28 mS and Cgg near 0.17 pF. With Ct of 0.35 to 0.7 pF over the
+* codes and Ls of 2 nH, the branch's gm Ls/Ct sits near 80 to 160 ohm, which the 250 fF of pad and
+* ESD pull down to about 32 to 39 ohm per side at the pad plane at the trimmed codes.
+* 2 um fingers contacted at both ends keep Rg near 0.45 ohm
 xm1p x_p g_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 xm1n x_n g_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 

@@ -14,6 +14,8 @@ rsrc_n bal_n port_n 50 temp=16.85
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(mg_p) v(mg_n) v(pad_p) v(pad_n)
 tran 20p 2.12u 0 20p
 linearize v(mg_p) v(mg_n) v(pad_p) v(pad_n)

@@ -1,22 +1,6 @@
 import numpy as np
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file of real vectors into {name: array}, with 'time' first."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"{path}: cannot read wrdata output ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
-        raise ValueError(f"{path}: expected {2 * len(columns)} columns of data, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: holds non-finite values")
-    result = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        result[name] = data[:, 2 * index + 1]
-    return result
-
-
 def tone_amplitude(time, signal, frequency, start, periods):
     """Peak amplitude of the tone at frequency, demodulated over whole periods from start."""
     stop = start + periods / frequency

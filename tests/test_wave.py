@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lofnoise.wave import read_wrdata, settle_time, tone_amplitude, tone_gain_db
+from lofnoise.wave import settle_time, tone_amplitude, tone_gain_db
 
 F = 1575e6
 STEP = 20e-12
@@ -61,22 +61,3 @@ def test_window_outside_the_record_fails():
     v = np.sin(2 * np.pi * F * t)
     with pytest.raises(ValueError, match="outside the waveform"):
         tone_amplitude(t, v, F, 50e-9, 150)
-
-
-def test_garbled_wrdata_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 0 0 0\n1e-9 0.1 1e-9 nonsense\n")
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["vout", "vpin"])
-
-
-def test_missing_wrdata_fails(tmp_path):
-    with pytest.raises(ValueError, match="cannot read"):
-        read_wrdata(tmp_path / "absent.txt", ["vout", "vpin"])
-
-
-def test_wrong_column_count_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("0 0 0 0 0 0\n1e-9 0.1 1e-9 0.2 1e-9 0.3\n")
-    with pytest.raises(ValueError, match="expected 4 columns"):
-        read_wrdata(path, ["vout", "vpin"])

@@ -36,7 +36,7 @@ makes), taken from its spec/table.md.
 | Worst S11dd in band | at most -10 dB | -14.5 dB | ss_hot |
 | Match code margin | at least 1 | 5 (codes 5 to 10) | ss_hot |
 | Match code margin, Lg +-5% and bond wires +-20% (own row) | at least 1 | 4 | ss_hot |
-| Pair current, 20 samples at ff_cold (own row) | within 5% | -4.11% | ff_cold sample |
+| Pair current, 20 samples at ff_cold (own row) | within 5% | -4.11% | ff_cold sample 2 |
 | Imbalance between halves, 20 samples | at most 0.5 dB | 0.21 dB | tt sample 12 |
 | Pair current against 4.0 mA | within 5% | -3.23% | ff_cold |
 | Pair current, 20 samples | within 5% | -3.85% | tt sample 2 |
@@ -104,6 +104,6 @@ own for what it judges. `make check` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 | signoff/ | the configurations, the locked limits' copies and the pending list |
 | doc/ | design review and design notes |
 
-CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone
-took under 2 minutes for `make check` (104 s, of which the lna configuration's spec check was 78 s),
-plus the virtual environment's install.
+CI (`.ci/run`) installs what it uses and calls `make check`. On an 8-core machine a clean clone took
+about 2 minutes in all (122 s for `make check` with the virtual environment's install, of which the
+lna configuration's spec check was 87 s).

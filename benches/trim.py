@@ -9,26 +9,19 @@ sys.path.insert(0, str(ROOT))
 
 from lofnoise import rf  # noqa: E402
 from lofnoise.ngspice import Session, SimulationError  # noqa: E402
-from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match  # noqa: E402
+from lofnoise.trim import BIAS_NOMINAL, TrimError, trim_bias, trim_match  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-R_SOURCE = 100.0
-F0 = 1575e6
+F0 = rf.CENTRE
 SWEEP = "sp lin 161 1.2g 2.0g"
 BAND_AC = "ac lin 51 1.55g 1.60g"
 POWER_TRAN = "tran 1n 1u"
 SETTLED_FROM = 0.9e-6
-NOMINAL_LG = 11.2e-9
-NOMINAL_LBOND = 1.0e-9
-NOMINAL_LS = 2.0e-9
-
 # Lg +-5% and every bond wire +-20%, the two ends that move the input resonance furthest
 EXTREMES = {
-    "low": {"lg": NOMINAL_LG * 1.05, "lbond": NOMINAL_LBOND * 1.2, "ls": NOMINAL_LS * 1.2},
-    "high": {"lg": NOMINAL_LG * 0.95, "lbond": NOMINAL_LBOND * 0.8, "ls": NOMINAL_LS * 0.8},
+    "low": {"lg_scale": 1.05, "bond_scale": 1.2},
+    "high": {"lg_scale": 0.95, "bond_scale": 0.8},
 }
-NOMINAL = {"lg": NOMINAL_LG, "lbond": NOMINAL_LBOND, "ls": NOMINAL_LS}
+NOMINAL = {"lg_scale": 1, "bond_scale": 1}
 
 DECK = """trim bench
 .include {header}
@@ -86,11 +79,11 @@ def figures_at_codes(bench, iref):
     if abs(freq[centre] - F0) > 1.0:
         raise SimulationError("the band sweep misses 1575 MHz")
 
-    # the ports carry no noise, so the source's own noise is added as 4kT0 R against the EMF gain
+    # the ports carry no noise, so the output noise is referred to the EMF and the source's own
+    # 4kT0 100 ohm is added
     contributions = noise_at_f0(session)
     output_density = contributions.pop("onoise_spectrum")
-    emf_gain = abs(v_out[centre])
-    noise_factor = 1 + output_density**2 / (4 * BOLTZMANN * T0 * R_SOURCE * emf_gain**2)
+    input_density = output_density / abs(v_out[centre])
 
     pad_current = -ac["i(vport_p)"][centre]
     pad_impedance = v_pin[centre] / pad_current
@@ -107,20 +100,22 @@ def figures_at_codes(bench, iref):
         "gain_db": gain[centre],
         "flatness_db": rf.flatness_db(freq, gain),
         "imbalance_db": rf.imbalance_db(ac["v(mg_p)"][centre], ac["v(mg_n)"][centre]),
-        "nf_db": 10 * np.log10(noise_factor),
+        "nf_db": rf.noise_figure_db(input_density, includes_source=False),
         "rpad_ohm": np.real(pad_impedance) / 2,
         "power_mw": 1e3 * bench.vdd * (supply + iref),
         "pair_ma": 1e3 * pair,
-        "bias_error_pct": 100 * (pair - 4.0e-3) / 4.0e-3,
+        "bias_error_pct": 100 * (pair - BIAS_NOMINAL) / BIAS_NOMINAL,
     }, contributions, output_density
 
 
 def noise_at_f0(session):
+    # With a summary point the run makes one spectral plot, which also holds every device's share;
+    # Session.noise expects the two plots of a run without one.
     before = set(session.plots())
     session.command(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
     created = [plot for plot in session.plots() if plot not in before]
-    if not created:
-        raise SimulationError("the noise run made no plot")
+    if len(created) != 1:
+        raise SimulationError(f"the noise run made plots {created}, expected one")
     session.command(f"setplot {created[0]}")
     values = {}
     for line in session.command("print all"):
@@ -171,7 +166,7 @@ def main():
     print(f"isense_ma = {1e3 * bias.current:.4f}")
     print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
     print(f"s11_db = {match.s11_db:.3f}")
-    print(f"code_margin = {code_margin(match.code)}")
+    print(f"code_margin = {match.margin}")
     print(f"code_margin_extremes = {min(extreme_margins.values())}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -15,6 +15,9 @@
 * gold bond wires, about 0.2 ohm per nH at 1575 MHz
 .param qbond=50
 .param rg_finger=0.446
+* pad and ESD of every bonded pad (gates, sources, vdd); the stability bench also runs the
+* source pads at 100 fF
+.param cpad=250f cpad_src=250f
 
 * code pins from the integer codes
 .param mcb0={floor(mc/1)-2*floor(mc/2)} mcb1={floor(mc/2)-2*floor(mc/4)}
@@ -27,6 +30,7 @@ lvdd vdd_board vdd_bw 0.5n
 rvdd vdd_bw vdd {6.283*f0*0.5n/qbond}
 lvss vss vss_bw 0.5n
 rvss vss_bw 0 {6.283*f0*0.5n/qbond}
+cpad_vdd vdd vss {cpad}
 
 * INPUT NETWORK, P SIDE
 cblk_p port_p lg_p 22p
@@ -34,7 +38,7 @@ lg_p lg_p lgr_p {lg}
 rlg_p lgr_p bw_p {6.283*f0*lg/qlg}
 lbw_p bw_p bwr_p {lbond}
 rbw_p bwr_p pad_p {6.283*f0*lbond/qbond}
-cpad_p pad_p vss 250f
+cpad_p pad_p vss {cpad}
 * finger gate resistance, since the kit sets rgatemod = 0; the gate bench checks it against the netlist
 rg_p pad_p in_p {rg_finger}
 
@@ -44,10 +48,12 @@ lg_n lg_n lgr_n {lg}
 rlg_n lgr_n bw_n {6.283*f0*lg/qlg}
 lbw_n bw_n bwr_n {lbond}
 rbw_n bwr_n pad_n {6.283*f0*lbond/qbond}
-cpad_n pad_n vss 250f
+cpad_n pad_n vss {cpad}
 rg_n pad_n in_n {rg_finger}
 
 * SOURCE DEGENERATION BOND WIRES
+csrc_p src_p vss {cpad_src}
+csrc_n src_n vss {cpad_src}
 ls_p src_p lsr_p {ls}
 rls_p lsr_p 0 {6.283*f0*ls/qbond}
 ls_n src_n lsr_n {ls}

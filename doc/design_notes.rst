@@ -34,6 +34,23 @@ Stability
   Replacing the switches by ideal resistors of the same Ron gave +83 ohm, which located it.
   Each switch gate now sits behind 10 kohm of res_high_po, so at RF the gate floats with the
   channel. Zdd at 4 GHz is then +38 ohm, and the differential mu is 1.011 to 1.012.
+- **Negative input resistance with the source pads modelled.** The source pads first carried only
+  15 fF of wire load. With 250 fF of pad and ESD on each, as on the gate pads, the differential mu
+  at tt fell to -1.79 near 5.7 GHz at mc 10 to 15 and to -2.0 at ff_cold. De-embedding the board
+  chain showed the die itself at -3.4 ohm per side at 5.2 GHz (mc 15, tt) and below zero at every
+  code, while the Lg and bond-wire loss that any termination leaves in series is about 3 ohm per
+  side. The source node held about 0.6 pF at mc 0 and 0.8 pF at mc 15 (pad 250 fF, M1's source
+  junction 106 fF, the switch junctions 220 to 420 fF), so it turned capacitive above about 4.6 GHz.
+  We halved the switches (15 um per unit), which took about 110 to 200 fF off the node and, against
+  the first guess, left the noise figure unchanged (1.90 dB against 1.94 dB at tt), and added a
+  120 ohm and 0.3 pF series RC from each source to vss. Swept over the codes 0 to 15 with 100 and
+  250 fF source pads, the die now reads no less than -0.7 to -1.5 ohm per side at any corner and
+  mu above 1 GHz is at least 1.17. The RC costs about 0.15 dB in band. Moving the switches to the
+  gate side of the MIMs instead kept the die positive, but their junctions then loaded the gate and
+  pulled the real part at the pad from 38 to 23 ohm (S11 -10 dB at tt), so we did not keep it. The
+  smaller switches and the pads moved the trimmed codes up by about one step, so Cex gained one
+  fixed unit, which puts ss_hot at code 5 and ff_cold at code 10 (schematic, trim bench, nominal
+  dies).
 - **Common-mode mu below 1 near 1.1 GHz.** The 26 pF decap and the two 0.5 nH supply bond
   wires resonate near 1 GHz, which first showed as -21 ohm of common-mode input resistance.
   Each decap MIM now sits over its own res_high_po (about 8.5 ohm for the array). A sweep of

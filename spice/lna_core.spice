@@ -15,10 +15,13 @@ xm2p d_p icas x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.
 xm2n d_n icas x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 
 * MATCH ARRAYS
-* Cex is 1, 2, 4 and 8 units of 34 fF across each gate-source, top plate on the gate. An off bit still
-* leaves its switch's drain capacitance in series at the gate, so the step is sized as on minus off.
-* Switches scale with the bit at 30 um per unit (Ron near 26 ohm), so the summed (Cbit/Ct)^2 Ron is
-* about 1.5 ohm.
+* Cex is one fixed unit plus 1, 2, 4 and 8 switched units of 34 fF across each gate-source, top
+* plate on the gate. The fixed unit centres the trimmed codes between ss_hot and ff_cold. An off
+* bit still leaves its switch's drain capacitance in series at the gate, so the step is sized as on
+* minus off. Switches scale with the bit at 15 um per unit (Ron near 52 ohm). Every switch source
+* diffusion sits on the source node, where it lowers the resonance of Ls with the node, so the
+* switches are half the width that the noise budget alone would pick.
+xcexfp g_p s_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex0p0 g_p b0_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1p0 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1p1 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
@@ -34,10 +37,10 @@ xcex3p4 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p5 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p6 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3p7 g_p b3_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xsw0p b0_p swg0_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xsw1p b1_p swg1_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xsw2p b2_p swg2_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
-xsw3p b3_p swg3_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xsw0p b0_p swg0_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1p b1_p swg1_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw2p b2_p swg2_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw3p b3_p swg3_p s_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
 * Each switch gate sits behind 10 kohm, so at RF it floats with the channel. Tied straight to the
 * code line, the on-channel capacitance loaded the source to ground, and with Ls above resonance the
 * input showed negative resistance near 4 GHz at mc 15.
@@ -55,6 +58,7 @@ xrpu2p pu2_p b2_p vss sky130_fd_pr__res_high_po w=0.35 l=84
 xpu3p pu3_p mc3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpu3p pu3_p b3_p vss sky130_fd_pr__res_high_po w=0.35 l=84
 
+xcexfn g_n s_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex0n0 g_n b0_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1n0 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1n1 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
@@ -70,10 +74,10 @@ xcex3n4 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n5 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n6 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex3n7 g_n b3_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xsw0n b0_n swg0_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-xsw1n b1_n swg1_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-xsw2n b2_n swg2_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
-xsw3n b3_n swg3_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xsw0n b0_n swg0_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsw1n b1_n swg1_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xsw2n b2_n swg2_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xsw3n b3_n swg3_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=8 ad=17.4 as=21.75 pd=122.3 ps=152.9
 xrsg0n mc0 swg0_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 xrsg1n mc1 swg1_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 xrsg2n mc2 swg2_n vss sky130_fd_pr__res_high_po w=0.35 l=9
@@ -87,6 +91,17 @@ xpu2n pu2_n mc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0
 xrpu2n pu2_n b2_n vss sky130_fd_pr__res_high_po w=0.35 l=84
 xpu3n pu3_n mc3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpu3n pu3_n b3_n vss sky130_fd_pr__res_high_po w=0.35 l=84
+
+* SOURCE DAMPING
+* Above the resonance of Ls with the source node (pad and ESD, M1 and switch junctions) the source
+* looks capacitive, and gm turns that into negative resistance at the gate. A series RC to vss
+* damps the node from about 4 GHz up while it costs about 0.15 dB in band. Without it the die reads
+* -3.4 ohm per side at 5.2 GHz with 250 fF source pads, which the board's 3 ohm of Lg and bond loss
+* does not cover.
+xrsnp s_p sn_p vss sky130_fd_pr__res_high_po w=5.73 l=0.84   ; 120 ohm
+xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1      ; 0.3 pF
+xrsnn s_n sn_n vss sky130_fd_pr__res_high_po w=5.73 l=0.84
+xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * GATE BIAS
 * 10 kohm against the 22 pF board DC block settles in about 0.2 us and costs about 0.09 dB
@@ -122,6 +137,8 @@ xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as
 * estimates until the core is drawn and extracted; MIM bottom plates at 2% of the cap plus 1 fF
 cw_g_p g_p vss 12f
 cw_s_p s_p vss 15f
+cbpf_p s_p vss 1.68f
+cw_sn_p sn_p vss 3f
 cw_x_p x_p vss 6f
 cw_d_p d_p vss 20f
 cbp0_p b0_p vss 1.68f
@@ -130,6 +147,8 @@ cbp2_p b2_p vss 3.72f
 cbp3_p b3_p vss 6.44f
 cw_g_n g_n vss 12f
 cw_s_n s_n vss 15f
+cbpf_n s_n vss 1.68f
+cw_sn_n sn_n vss 3f
 cw_x_n x_n vss 6f
 cw_d_n d_n vss 20f
 cbp0_n b0_n vss 1.68f

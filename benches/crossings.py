@@ -142,9 +142,9 @@ def deck_text(path, header_path, cells_path):
     return "\n".join([lines[0], f".include {header_path}", f".include {cells_path}", *body]) + "\n"
 
 
-def run(argv, folder, environment, what):
+def run(argv, folder, environment, what, cwd=None):
     try:
-        completed = subprocess.run(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+        completed = subprocess.run(argv, cwd=cwd or folder, env=environment, stdin=subprocess.DEVNULL,
                                    capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{what} did not finish within {TIMEOUT_S} s") from None
@@ -169,7 +169,7 @@ def run_bench(bench, crossing, folder, combined):
 
     values = {}
     if bench.command:
-        stdout, _ = run([PYTHON, str(ROOT / bench.command)], ROOT, environment, "command")
+        stdout, _ = run([PYTHON, str(ROOT / bench.command)], folder, environment, "command", cwd=ROOT)
         values.update(printed_values(stdout))
     else:
         deck = folder / "run.sp"
@@ -180,7 +180,7 @@ def run_bench(bench, crossing, folder, combined):
             raise SimulationError("ngspice reported " + " | ".join(errors[:3]))
         values.update(printed_values(stdout))
         if bench.post:
-            stdout, _ = run([PYTHON, str(ROOT / bench.post)], ROOT, environment, "post")
+            stdout, _ = run([PYTHON, str(ROOT / bench.post)], folder, environment, "post", cwd=ROOT)
             values.update(printed_values(stdout))
     if not values:
         raise SimulationError("the bench printed no figure")

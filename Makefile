@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: check test signoff run venv clean
+.PHONY: check test signoff run venv clean mismatch crossings
 
 check: test signoff
 
@@ -32,6 +32,25 @@ signoff: venv
 run: venv
 	signoff sim signoff/lna.toml trim --corner tt
 	signoff sim signoff/lna.toml function --corner tt
+
+# RECORDS OUTSIDE CI
+# The mismatch run takes the trim bench over 200 fixed-seed samples at tt and at the corner whose
+# bias code has the least room; the crossings run takes each block's shortest bench once at the
+# crossings of the ranges. Both rewrite their record in doc/.
+JOBS ?= 2
+MISMATCH_SAMPLES ?= 200
+MISMATCH_CORNERS ?= tt ss_cold
+
+mismatch: venv
+	@for corner in $(MISMATCH_CORNERS); do \
+		signoff sim signoff/lna.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+			--out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1 \
+			|| { echo "mismatch: the run at $$corner failed, see build/mismatch.$$corner.log"; exit 1; }; \
+	done
+	$(PY) benches/mismatch_record.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
+
+crossings: venv
+	$(PY) benches/crossings.py
 
 clean:
 	rm -rf build

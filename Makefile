@@ -42,6 +42,7 @@ MISMATCH_SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt ss_cold
 
 mismatch: venv
+	@mkdir -p build
 	@for corner in $(MISMATCH_CORNERS); do \
 		signoff sim signoff/lna.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
 			--out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1 \

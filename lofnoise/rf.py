@@ -221,19 +221,100 @@ def noise_figure_db(inoise, r_source=Z0_DIFFERENTIAL, t0=290.0, includes_source=
 
 # STABILITY
 
-def mu_values(network):
-    """Edwards-Sinsky mu of a 2-port at every frequency."""
+def renormalized(network, z0=Z0):
+    """Copy of a network with every port referred to the real impedance z0.
+
+    skrf's renormalize passes through the Z-matrix, which a series element between high-impedance
+    ports barely has, so the wave transform S' = C (S - G)(1 - G S)^-1 C^-1 is used instead. For
+    real impedances it is the same power-wave renormalisation.
+    """
+    s = network.s
+    if not np.all(np.isfinite(s)):
+        raise ValueError("S-parameters hold NaN or infinite values")
+    old = np.asarray(network.z0)
+    if not np.all(np.isfinite(old)) or np.any(old.imag != 0) or np.any(old.real <= 0):
+        raise ValueError("port impedances must be real, finite and positive")
+    if not (np.isfinite(z0) and z0 > 0):
+        raise ValueError(f"reference impedance {z0} is not a positive value")
+
+    old = old.real
+    reflection = (z0 - old) / (z0 + old)
+    scale = (z0 + old) / (2 * np.sqrt(z0 * old))
+    identity = np.eye(network.nports)
+    converted = np.empty_like(s)
+    for index in range(s.shape[0]):
+        g = np.diag(reflection[index])
+        c = np.diag(scale[index])
+        inner = np.linalg.solve((identity - g @ s[index]).T, (s[index] - g).T).T
+        converted[index] = c @ inner @ np.linalg.inv(c)
+    return skrf.Network(frequency=network.frequency, s=converted, z0=z0)
+
+
+def _two_port_terms(network):
     _ports(network, 2)
     s = network.s
     if not np.all(np.isfinite(s)):
         raise ValueError("S-parameters hold NaN or infinite values")
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
+    return s11, s12, s21, s22, s11 * s22 - s12 * s21
+
+
+def mu_values(network):
+    """Edwards-Sinsky mu of a 2-port at every frequency."""
+    s11, s12, s21, s22, delta = _two_port_terms(network)
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
 def mu_min(network):
     return float(np.min(mu_values(network)))
+
+
+def delta_values(network):
+    """|S11 S22 - S12 S21| of a 2-port at every frequency."""
+    return np.abs(_two_port_terms(network)[4])
+
+
+def rollett_k(network):
+    """Rollett's K of a 2-port at every frequency.
+
+    A unilateral point (S12 S21 = 0) reads as infinite, with the sign of the numerator.
+    """
+    s11, s12, s21, s22, delta = _two_port_terms(network)
+    numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
+    product = np.abs(s12 * s21)
+    bilateral = product > 0
+    k = np.copysign(np.inf, numerator)
+    k[bilateral] = numerator[bilateral] / (2 * product[bilateral])
+    return k
+
+
+def stability_figures(network):
+    """Least mu with K and |Delta| at its frequency, and the extremes of K, |Delta|, |S11| and |S22|."""
+    mu = mu_values(network)
+    k = rollett_k(network)
+    delta = delta_values(network)
+    s11 = np.abs(network.s[:, 0, 0])
+    s22 = np.abs(network.s[:, 1, 1])
+    freq = network.f
+    at_mu = int(np.argmin(mu))
+    at_k = int(np.argmin(k))
+    at_delta = int(np.argmax(delta))
+    at_s11 = int(np.argmax(s11))
+    at_s22 = int(np.argmax(s22))
+    return {
+        "mu": float(mu[at_mu]),
+        "mu_hz": float(freq[at_mu]),
+        "k_at_mu": float(k[at_mu]),
+        "delta_at_mu": float(delta[at_mu]),
+        "k_min": float(k[at_k]),
+        "k_min_hz": float(freq[at_k]),
+        "delta_max": float(delta[at_delta]),
+        "delta_max_hz": float(freq[at_delta]),
+        "s11_max": float(s11[at_s11]),
+        "s11_max_hz": float(freq[at_s11]),
+        "s22_max": float(s22[at_s22]),
+        "s22_max_hz": float(freq[at_s22]),
+    }
 
 
 # LINEARITY

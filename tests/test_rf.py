@@ -302,6 +302,117 @@ def test_mu_min_takes_the_least_in_both_orders():
     assert expected < 4.0
 
 
+def test_k_and_delta_of_a_matched_attenuator():
+    loss = 0.5
+    network = _network([[0, loss], [loss, 0]])
+    assert rf.rollett_k(network) == pytest.approx(np.full(2, (1 + loss**4) / (2 * loss**2)))
+    assert rf.delta_values(network) == pytest.approx(np.full(2, loss**2))
+
+
+def test_k_and_delta_of_a_known_active_two_port():
+    network = _network([[0.5, 0.1], [2.0, 0.3]])
+    # Delta = 0.15 - 0.2, so K = (1 - 0.25 - 0.09 + 0.0025) / (2 * 0.2)
+    assert rf.delta_values(network) == pytest.approx(np.full(2, 0.05))
+    assert rf.rollett_k(network) == pytest.approx(np.full(2, 1.65625))
+
+
+def test_unilateral_amplifier():
+    s11, s21, s22 = 0.6 - 0.2j, 3.0, 0.4 + 0.3j
+    network = _network([[s11, 0], [s21, s22]])
+    assert np.all(np.isposinf(rf.rollett_k(network)))
+    assert rf.delta_values(network) == pytest.approx(np.full(2, abs(s11 * s22)))
+    assert rf.mu_values(network) == pytest.approx(np.full(2, 1 / abs(s22)))
+    # a reflection gain at the input makes the numerator negative
+    active = _network([[1.2, 0], [s21, s22]])
+    assert np.all(np.isneginf(rf.rollett_k(active)))
+    assert np.all(rf.mu_values(active) < 0)
+
+
+def test_stability_figures_pick_the_worst_in_both_orders():
+    attenuator = [[0, 0.5], [0.5, 0]]  # mu 4, K 2.125, |Delta| 0.25
+    active = [[0.5, 0.1], [2.0, 0.3]]  # K 1.65625, |Delta| 0.05
+    expected_mu = rf.mu_min(_network(active))
+    for order in ((attenuator, active), (active, attenuator)):
+        figures = rf.stability_figures(_network(np.array(order, dtype=complex)))
+        active_hz = 1.5e9 if order[0] is active else 1.6e9
+        attenuator_hz = 3.1e9 - active_hz
+        assert figures["mu"] == pytest.approx(expected_mu)
+        assert figures["mu_hz"] == active_hz
+        assert figures["k_at_mu"] == pytest.approx(1.65625)
+        assert figures["delta_at_mu"] == pytest.approx(0.05)
+        assert figures["k_min"] == pytest.approx(1.65625)
+        assert figures["k_min_hz"] == active_hz
+        assert figures["delta_max"] == pytest.approx(0.25)
+        assert figures["delta_max_hz"] == attenuator_hz
+        assert figures["s11_max"] == pytest.approx(0.5)
+        assert figures["s11_max_hz"] == active_hz
+        assert figures["s22_max"] == pytest.approx(0.3)
+
+
+def test_stability_figures_refuse_bad_input():
+    with pytest.raises(ValueError, match="NaN"):
+        rf.stability_figures(_network([[np.nan, 0.1], [2.0, 0.3]]))
+    with pytest.raises(ValueError, match="2-port"):
+        rf.rollett_k(_network(np.zeros((4, 4))))
+    with pytest.raises(ValueError, match="2-port"):
+        rf.delta_values(_network(np.zeros((3, 3))))
+
+
+# RENORMALISATION
+
+def test_series_resistor_between_10_kohm_ports_renormalised_to_50_ohm(cases, tmp_path):
+    network = rf.network_from_sp(run_batch(cases / "sp_series_r_10k.sp", tmp_path), z0=10e3)
+    assert network.s[:, 0, 0] == pytest.approx(np.full(3, 30 / 20030), abs=1e-9)
+
+    # 30 ohm in series between 50 ohm ports, written out by hand
+    expected = np.array([[30 / 130, 100 / 130], [100 / 130, 30 / 130]])
+    converted = rf.renormalized(network)
+    assert converted.z0 == pytest.approx(np.full((3, 2), 50.0))
+    for index in range(3):
+        assert converted.s[index] == pytest.approx(expected, abs=1e-9)
+    # the original keeps its own reference
+    assert network.z0 == pytest.approx(np.full((3, 2), 10e3))
+
+
+def test_mixed_port_impedances_renormalised_before_the_mixed_mode_split(cases, tmp_path):
+    network = rf.network_from_sp(
+        run_batch(cases / "sp_through_pair.sp", tmp_path), z0=np.array([50.0, 50.0, 10e3, 10e3])
+    )
+    dd, cc = rf.differential_and_common(rf.renormalized(network))
+    # 60 ohm in series between 100 ohm differential ports, and 15 ohm between 25 ohm common ports
+    assert dd.s[:, 0, 0] == pytest.approx(np.full(3, 60 / 260), abs=1e-9)
+    assert dd.s[:, 1, 0] == pytest.approx(np.full(3, 200 / 260), abs=1e-9)
+    assert cc.s[:, 0, 0] == pytest.approx(np.full(3, 15 / 65), abs=1e-9)
+    assert cc.s[:, 1, 0] == pytest.approx(np.full(3, 50 / 65), abs=1e-9)
+    # a series resistor sits on the edge whatever the reference, since an open load reflects fully
+    for mode in (dd, cc):
+        assert rf.mu_values(mode) == pytest.approx(np.ones(3), abs=1e-9)
+        assert rf.rollett_k(mode) == pytest.approx(np.ones(3), abs=1e-9)
+
+
+def test_renormalised_agrees_with_skrf_where_a_z_matrix_exists():
+    # a tee of 20 + j30 and 20 - j10 ohm arms over a 100 ohm shunt, between a 10 kohm and a 50 ohm port
+    freq = np.array([1e9, 3e9, 5e9])
+    z = np.array([[[120 + 30j, 100], [100, 120 - 10j]]] * 3)
+    old = np.tile([10e3, 50.0], (3, 1))
+    s = skrf.network.z2s(z, z0=old)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=old)
+    reference = network.copy()
+    reference.renormalize(50.0)
+    assert rf.renormalized(network).s == pytest.approx(reference.s, abs=1e-12)
+    assert rf.renormalized(network).s == pytest.approx(skrf.network.z2s(z, z0=np.full((3, 2), 50.0)), abs=1e-12)
+
+
+def test_renormalised_refuses_bad_input():
+    network = _network([[0, 0.5], [0.5, 0]])
+    for bad in (0.0, -50.0, np.nan):
+        with pytest.raises(ValueError, match="reference impedance"):
+            rf.renormalized(network, bad)
+    garbled = _network([[0, np.inf], [0.5, 0]])
+    with pytest.raises(ValueError, match="NaN or infinite"):
+        rf.renormalized(garbled)
+
+
 def test_mixed_mode_two_ports_of_a_balanced_four_port():
     # Two ideal through lines (in p to out p, in n to out n) pass both modes
     s = np.zeros((4, 4))

@@ -7,11 +7,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
-from lofnoise.rf import differential_and_common, mu_values, network_from_sp  # noqa: E402
+from lofnoise.rf import Z0, differential_and_common, network_from_sp, renormalized, stability_figures  # noqa: E402
 
-CODES = (0, 15)
-PORT_Z0 = np.array([50.0, 50.0, 10e3, 10e3])  # as in benches/stability.sp
+# as run by benches/stability.sp
+CODES = tuple(range(16))
+SOURCE_PADS_FF = (100, 150, 200, 250)
+PORT_Z0 = np.array([50.0, 50.0, 10e3, 10e3])
 SWEEP = (50e6, 10e9)
+MODES = {"dd": "differential", "cc": "common"}
 
 
 def run_dir():
@@ -21,8 +24,30 @@ def run_dir():
     return Path(folder)
 
 
-def load_network(path):
+def record_name(pad, code):
+    return f"stability_pad{pad}_mc{code}.dat"
+
+
+def constant(vectors, name, path):
+    if name not in vectors:
+        raise SimulationError(f"{path.name} has no {name} column")
+    values = np.real(vectors[name])
+    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
+        raise SimulationError(f"{path.name}: {name} is not constant")
+    return float(values[0])
+
+
+def load_network(path, pad, code):
+    """The record's 4-port with every port referred to 50 ohm, after checking what it was run at."""
     vectors = read_wrdata(path)
+    for name in ("cpad_src_ff", "cpad_src_n_ff"):
+        held = constant(vectors, name, path)
+        if abs(held - pad) > 1e-6 * pad:
+            raise SimulationError(f"{path.name} was run with {name} at {held:.6g} fF, not {pad} fF")
+    held = constant(vectors, "mc_code", path)
+    if abs(held - code) > 1e-6:
+        raise SimulationError(f"{path.name} was run at match code {held:.6g}, not {code}")
+
     network = network_from_sp(vectors, z0=PORT_Z0)
     if network.nports != 4:
         raise SimulationError(f"{path.name} holds a {network.nports}-port, expected 4 ports")
@@ -31,32 +56,69 @@ def load_network(path):
         raise SimulationError(
             f"{path.name} covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {SWEEP[0]:.4g} to {SWEEP[1]:.4g} Hz"
         )
-    return network
+    return renormalized(network, Z0)
 
 
-def least_mu(network):
-    mu = mu_values(network)
-    index = int(np.argmin(mu))
-    return float(mu[index]), float(network.f[index])
+def case_figures(network):
+    differential, common = differential_and_common(network)
+    return {"dd": stability_figures(differential), "cc": stability_figures(common)}
+
+
+def least_case(results):
+    """Key of the case with the least mu; the first such case on a tie."""
+    if not results:
+        raise SimulationError("no stability case was read")
+    return min(results, key=lambda key: results[key]["mu"])
+
+
+def table(results):
+    columns = ("mu", "mu_hz", "k_at_mu", "delta_at_mu", "k_min", "k_min_hz", "delta_max", "delta_max_hz",
+               "s11_max", "s11_max_hz", "s22_max", "s22_max_hz")
+    heading = [name.replace("_hz", "_ghz") for name in columns]
+    lines = ["  ".join(["mode", "mc", "cpad_src_ff"] + heading)]
+    for (mode, pad, code), figures in sorted(results.items()):
+        values = [figures[name] / 1e9 if name.endswith("_hz") else figures[name] for name in columns]
+        lines.append("  ".join([mode, f"{code:2d}", f"{pad:3d}"] + [f"{value:.5g}" for value in values]))
+    return lines
 
 
 def main():
     folder = run_dir()
     results = {}
-    for code in CODES:
-        network = load_network(folder / f"stability_mc{code}.dat")
-        differential, common = differential_and_common(network)
-        results[f"dd_mc{code}"] = least_mu(differential)
-        results[f"cc_mc{code}"] = least_mu(common)
+    for pad in SOURCE_PADS_FF:
+        for code in CODES:
+            network = load_network(folder / record_name(pad, code), pad, code)
+            for mode, figures in case_figures(network).items():
+                results[(mode, pad, code)] = figures
 
-    for case, (mu, freq) in results.items():
-        print(f"mu_{case} = {mu:.6g}")
-        print(f"least mu of {case} at {freq / 1e9:.4g} GHz")
+    print("every port renormalised to 50 ohm, mixed mode referred to 100 ohm (dd) and 25 ohm (cc)")
+    for line in table(results):
+        print(line)
 
-    worst = min(results, key=lambda case: results[case][0])
-    print(f"least mu over all cases in {worst}")
-    print(f"mu_min = {results[worst][0]:.6g}")
+    # Where a mode is nearly unilateral, mu reads about +-1/|S22| and its sign follows
+    # 1 - |S11|^2, so the largest |S11| shows a margin that mu does not.
+    for mode in MODES:
+        cases = {key: value for key, value in results.items() if key[0] == mode}
+        print(f"mu_{mode}_min = {results[least_case(cases)]['mu']:.6g}")
+        print(f"k_{mode}_min = {min(value['k_min'] for value in cases.values()):.6g}")
+        print(f"delta_{mode}_max = {max(value['delta_max'] for value in cases.values()):.6g}")
+        print(f"s11_{mode}_max = {max(value['s11_max'] for value in cases.values()):.6g}")
+    unstable = sum(1 for value in results.values() if value["mu"] < 1)
+    print(f"cases with mu below 1: {unstable} of {len(results)}")
 
+    worst = least_case(results)
+    mode, pad, code = worst
+    figures = results[worst]
+    print(
+        f"least mu in the {MODES[mode]} mode at mc {code}, source pads {pad} fF, "
+        f"{figures['mu_hz'] / 1e9:.4g} GHz"
+    )
+    print(f"mu_min_mc = {code}")
+    print(f"mu_min_cpad_src_ff = {pad}")
+    print(f"mu_min_ghz = {figures['mu_hz'] / 1e9:.6g}")
+    print(f"k_at_mu_min = {figures['k_at_mu']:.6g}")
+    print(f"delta_at_mu_min = {figures['delta_at_mu']:.6g}")
+    print(f"mu_min = {figures['mu']:.6g}")
 
 if __name__ == "__main__":
     try:

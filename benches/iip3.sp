@@ -5,7 +5,7 @@ iip3: two tones at 1570 and 1580 MHz into the differential input, mc 8, bc 3
 * TWO-TONE SOURCE
 * ptone is the available power of each tone from the 100 ohm differential source, so its
 * open-circuit amplitude is sqrt(8 R P).
-.param ptone=-30 f1=1570e6 f2=1580e6
+.param ptone=-50 f1=1570e6 f2=1580e6
 .param atone={sqrt(8*100*1e-3*pow(10, ptone/10))}
 vtone1 vin tone_mid dc 0 ac 1 sin(0 {atone} {f1})
 vtone2 tone_mid 0 dc 0 sin(0 {atone} {f2})
@@ -16,7 +16,14 @@ rsrc_n bal_n port_n 50
 
 .csparam tone_dbm={ptone} tone1_hz={f1} tone2_hz={f2}
 
+* SOLVER
+* At -50 dBm the products sit 90 dB below the tones. With reltol 1e-5 and a 10 ps ceiling the
+* solver cuts some steps, and interpolating those onto the 10 ps grid moves IM3 by about 3 dB
+* at -40 dBm. A 4 ps ceiling keeps every step at 4 ps, so linearize only resamples a uniform grid.
+.options reltol=1e-5
+
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
@@ -29,19 +36,23 @@ wrdata iip3_gain.dat gain
 * TWO TONES
 * en is high from the start, so the operating point is settled. The first 200 ns let the input
 * and tank networks ring out, and the last 200 ns are two whole periods of the 10 MHz spacing.
-* Two levels 10 dB apart let the post check the 1:1 and 3:1 slopes before it trusts an intercept.
-foreach level -30 -20
+* The two levels sit below the partial IM3 cancellation near -30 dBm, and 10 dB apart let the
+* post check the 1:1 and 3:1 slopes before it trusts an intercept.
+foreach level -50 -40
   alterparam ptone=$level
   reset
   save v(mg_p) v(mg_n)
-  tran 10p 400n 200n 10p
+  tran 4p 400n 200n 4p
+  let raw_points = length(time)
+  set raw_points = "$&raw_points"
   linearize v(mg_p) v(mg_n)
   let vdiff = v(mg_p) - v(mg_n)
-  * the stimulus goes with the record as constant columns, so the post needs no copy of it
+  * the stimulus and the solver's own point count go with the record as constant columns
   let ptone_dbm = 0*vdiff + tone_dbm
   let f1_hz = 0*vdiff + tone1_hz
   let f2_hz = 0*vdiff + tone2_hz
-  wrdata iip3_tran_at{$level}.dat vdiff ptone_dbm f1_hz f2_hz
+  let tran_points = 0*vdiff + $raw_points
+  wrdata iip3_tran_at{$level}.dat vdiff ptone_dbm f1_hz f2_hz tran_points
 end
 
 quit 0

@@ -13,7 +13,8 @@ R_SOURCE = 100.0  # differential source of benches/iip3.sp
 R_LOAD = 100.0  # reference for tone powers at the mixer gates; it cancels in the referral
 MAX_COMPRESSION_DB = 1.0
 MIN_FLOOR_MARGIN_DB = 20.0
-LEVELS = (-30, -20)  # dBm per tone, as run by benches/iip3.sp
+LEVELS = (-50, -40)  # dBm per tone, as run by benches/iip3.sp
+FLOOR_BINS = 10  # half-spacing bins on each side of the tones
 FUNDAMENTAL_SLOPE = (0.9, 1.1)
 IM3_SLOPE = (2.5, 3.5)
 
@@ -80,7 +81,14 @@ def two_tone_point(path, gain_path):
     spacing = f2 - f1
     tones = {"low": 2 * f1 - f2, "f1": f1, "f2": f2, "high": 2 * f2 - f1}
 
-    time, vdiff, periods = settled_window(np.real(vectors["time"]), np.real(vectors["vdiff"]), spacing)
+    record_time = np.real(vectors["time"])
+    solver_points = constant(vectors, "tran_points", path)
+    if solver_points != record_time.size:
+        raise SimulationError(
+            f"{path.name}: the transient took {solver_points:.0f} points where the record holds "
+            f"{record_time.size}, so the solver cut its step and the record is interpolated"
+        )
+    time, vdiff, periods = settled_window(record_time, np.real(vectors["vdiff"]), spacing)
     gain = transducer_gain_db(gain_path, tones.values())
     out = {name: tone_power_dbm(time, vdiff, freq, r_load=R_LOAD) for name, freq in tones.items()}
     referred = {name: out[name] - gain[freq] for name, freq in tones.items()}
@@ -92,8 +100,7 @@ def two_tone_point(path, gain_path):
             "so the point is not weak enough"
         )
 
-    # Half-spacing bins carry no product of the two tones, so they show the numerical floor.
-    floor = max(tone_power_dbm(time, vdiff, freq, r_load=R_LOAD) for freq in (f1 - spacing / 2, f2 + spacing / 2))
+    floor = record_floor_dbm(time, vdiff, f1, spacing)
     margin = min(out["low"], out["high"]) - floor
     if margin < MIN_FLOOR_MARGIN_DB:
         raise SimulationError(
@@ -111,6 +118,12 @@ def two_tone_point(path, gain_path):
         "iip3_low": iip3_dbm(p_tone, referred["f1"], referred["low"]),
         "iip3_high": iip3_dbm(p_tone, referred["f2"], referred["high"]),
     }
+
+
+def record_floor_dbm(time, voltage, f1, spacing):
+    """Largest tone power in the half-spacing bins around the tones, which carry no product of them."""
+    offsets = np.arange(-FLOOR_BINS, FLOOR_BINS + 1) + 0.5
+    return max(tone_power_dbm(time, voltage, f1 + offset * spacing, r_load=R_LOAD) for offset in offsets)
 
 
 def slopes(weak, strong):

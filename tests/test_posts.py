@@ -20,6 +20,15 @@ def load(name):
     return module
 
 
+def printed(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
 iip3_post = load("iip3_post")
 
 
@@ -28,14 +37,14 @@ def point(level, fundamental, im3):
 
 
 def test_slopes_of_an_ideal_cubic():
-    change = iip3_post.slopes(point(-30, -15, -75), point(-20, -5, -45))
+    change = iip3_post.slopes(point(-50, -25, -115), point(-40, -15, -85))
     assert change["f1"] == pytest.approx(1.0)
     assert change["low"] == pytest.approx(3.0)
 
 
 def test_slopes_refuse_levels_out_of_order():
     with pytest.raises(SimulationError, match="rising order"):
-        iip3_post.slopes(point(-20, -5, -45), point(-30, -15, -75))
+        iip3_post.slopes(point(-40, -15, -85), point(-50, -25, -115))
 
 
 def test_settled_window_keeps_whole_periods_of_the_spacing():
@@ -50,6 +59,132 @@ def test_settled_window_refuses_a_non_uniform_record():
     time = np.array([0.0, 1e-9, 2e-9, 4e-9, 5e-9, 6e-9])
     with pytest.raises(SimulationError, match="uniformly"):
         iip3_post.settled_window(time, np.zeros_like(time), 10e6)
+
+
+# IIP3 POST
+
+TONES = (1570e6, 1580e6)
+GAIN = 8.0
+IIP3_DBM = -5.0
+# a memoryless cubic g (u + a3 u^3) has its intercept where u^2 = 4 / (3 a3), and the post's
+# EMF amplitude for P dBm per tone is sqrt(0.8 * 10^(P / 10))
+CUBIC = 4 / (3 * 0.8 * 10 ** (IIP3_DBM / 10))
+
+
+def write_two_tone(folder, level, step=40e-12, cubic=CUBIC, points=None, floor=0.0, garble=False):
+    time = np.arange(200e-9, 400e-9 + step / 2, step)
+    amplitude = np.sqrt(0.8 * 10 ** (level / 10))
+    emf = amplitude * (np.sin(2 * np.pi * TONES[0] * time) + np.sin(2 * np.pi * TONES[1] * time))
+    vdiff = GAIN * (emf + cubic * emf**3)
+    # an unwanted tone in a half-spacing bin stands for the record's numerical floor
+    vdiff = vdiff + floor * np.sin(2 * np.pi * (TONES[0] - 25e6) * time)
+    count = time.size if points is None else points
+    lines = ["time vdiff ptone_dbm f1_hz f2_hz tran_points"]
+    for moment, value in zip(time, vdiff):
+        lines.append(f"{moment:.15e} {value:.15e} {level:.6e} {TONES[0]:.6e} {TONES[1]:.6e} {count:.6e}")
+    if garble:
+        lines[5] = lines[5] + " 1.0"
+    (folder / f"iip3_tran_at{level}.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_gain(folder, gain=GAIN):
+    lines = ["frequency gain gain"]
+    for frequency in (1560e6, 1570e6, 1580e6, 1590e6):
+        lines.append(f"{frequency:.9e} {gain:.9e} 0.0")
+    (folder / "iip3_gain.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_iip3_run(folder, **options):
+    write_gain(folder)
+    for level in iip3_post.LEVELS:
+        write_two_tone(folder, level, **options)
+
+
+def test_iip3_post_reads_the_intercept_of_a_known_cubic(tmp_path, monkeypatch, capsys):
+    write_iip3_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    iip3_post.main()
+    values = printed(capsys.readouterr().out)
+    # the cubic also lifts each fundamental by 9/4 a3 u^2, under 0.01 dB at -40 dBm
+    assert values["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.01)
+    assert values["iip3_low_dbm_at_m50"] == pytest.approx(IIP3_DBM, abs=0.01)
+    assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
+    assert values["slope_f1"] == pytest.approx(1.0, abs=0.01)
+    assert values["gain_f1_db"] == pytest.approx(20 * np.log10(GAIN) + 10 * np.log10(4), abs=1e-6)
+
+
+def test_iip3_post_refuses_a_record_the_solver_interpolated(tmp_path, monkeypatch):
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -40, points=5120)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="cut its step"):
+        iip3_post.main()
+
+
+def im3_volts(level, cubic=CUBIC):
+    return GAIN * 0.75 * cubic * (0.8 * 10 ** (level / 10)) ** 1.5
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.09, True), (0.11, False)])
+def test_iip3_post_holds_im3_20_db_above_the_floor(tmp_path, monkeypatch, ratio, passes):
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -50, floor=ratio * im3_volts(-50))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if passes:
+        iip3_post.main()
+    else:
+        with pytest.raises(SimulationError, match="within 20 dB of the record floor"):
+            iip3_post.main()
+
+
+def test_iip3_post_refuses_a_linear_record(tmp_path, monkeypatch):
+    # with no cubic term the products are the floor itself
+    write_iip3_run(tmp_path, cubic=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="record floor"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_a_compressed_point(tmp_path, monkeypatch):
+    # an intercept at -30 dBm with a compressive cubic takes about 3 dB off at -40 dBm
+    write_iip3_run(tmp_path, cubic=-4 / (3 * 0.8 * 10 ** (-30 / 10)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="not weak enough"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_a_product_that_does_not_rise_3_to_1(tmp_path, monkeypatch):
+    # three times the cubic at -50 dBm alone lifts that IM3 by 9.5 dB, so it rises about 2 dB per dB
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -50, cubic=3 * CUBIC)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="not near 3"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_iip3_run(tmp_path)
+    (tmp_path / "iip3_tran_at-50.dat").unlink()
+    with pytest.raises(SimulationError, match="not written"):
+        iip3_post.main()
+    write_two_tone(tmp_path, -50, garble=True)
+    with pytest.raises(SimulationError, match="unparsed line"):
+        iip3_post.main()
+    write_two_tone(tmp_path, -50)
+    (tmp_path / "iip3_gain.dat").write_text("frequency gain gain\n")
+    with pytest.raises(SimulationError, match="no data rows"):
+        iip3_post.main()
+
+
+def test_record_floor_sees_every_half_spacing_bin(tmp_path):
+    step = 40e-12
+    time = np.arange(0, 200e-9 - step / 2, step)
+    quiet = np.sin(2 * np.pi * TONES[0] * time)
+    for offset in (-9.5, -0.5, 1.5, 10.5):
+        spur = 1e-6 * np.sin(2 * np.pi * (TONES[0] + offset * 10e6) * time)
+        floor = iip3_post.record_floor_dbm(time, quiet + spur, TONES[0], 10e6)
+        assert floor == pytest.approx(10 * np.log10(1e-12 / 200 / 1e-3), abs=0.01)
 
 
 # STABILITY POST
@@ -94,15 +229,6 @@ def write_all(folder, unstable=None):
         for code in stability_post.CODES:
             s = unstable.get((pad, code), four_port()) if unstable else four_port()
             write_record(folder / stability_post.record_name(pad, code), s, pad, code)
-
-
-def printed(output):
-    values = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return values
 
 
 def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatch, capsys):

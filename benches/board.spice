@@ -73,8 +73,15 @@ xdut in_p in_n src_p src_n ld_p ld_n rf_out_p rf_out_n iref isense en
 + mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss lofnoise_lna
 
 * REFERENCE CURRENT
-iiref 0 iref {iref}
-riref iref 0 1meg
+* The tester sources iref from a pfet mirror on its own supply, so the pin can never rise above
+* vdd, and that supply stays out of the macro's power. The reference sink is {iref} with about
+* 0.1 V of compliance, as a tester's current DAC has, so the mirror gate never goes below vss
+* while the supply ramps. viref reads the pin current.
+vref_supply vdd_ref 0 {vdd}
+bref ref_gate 0 i={iref}*tanh(max(v(ref_gate), 0)/50m)
+xref_diode ref_gate ref_gate vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 l=4 w=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+xref_out iref_out ref_gate vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 l=4 w=200 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+viref iref_out iref 0
 
 * SENSE PIN
 * held at vdd by the tester while trimming, tied low in use

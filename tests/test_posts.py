@@ -322,3 +322,97 @@ def test_stability_post_exits_non_zero_without_records(tmp_path):
     assert completed.returncode == 1
     assert "error: stability post" in completed.stderr
     assert "mu_min" not in completed.stdout
+
+
+# POWER-UP POST
+
+powerup_post = load("powerup_post")
+
+RAMP_S = 1e-6
+TONE_S = 1.6e-6
+
+
+def powerup_record(pair_final=4e-3, settle_s=0.8e-6, drift=0.0, gain=4.0, stop=1.9e-6, iref=100e-6):
+    coarse = np.arange(0, TONE_S, 10e-9)
+    fine = np.arange(TONE_S, stop, 25e-12)
+    time = np.concatenate((coarse, fine))
+    vdd = 1.8 * np.clip(time / RAMP_S, 0, 1)
+    pair = pair_final * np.clip((time - 0.5 * settle_s) / (0.5 * settle_s), 0, 1.05)
+    pair = np.where(time > settle_s, pair_final * (1 + drift * (time - settle_s) / (TONE_S - settle_s)), pair)
+    tone = np.where(time >= TONE_S, np.sin(2 * np.pi * powerup_post.TONE_HZ * time), 0.0)
+    return {
+        "time": time,
+        "vout": gain * 1e-3 * tone,
+        "vpin": 1e-3 * tone,
+        "pair": pair,
+        "iref_pin": np.full(time.size, 0.995 * iref),
+        "vdd_pin": vdd,
+        "vdd_tester": vdd,
+        "iref_v": np.minimum(vdd, 0.9),
+        "ramp_end_s": np.full(time.size, RAMP_S),
+        "tone_start_s": np.full(time.size, TONE_S),
+    }
+
+
+def write_powerup(folder, record, drop=None, garble=False):
+    names = ["time"] + [name for name in powerup_post.COLUMNS if name != drop]
+    lines = [" ".join(names)]
+    for index in range(record["time"].size):
+        lines.append(" ".join(f"{record[name][index]:.15e}" for name in names))
+    if garble:
+        lines[3] = lines[3].replace(" ", "  x ", 1)
+    (folder / "powerup_wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_powerup_figures_of_a_known_start(tmp_path, monkeypatch, capsys):
+    write_powerup(tmp_path, powerup_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    powerup_post.main()
+    values = printed(capsys.readouterr().out)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-3)
+    assert values["pair_ma"] == pytest.approx(4.0)
+    # the pair rises linearly from 0.4 to 0.8 us, so it enters 2% of its final value at 0.792 us
+    assert values["pair_settle_us"] == pytest.approx(0.792, abs=0.011)
+    assert values["iref_pin_error_pct"] == pytest.approx(-0.5)
+    assert values["iref_pin_max_v"] == pytest.approx(0.9)
+    assert values["iref_over_vdd_mv"] == pytest.approx(0.0)
+    assert values["ramp_us"] == pytest.approx(1.0)
+
+
+def test_powerup_refuses_a_macro_that_did_not_start():
+    with pytest.raises(SimulationError, match="did not start"):
+        powerup_post.figures(powerup_record(pair_final=-1e-9), 100e-6)
+
+
+def test_powerup_refuses_a_pair_current_still_moving():
+    with pytest.raises(SimulationError, match="still moves"):
+        powerup_post.figures(powerup_record(drift=0.02), 100e-6)
+
+
+def test_powerup_refuses_a_short_record():
+    with pytest.raises(SimulationError, match="before the gain window"):
+        powerup_post.figures(powerup_record(stop=1.75e-6), 100e-6)
+
+
+def test_powerup_refuses_a_record_that_never_left_its_band():
+    record = powerup_record()
+    record["pair"] = np.full(record["time"].size, 4e-3)
+    with pytest.raises(SimulationError, match="holds no ramp"):
+        powerup_post.figures(record, 100e-6)
+
+
+def test_powerup_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    with pytest.raises(SimulationError, match="not written"):
+        powerup_post.main()
+    write_powerup(tmp_path, powerup_record(), drop="iref_v")
+    with pytest.raises(SimulationError, match="lacks iref_v"):
+        powerup_post.main()
+    write_powerup(tmp_path, powerup_record(), garble=True)
+    with pytest.raises(SimulationError, match="unparsed line"):
+        powerup_post.main()
+    monkeypatch.delenv("SIGNOFF_IREF")
+    with pytest.raises(SimulationError, match="SIGNOFF_IREF"):
+        powerup_post.main()

@@ -1,0 +1,114 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
+from lofnoise.wave import tone_gain_db  # noqa: E402
+
+TONE_HZ = 1575e6
+FINAL_WINDOW_S = 0.5e-6  # before the tone starts
+FINAL_DRIFT_PCT = 0.5
+SETTLE_PCT = 2.0
+WINDOW_DELAY_S = 200e-9
+WINDOW_PERIODS = 150
+COLUMNS = ("vout", "vpin", "pair", "iref_pin", "vdd_pin", "vdd_tester", "iref_v", "ramp_end_s", "tone_start_s")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def constant(vectors, name):
+    values = np.real(vectors[name])
+    if np.ptp(values) > 1e-9 * max(1e-6, abs(values[0])):
+        raise SimulationError(f"powerup_wave.txt: {name} is not constant")
+    return float(values[0])
+
+
+def read_record(path):
+    wave = read_wrdata(path)
+    missing = [name for name in ("time",) + COLUMNS if name not in wave]
+    if missing:
+        raise SimulationError(f"{path.name} lacks {', '.join(missing)}")
+    record = {name: np.real(wave[name]) for name in ("time",) + COLUMNS}
+    if not all(np.all(np.isfinite(values)) for values in record.values()):
+        raise SimulationError(f"{path.name} holds non-finite values")
+    if np.any(np.diff(record["time"]) <= 0):
+        raise SimulationError(f"{path.name}: time does not rise")
+    return record
+
+
+def figures(record, iref):
+    time = record["time"]
+    ramp_end = constant(record, "ramp_end_s")
+    tone_start = constant(record, "tone_start_s")
+    if not 0 < ramp_end < tone_start - FINAL_WINDOW_S:
+        raise SimulationError(f"the tone at {tone_start:.3g} s leaves no quiet window after the ramp to {ramp_end:.3g} s")
+    window_start = tone_start + WINDOW_DELAY_S
+    if time[-1] < window_start + WINDOW_PERIODS / TONE_HZ:
+        raise SimulationError(f"the record ends at {time[-1]:.4g} s, before the gain window closes")
+
+    quiet = (time >= tone_start - FINAL_WINDOW_S) & (time < tone_start)
+    if np.count_nonzero(quiet) < 10:
+        raise SimulationError("the quiet window before the tone holds too few points")
+    pair = record["pair"]
+    final = float(np.mean(pair[quiet]))
+    if final <= 0:
+        raise SimulationError(f"the pair carries {final * 1e3:.4g} mA after the ramp, so the macro did not start")
+    drift = 100 * np.ptp(pair[quiet]) / final
+    if drift > FINAL_DRIFT_PCT:
+        raise SimulationError(f"the pair current still moves {drift:.2f}% in the quiet window, so it has no final value")
+
+    # settled from the first point after which the pair stays within the band until the tone
+    before_tone = time < tone_start
+    outside = np.nonzero(before_tone & (np.abs(pair - final) > SETTLE_PCT / 100 * final))[0]
+    if outside.size == 0:
+        raise SimulationError("the pair current is never outside its band, so the record holds no ramp")
+    settled_at = time[outside[-1] + 1]
+    at_ramp_end = float(np.interp(ramp_end, time, pair))
+
+    return {
+        "pair_ma": 1e3 * final,
+        "pair_settle_us": 1e6 * settled_at,
+        "pair_at_ramp_end_pct": 100 * (at_ramp_end - final) / final,
+        "iref_pin_max_v": float(np.max(record["iref_v"])),
+        "iref_over_vdd_mv": 1e3 * float(np.max(record["iref_v"] - record["vdd_pin"])),
+        "iref_over_tester_mv": 1e3 * float(np.max(record["iref_v"] - record["vdd_tester"])),
+        "iref_pin_error_pct": 100 * (float(np.mean(record["iref_pin"][quiet])) - iref) / iref,
+        "vdd_v": float(np.mean(record["vdd_pin"][quiet])),
+        "ramp_us": 1e6 * ramp_end,
+        "gain_db": tone_gain_db(time, record["vout"], record["vpin"], TONE_HZ, window_start, WINDOW_PERIODS),
+    }
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    iref = float(environment("SIGNOFF_IREF"))
+    if not iref > 0:
+        raise SimulationError(f"SIGNOFF_IREF is {iref}")
+    values = figures(read_record(folder / "powerup_wave.txt"), iref)
+    print(f"ramp_us = {values['ramp_us']:.4g}")
+    print(f"vdd_v = {values['vdd_v']:.4f}")
+    print(f"pair_ma = {values['pair_ma']:.4f}")
+    print(f"pair_settle_us = {values['pair_settle_us']:.3f}")
+    print(f"pair_at_ramp_end_pct = {values['pair_at_ramp_end_pct']:.3f}")
+    print(f"iref_pin_error_pct = {values['iref_pin_error_pct']:.3f}")
+    print(f"iref_pin_max_v = {values['iref_pin_max_v']:.4f}")
+    print(f"iref_over_vdd_mv = {values['iref_over_vdd_mv']:.4g}")
+    print(f"iref_over_tester_mv = {values['iref_over_tester_mv']:.4g}")
+    print(f"gain_db = {values['gain_db']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"error: powerup post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -18,8 +18,9 @@ rsrc_n bal_n port_n 50
 
 * SOLVER
 * At -50 dBm the products sit 90 dB below the tones. With reltol 1e-5 and a 10 ps ceiling the
-* solver cuts some steps, and interpolating those onto the 10 ps grid moves IM3 by about 3 dB
-* at -40 dBm. A 4 ps ceiling keeps every step at 4 ps, so linearize only resamples a uniform grid.
+* solver cuts about 700 of its steps, and linearize then interpolates them onto the 10 ps grid,
+* which moved IM3 by 2.9 dB at -40 dBm (tt, schematic). A 4 ps ceiling keeps every step at 4 ps,
+* so linearize only resamples a uniform grid, and the post refuses a record where it did not.
 .options reltol=1e-5
 
 .control

@@ -1,8 +1,12 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from lofnoise.ngspice import SimulationError
 
@@ -16,6 +20,15 @@ def load(name):
     return module
 
 
+def printed(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
 iip3_post = load("iip3_post")
 
 
@@ -24,14 +37,14 @@ def point(level, fundamental, im3):
 
 
 def test_slopes_of_an_ideal_cubic():
-    change = iip3_post.slopes(point(-30, -15, -75), point(-20, -5, -45))
+    change = iip3_post.slopes(point(-50, -25, -115), point(-40, -15, -85))
     assert change["f1"] == pytest.approx(1.0)
     assert change["low"] == pytest.approx(3.0)
 
 
 def test_slopes_refuse_levels_out_of_order():
     with pytest.raises(SimulationError, match="rising order"):
-        iip3_post.slopes(point(-20, -5, -45), point(-30, -15, -75))
+        iip3_post.slopes(point(-40, -15, -85), point(-50, -25, -115))
 
 
 def test_settled_window_keeps_whole_periods_of_the_spacing():
@@ -46,3 +59,360 @@ def test_settled_window_refuses_a_non_uniform_record():
     time = np.array([0.0, 1e-9, 2e-9, 4e-9, 5e-9, 6e-9])
     with pytest.raises(SimulationError, match="uniformly"):
         iip3_post.settled_window(time, np.zeros_like(time), 10e6)
+
+
+# IIP3 POST
+
+TONES = (1570e6, 1580e6)
+GAIN = 8.0
+IIP3_DBM = -5.0
+# a memoryless cubic g (u + a3 u^3) has its intercept where u^2 = 4 / (3 a3), and the post's
+# EMF amplitude for P dBm per tone is sqrt(0.8 * 10^(P / 10))
+CUBIC = 4 / (3 * 0.8 * 10 ** (IIP3_DBM / 10))
+
+
+def write_two_tone(folder, level, step=40e-12, cubic=CUBIC, points=None, floor=0.0, garble=False):
+    time = np.arange(200e-9, 400e-9 + step / 2, step)
+    amplitude = np.sqrt(0.8 * 10 ** (level / 10))
+    emf = amplitude * (np.sin(2 * np.pi * TONES[0] * time) + np.sin(2 * np.pi * TONES[1] * time))
+    vdiff = GAIN * (emf + cubic * emf**3)
+    # an unwanted tone in a half-spacing bin stands for the record's numerical floor
+    vdiff = vdiff + floor * np.sin(2 * np.pi * (TONES[0] - 25e6) * time)
+    count = time.size if points is None else points
+    lines = ["time vdiff ptone_dbm f1_hz f2_hz tran_points"]
+    for moment, value in zip(time, vdiff):
+        lines.append(f"{moment:.15e} {value:.15e} {level:.6e} {TONES[0]:.6e} {TONES[1]:.6e} {count:.6e}")
+    if garble:
+        lines[5] = lines[5] + " 1.0"
+    (folder / f"iip3_tran_at{level}.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_gain(folder, gain=GAIN):
+    lines = ["frequency gain gain"]
+    for frequency in (1560e6, 1570e6, 1580e6, 1590e6):
+        lines.append(f"{frequency:.9e} {gain:.9e} 0.0")
+    (folder / "iip3_gain.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_iip3_run(folder, **options):
+    write_gain(folder)
+    for level in iip3_post.LEVELS:
+        write_two_tone(folder, level, **options)
+
+
+def test_iip3_post_reads_the_intercept_of_a_known_cubic(tmp_path, monkeypatch, capsys):
+    write_iip3_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    iip3_post.main()
+    values = printed(capsys.readouterr().out)
+    # the cubic also lifts each fundamental by 9/4 a3 u^2, under 0.01 dB at -40 dBm
+    assert values["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.01)
+    assert values["iip3_low_dbm_at_m50"] == pytest.approx(IIP3_DBM, abs=0.01)
+    assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
+    assert values["slope_f1"] == pytest.approx(1.0, abs=0.01)
+    assert values["gain_f1_db"] == pytest.approx(20 * np.log10(GAIN) + 10 * np.log10(4), abs=1e-6)
+
+
+def test_iip3_post_refuses_a_record_the_solver_interpolated(tmp_path, monkeypatch):
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -40, points=5120)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="cut its step"):
+        iip3_post.main()
+
+
+def im3_volts(level, cubic=CUBIC):
+    return GAIN * 0.75 * cubic * (0.8 * 10 ** (level / 10)) ** 1.5
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.09, True), (0.11, False)])
+def test_iip3_post_holds_im3_20_db_above_the_floor(tmp_path, monkeypatch, ratio, passes):
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -50, floor=ratio * im3_volts(-50))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if passes:
+        iip3_post.main()
+    else:
+        with pytest.raises(SimulationError, match="within 20 dB of the record floor"):
+            iip3_post.main()
+
+
+def test_iip3_post_refuses_a_linear_record(tmp_path, monkeypatch):
+    # with no cubic term the products are the floor itself
+    write_iip3_run(tmp_path, cubic=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="record floor"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_a_compressed_point(tmp_path, monkeypatch):
+    # an intercept at -30 dBm with a compressive cubic takes about 3 dB off at -40 dBm
+    write_iip3_run(tmp_path, cubic=-4 / (3 * 0.8 * 10 ** (-30 / 10)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="not weak enough"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_a_product_that_does_not_rise_3_to_1(tmp_path, monkeypatch):
+    # three times the cubic at -50 dBm alone lifts that IM3 by 9.5 dB, so it rises about 2 dB per dB
+    write_iip3_run(tmp_path)
+    write_two_tone(tmp_path, -50, cubic=3 * CUBIC)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="not near 3"):
+        iip3_post.main()
+
+
+def test_iip3_post_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_iip3_run(tmp_path)
+    (tmp_path / "iip3_tran_at-50.dat").unlink()
+    with pytest.raises(SimulationError, match="not written"):
+        iip3_post.main()
+    write_two_tone(tmp_path, -50, garble=True)
+    with pytest.raises(SimulationError, match="unparsed line"):
+        iip3_post.main()
+    write_two_tone(tmp_path, -50)
+    (tmp_path / "iip3_gain.dat").write_text("frequency gain gain\n")
+    with pytest.raises(SimulationError, match="no data rows"):
+        iip3_post.main()
+
+
+def test_record_floor_sees_every_half_spacing_bin(tmp_path):
+    step = 40e-12
+    time = np.arange(0, 200e-9 - step / 2, step)
+    quiet = np.sin(2 * np.pi * TONES[0] * time)
+    for offset in (-9.5, -0.5, 1.5, 10.5):
+        spur = 1e-6 * np.sin(2 * np.pi * (TONES[0] + offset * 10e6) * time)
+        floor = iip3_post.record_floor_dbm(time, quiet + spur, TONES[0], 10e6)
+        assert floor == pytest.approx(10 * np.log10(1e-12 / 200 / 1e-3), abs=0.01)
+
+
+# STABILITY POST
+
+stability_post = load("stability_post")
+
+STABILITY_FREQ = np.array([50e6, 1e9, 10e9])
+
+
+def four_port(reflection=0.0, forward=0.5, reverse=0.5, output=0.0):
+    """A balanced 4-port at 50 ohm, in p to out p and in n to out n."""
+    s = np.zeros((4, 4), dtype=complex)
+    s[0, 0] = s[1, 1] = reflection
+    s[2, 2] = s[3, 3] = output
+    s[2, 0] = s[3, 1] = forward
+    s[0, 2] = s[1, 3] = reverse
+    return s
+
+
+def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=False):
+    """A wrdata record as benches/stability.sp writes it, the S-matrix referred to the bench's ports."""
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    network = skrf.Network(frequency=frequency, s=np.broadcast_to(s, (freq.size, 4, 4)).copy(), z0=50.0)
+    network.renormalize(np.tile(stability_post.PORT_Z0, (freq.size, 1)))
+    names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
+    header = ["frequency"] + [name for name in names for _ in range(2)] + ["cpad_src_ff", "cpad_src_n_ff", "mc_code"]
+    lines = [" ".join(header)]
+    for index, value in enumerate(freq):
+        fields = [value]
+        for i in range(4):
+            for j in range(4):
+                fields += [network.s[index, i, j].real, network.s[index, i, j].imag]
+        fields += [pad, pad if pad_n is None else pad_n, code]
+        lines.append(" ".join(f"{field:.12e}" for field in fields))
+    if garble:
+        lines[2] = lines[2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_all(folder, unstable=None):
+    for pad in stability_post.SOURCE_PADS_FF:
+        for code in stability_post.CODES:
+            s = unstable.get((pad, code), four_port()) if unstable else four_port()
+            write_record(folder / stability_post.record_name(pad, code), s, pad, code)
+
+
+def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability_post.main()
+    values = printed(capsys.readouterr().out)
+    # a matched 6 dB pad on every port: mu 4, K (1 + 1/16) / (1/2), |Delta| 1/4
+    assert values["mu_min"] == pytest.approx(4.0)
+    assert values["mu_dd_min"] == pytest.approx(4.0)
+    assert values["mu_cc_min"] == pytest.approx(4.0)
+    assert values["k_dd_min"] == pytest.approx(2.125)
+    assert values["delta_cc_max"] == pytest.approx(0.25)
+
+
+def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatch, capsys):
+    weak = four_port(reflection=0.5, forward=2.0, reverse=0.1, output=0.3)
+    weaker = four_port(reflection=1.2, forward=2.0, reverse=0.1, output=0.3)
+    for first, second in ((weak, weaker), (weaker, weak)):
+        write_all(tmp_path, unstable={(100, 3): first, (250, 12): second})
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        stability_post.main()
+        values = printed(capsys.readouterr().out)
+        pad, code = (250, 12) if second is weaker else (100, 3)
+        assert values["mu_min"] < 0
+        assert values["mu_min_mc"] == code
+        assert values["mu_min_cpad_src_ff"] == pad
+        assert values["s11_dd_max"] == pytest.approx(1.2)
+
+
+def test_least_case_in_both_orders():
+    low, high = {"mu": 0.9}, {"mu": 1.1}
+    assert stability_post.least_case({("dd", 100, 0): low, ("cc", 250, 15): high}) == ("dd", 100, 0)
+    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}) == ("dd", 100, 0)
+    with pytest.raises(SimulationError, match="no stability case"):
+        stability_post.least_case({})
+
+
+def test_stability_post_fails_on_a_missing_record(tmp_path, monkeypatch):
+    write_all(tmp_path)
+    (tmp_path / stability_post.record_name(200, 7)).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="not written"):
+        stability_post.main()
+
+
+def test_stability_post_fails_on_a_garbled_record(tmp_path, monkeypatch):
+    write_all(tmp_path)
+    write_record(tmp_path / stability_post.record_name(150, 4), four_port(), 150, 4, garble=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="unparsed line"):
+        stability_post.main()
+
+
+@pytest.mark.parametrize(
+    "pad, pad_n, code, freq, message",
+    [
+        (200, None, 9, STABILITY_FREQ, "match code"),
+        (150, None, 8, STABILITY_FREQ, "cpad_src_ff"),
+        (200, 250, 8, STABILITY_FREQ, "cpad_src_n_ff"),
+        (200, None, 8, np.array([50e6, 1e9, 9e9]), "covers"),
+        (200, None, 8, np.array([60e6, 1e9, 10e9]), "covers"),
+    ],
+)
+def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, code, freq, message):
+    path = tmp_path / stability_post.record_name(200, 8)
+    write_record(path, four_port(), pad, code, pad_n=pad_n, freq=freq)
+    with pytest.raises(SimulationError, match=message):
+        stability_post.load_network(path, 200, 8)
+
+
+def test_stability_post_refuses_nan(tmp_path):
+    path = tmp_path / stability_post.record_name(100, 0)
+    write_record(path, four_port(), 100, 0)
+    lines = path.read_text().splitlines()
+    fields = lines[2].split()
+    fields[1] = "nan"
+    lines[2] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="NaN"):
+        stability_post.load_network(path, 100, 0)
+
+
+def test_stability_post_exits_non_zero_without_records(tmp_path):
+    completed = subprocess.run(
+        [sys.executable, str(BENCHES / "stability_post.py")],
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+    )
+    assert completed.returncode == 1
+    assert "error: stability post" in completed.stderr
+    assert "mu_min" not in completed.stdout
+
+
+# POWER-UP POST
+
+powerup_post = load("powerup_post")
+
+RAMP_S = 1e-6
+TONE_S = 1.6e-6
+
+
+def powerup_record(pair_final=4e-3, settle_s=0.8e-6, drift=0.0, gain=4.0, stop=1.9e-6, iref=100e-6):
+    coarse = np.arange(0, TONE_S, 10e-9)
+    fine = np.arange(TONE_S, stop, 25e-12)
+    time = np.concatenate((coarse, fine))
+    vdd = 1.8 * np.clip(time / RAMP_S, 0, 1)
+    pair = pair_final * np.clip((time - 0.5 * settle_s) / (0.5 * settle_s), 0, 1.05)
+    pair = np.where(time > settle_s, pair_final * (1 + drift * (time - settle_s) / (TONE_S - settle_s)), pair)
+    tone = np.where(time >= TONE_S, np.sin(2 * np.pi * powerup_post.TONE_HZ * time), 0.0)
+    return {
+        "time": time,
+        "vout": gain * 1e-3 * tone,
+        "vpin": 1e-3 * tone,
+        "pair": pair,
+        "iref_pin": np.full(time.size, 0.995 * iref),
+        "vdd_pin": vdd,
+        "vdd_tester": vdd,
+        "iref_v": np.minimum(vdd, 0.9),
+        "ramp_end_s": np.full(time.size, RAMP_S),
+        "tone_start_s": np.full(time.size, TONE_S),
+    }
+
+
+def write_powerup(folder, record, drop=None, garble=False):
+    names = ["time"] + [name for name in powerup_post.COLUMNS if name != drop]
+    lines = [" ".join(names)]
+    for index in range(record["time"].size):
+        lines.append(" ".join(f"{record[name][index]:.15e}" for name in names))
+    if garble:
+        lines[3] = lines[3].replace(" ", "  x ", 1)
+    (folder / "powerup_wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_powerup_figures_of_a_known_start(tmp_path, monkeypatch, capsys):
+    write_powerup(tmp_path, powerup_record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    powerup_post.main()
+    values = printed(capsys.readouterr().out)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-3)
+    assert values["pair_ma"] == pytest.approx(4.0)
+    # the pair rises linearly from 0.4 to 0.8 us, so it enters 2% of its final value at 0.792 us
+    assert values["pair_settle_us"] == pytest.approx(0.792, abs=0.011)
+    assert values["iref_pin_error_pct"] == pytest.approx(-0.5)
+    assert values["iref_pin_max_v"] == pytest.approx(0.9)
+    assert values["iref_over_vdd_mv"] == pytest.approx(0.0)
+    assert values["ramp_us"] == pytest.approx(1.0)
+
+
+def test_powerup_refuses_a_macro_that_did_not_start():
+    with pytest.raises(SimulationError, match="did not start"):
+        powerup_post.figures(powerup_record(pair_final=-1e-9), 100e-6)
+
+
+def test_powerup_refuses_a_pair_current_still_moving():
+    with pytest.raises(SimulationError, match="still moves"):
+        powerup_post.figures(powerup_record(drift=0.02), 100e-6)
+
+
+def test_powerup_refuses_a_short_record():
+    with pytest.raises(SimulationError, match="before the gain window"):
+        powerup_post.figures(powerup_record(stop=1.75e-6), 100e-6)
+
+
+def test_powerup_refuses_a_record_that_never_left_its_band():
+    record = powerup_record()
+    record["pair"] = np.full(record["time"].size, 4e-3)
+    with pytest.raises(SimulationError, match="holds no ramp"):
+        powerup_post.figures(record, 100e-6)
+
+
+def test_powerup_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    with pytest.raises(SimulationError, match="not written"):
+        powerup_post.main()
+    write_powerup(tmp_path, powerup_record(), drop="iref_v")
+    with pytest.raises(SimulationError, match="lacks iref_v"):
+        powerup_post.main()
+    write_powerup(tmp_path, powerup_record(), garble=True)
+    with pytest.raises(SimulationError, match="unparsed line"):
+        powerup_post.main()
+    monkeypatch.delenv("SIGNOFF_IREF")
+    with pytest.raises(SimulationError, match="SIGNOFF_IREF"):
+        powerup_post.main()

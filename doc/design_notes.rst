@@ -57,8 +57,15 @@ Stability
   that resistance at tt showed the damping is not monotonic: 4.5 ohm gave mu 0.95, 6 ohm 0.997, 8.5 ohm
   1.001 and 12.6 ohm -0.38 (before the next change). The cascode gate decap was also moved from vss to vdd, so the
   cascode gate follows the supply that the tanks return to; with it the common-mode mu is
-  1.007 at ff_cold and 1.013 to 1.014 elsewhere. mu sits near 1 in every case because the
-  10 kohm output ports see a nearly reactive node, so |S22| is close to 1.
+  1.007 at ff_cold and 1.013 to 1.014 elsewhere. Those figures were read against the 10 kohm
+  output ports, where mu sits near 1/|S22| at the sweep ends while K is 400 to 800.
+- **Stability margin unreadable against the bench's port impedances.** The stability post now
+  renormalises the four-port to 50 ohm on every port before the mixed-mode split, with a direct
+  wave transform (scikit-rf's renormalisation through the Z-matrix left errors near 1e-5 on a
+  series resistor between 10 kohm ports), and prints K, abs(Delta) and the largest abs(S11) and
+  abs(S22) of each mode beside mu. mu then still reads about 1.01 at 50 MHz, where the 22 pF
+  DC block reflects almost fully, so the margin of the differential mode is read from its
+  largest abs(Sdd11) (0.9997 at 10.4 GHz, ff_cold, schematic) and from mu above 1 GHz.
 
 Load tank
 ---------

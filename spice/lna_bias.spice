@@ -1,19 +1,21 @@
 .subckt lna_bias iref ibias icas vbn en bc0 bc1 bc2 vdd vss
 
 * REFERENCE
-* MR sinks iref whatever en is, so the pin never floats up. The pin sits about 0.14 V above MR's gate
-* and holds both cascode gates, so MR and the mirror nfet share one Vds near 0.22 V. iref times a
+* MR sinks iref whatever en is, so the pin never floats up. The pin sits about 0.2 V above MR's gate
+* and holds both cascode gates, so MR and the mirror nfet share one Vds near 0.19 V. iref times a
 * res_high_po tracks the bandgap, so the offset holds over corners. The mirror cascode drain is the
-* pfet diode, only 0.37 V up at ss_cold.
-xrr iref ref_gate vss sky130_fd_pr__res_high_po w=1.41 l=5.3   ; about 1.5 kohm
+* pfet diode, only 0.37 V up at ss_cold, so MR and MN are wide for a Vdsat near 60 mV there. At
+* 40 um they left the stack 103 mV of headroom at ss_cold; at 160 um it is 128 mV, and their
+* offset falls from 0.9 to 0.7%.
+xrr iref ref_gate vss sky130_fd_pr__res_high_po w=1.41 l=7.8   ; about 2.1 kohm
 xmrc ref_gate iref ref_drain vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56   ; wide, low Vdsat
-xmr ref_drain ref_gate ref_source vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   ; low Vdsat
-xsr ref_source vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   ; always on, matches xsn
+xmr ref_drain ref_gate ref_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+xsr ref_source vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   ; always on, matches xsn
 
 * PFET DIODE
 xmnc pgate iref mirror_drain vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56   ; copy of xmrc
-xmn mirror_drain ref_gate mirror_source vss sky130_fd_pr__nfet_01v8 l=1 w=40 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   ; copy of MR
-xsn mirror_source en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmn mirror_drain ref_gate mirror_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6   ; copy of xmr
+xsn mirror_source en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xmp pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=304 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04   ; 19 units of iref/19
 
 * DAC

@@ -30,6 +30,9 @@ save @m.xdut.xbias.xdf.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xdf.msky130_f
 save @m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xd1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xd2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xd01.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd01.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xd02.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd02.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xd12.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xd12.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xpc.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpc.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xpv.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpv.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xbias.xmv.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmv.msky130_fd_pr__nfet_01v8[vdsat]
@@ -57,6 +60,9 @@ let m_bias_df = 1e3*(abs(@m.xdut.xbias.xdf.msky130_fd_pr__pfet_01v8[vds][n]) - a
 let m_bias_d0 = 1e3*(abs(@m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd0.msky130_fd_pr__pfet_01v8[vdsat][n]))
 let m_bias_d1 = 1e3*(abs(@m.xdut.xbias.xd1.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd1.msky130_fd_pr__pfet_01v8[vdsat][n]))
 let m_bias_d2 = 1e3*(abs(@m.xdut.xbias.xd2.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd2.msky130_fd_pr__pfet_01v8[vdsat][n]))
+let m_bias_d01 = 1e3*(abs(@m.xdut.xbias.xd01.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd01.msky130_fd_pr__pfet_01v8[vdsat][n]))
+let m_bias_d02 = 1e3*(abs(@m.xdut.xbias.xd02.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd02.msky130_fd_pr__pfet_01v8[vdsat][n]))
+let m_bias_d12 = 1e3*(abs(@m.xdut.xbias.xd12.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xd12.msky130_fd_pr__pfet_01v8[vdsat][n]))
 let m_bias_pc = 1e3*(abs(@m.xdut.xbias.xpc.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xpc.msky130_fd_pr__pfet_01v8[vdsat][n]))
 let m_bias_pv = 1e3*(abs(@m.xdut.xbias.xpv.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xdut.xbias.xpv.msky130_fd_pr__pfet_01v8[vdsat][n]))
 let m_bias_mv = 1e3*(abs(@m.xdut.xbias.xmv.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xdut.xbias.xmv.msky130_fd_pr__nfet_01v8[vdsat][n]))
@@ -64,7 +70,7 @@ let m_buffer_fp = 1e3*(abs(@m.xdut.xbuffer.xfp.msky130_fd_pr__nfet_01v8[vds][n])
 let m_buffer_fn = 1e3*(abs(@m.xdut.xbuffer.xfn.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xdut.xbuffer.xfn.msky130_fd_pr__nfet_01v8[vdsat][n]))
 let m_buffer_tp = 1e3*(abs(@m.xdut.xbuffer.xtp.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xdut.xbuffer.xtp.msky130_fd_pr__nfet_01v8[vdsat][n]))
 let m_buffer_tn = 1e3*(abs(@m.xdut.xbuffer.xtn.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xdut.xbuffer.xtn.msky130_fd_pr__nfet_01v8[vdsat][n]))
-let all_margins = vector(25)
+let all_margins = vector(28)
 let all_margins[0] = m_core_m1p
 let all_margins[1] = m_core_m1n
 let all_margins[2] = m_core_m2p
@@ -83,13 +89,16 @@ let all_margins[14] = m_bias_df
 let all_margins[15] = m_bias_d0
 let all_margins[16] = m_bias_d1
 let all_margins[17] = m_bias_d2
-let all_margins[18] = m_bias_pc
-let all_margins[19] = m_bias_pv
-let all_margins[20] = m_bias_mv
-let all_margins[21] = m_buffer_fp
-let all_margins[22] = m_buffer_fn
-let all_margins[23] = m_buffer_tp
-let all_margins[24] = m_buffer_tn
+let all_margins[18] = m_bias_d01
+let all_margins[19] = m_bias_d02
+let all_margins[20] = m_bias_d12
+let all_margins[21] = m_bias_pc
+let all_margins[22] = m_bias_pv
+let all_margins[23] = m_bias_mv
+let all_margins[24] = m_buffer_fp
+let all_margins[25] = m_buffer_fn
+let all_margins[26] = m_buffer_tp
+let all_margins[27] = m_buffer_tn
 let vds_margin_mv = vecmin(all_margins)
 echo "vds_margin_mv = $&vds_margin_mv"
 echo "core_m1p_margin_mv = $&m_core_m1p"
@@ -110,6 +119,9 @@ echo "bias_df_margin_mv = $&m_bias_df"
 echo "bias_d0_margin_mv = $&m_bias_d0"
 echo "bias_d1_margin_mv = $&m_bias_d1"
 echo "bias_d2_margin_mv = $&m_bias_d2"
+echo "bias_d01_margin_mv = $&m_bias_d01"
+echo "bias_d02_margin_mv = $&m_bias_d02"
+echo "bias_d12_margin_mv = $&m_bias_d12"
 echo "bias_pc_margin_mv = $&m_bias_pc"
 echo "bias_pv_margin_mv = $&m_bias_pv"
 echo "bias_mv_margin_mv = $&m_bias_mv"

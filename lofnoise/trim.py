@@ -6,8 +6,7 @@ from lofnoise import rf
 # BIAS DAC
 BIAS_NOMINAL = 4.0e-3       # pair current, A
 BIAS_START_CODE = 3
-BIAS_DAC_OFFSET = 15.0      # pair current = I_unit * (offset + bc)
-BIAS_TOP_CODE = 7
+BIAS_DAC_LAW = (299, 320, 342, 366, 392, 420, 449, 480)  # DAC fingers on at bc 0 to 7, spice/lna_bias.spice
 BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
 BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 
@@ -74,11 +73,14 @@ def trim_bias(
     read_isense,
     nominal=BIAS_NOMINAL,
     start_code=BIAS_START_CODE,
-    dac_offset=BIAS_DAC_OFFSET,
-    top=BIAS_TOP_CODE,
+    law=BIAS_DAC_LAW,
     limit_pct=BIAS_LIMIT_PCT,
 ):
     """Pick the bias code from isense readings, read_isense(code) -> A."""
+    if len(law) < 2 or any(later <= earlier for earlier, later in zip(law, law[1:])):
+        raise ValueError("the DAC law must rise with the code")
+    top = len(law) - 1
+    target = nominal
     readings = {}
 
     def read(code):
@@ -97,26 +99,27 @@ def trim_bias(
             f"outside {low:.0%} to {high:.0%} of {nominal * 1e3:.4g} mA"
         )
 
-    predicted = _clamp(_round_half_up(nominal * (dac_offset + start_code) / first - dac_offset), top)
+    scale = first / law[start_code]
+    predicted = min(range(top + 1), key=lambda c: abs(scale * law[c] - target))
     at_predicted = read(predicted)
-    step = 1 if at_predicted < nominal else -1
+    step = 1 if at_predicted < target else -1
     neighbour = _clamp(predicted + step, top)
     read(neighbour)
 
-    code = min((predicted, neighbour), key=lambda c: (abs(readings[c] - nominal), c != predicted))
+    code = min((predicted, neighbour), key=lambda c: (abs(readings[c] - target), c != predicted))
     current = readings[code]
-    error_pct = 100 * (current - nominal) / nominal
+    error_pct = 100 * (current - target) / target
 
-    reason = ""
+    reasons = []
     if abs(error_pct) > limit_pct:
-        reason = f"pair current {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %"
+        reasons.append(f"pair current {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %")
     return BiasTrim(
         code=code,
         current=current,
         error_pct=error_pct,
         readings=tuple(readings.items()),
-        accepted=not reason,
-        reason=reason,
+        accepted=not reasons,
+        reason="; ".join(reasons),
     )
 
 

@@ -19,32 +19,58 @@ xsn mirror_source en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=11.6 as
 xmp pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=304 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04   ; 19 units of iref/19
 
 * DAC
-* One output unit is four 8 um fingers at L 2 um (two diode units, 2 iref/19), long enough that ibias
-* moves under 1% for its node at 0.6 to 1.0 V. The fixed part is 30 units rather than 31 because the
-* mirrors read about 2% high at tt, so the nominal falls between codes 3 and 4 with room at both ends.
-xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=960 nf=120 ad=278.4 as=278.4 pd=1989.6 ps=1989.6   ; 30 fixed units
-xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64   ; 2 units
-xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=128 nf=16 ad=37.12 as=37.12 pd=265.28 ps=265.28   ; 4 units
-xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=256 nf=32 ad=74.24 as=74.24 pd=530.56 ps=530.56   ; 8 units
+* One unit is one 8 um finger at L 2 um, half a diode unit (iref/38), long enough that ibias moves
+* under 1% for its node at 0.6 to 1.0 V. Three groups switch on the product of two bits, so every
+* code step adds 6.8 to 7.1% and the step is the same share of the nominal at every corner. A binary
+* law over the same 1.6:1 range would step by 8.6% near bc 0, where ff_cold trims, and by 5.4% near
+* bc 7. Fingers on at codes 0 to 7: 299 320 342 366 392 420 449 480.
+xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2392 nf=299 ad=693.7 as=693.7 pd=4957.42 ps=4957.42   ; fixed
+xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=168 nf=21 ad=48.72 as=48.72 pd=348.18 ps=348.18   ; bc0
+xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=344 nf=43 ad=99.76 as=99.76 pd=712.94 ps=712.94   ; bc1
+xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=744 nf=93 ad=215.8 as=215.8 pd=1541.94 ps=1541.94   ; bc2
+xd01 ibias gate01 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=24 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74   ; bc0 and bc1
+xd02 ibias gate02 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=56 nf=7 ad=16.24 as=16.24 pd=116.06 ps=116.06   ; bc0 and bc2
+xd12 ibias gate12 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12   ; bc1 and bc2
 
 * BIT SWITCHES
 * The bits switch the group gates, not the drains, so no switch drop enters the ratio. The pfet gate
-* sits at 0.37 to 0.74 V, too low for a pfet pass, so a series nfet pair (en, bit) passes it and a
-* pfet pair pulls an off group to vdd.
-xpa0 pass0 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb0 gate0 bc0 pass0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua0 gate0 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub0 gate0 bc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sits at 0.37 to 0.74 V, too low for a pfet pass, so a series nfet chain (en and the group's bits)
+* passes it and parallel pfets pull an off group to vdd.
+xp0_en pass0 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0_bc0 gate0 bc0 pass0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0_en gate0 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0_bc0 gate0 bc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xpa1 pass1 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb1 gate1 bc1 pass1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua1 gate1 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub1 gate1 bc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_en pass1 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_bc1 gate1 bc1 pass1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1_en gate1 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1_bc1 gate1 bc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xpa2 pass2 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb2 gate2 bc2 pass2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua2 gate2 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub2 gate2 bc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_en pass2 en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_bc2 gate2 bc2 pass2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2_en gate2 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2_bc2 gate2 bc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp01_en pass01a en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp01_bc0 pass01b bc0 pass01a vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp01_bc1 gate01 bc1 pass01b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu01_en gate01 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu01_bc0 gate01 bc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu01_bc1 gate01 bc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp02_en pass02a en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp02_bc0 pass02b bc0 pass02a vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp02_bc2 gate02 bc2 pass02b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu02_en gate02 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu02_bc0 gate02 bc0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu02_bc2 gate02 bc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xp12_en pass12a en pgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp12_bc1 pass12b bc1 pass12a vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp12_bc2 gate12 bc2 pass12b vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu12_en gate12 en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu12_bc1 gate12 bc1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu12_bc2 gate12 bc2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE REPLICA FEED
 xpc icas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=152 nf=19 ad=44.08 as=44.08 pd=315.02 ps=315.02   ; 9.5 units, iref/2
@@ -72,16 +98,25 @@ cw_ref_drain ref_drain vss 1f
 cw_ref_source ref_source vss 1f
 cw_mirror_drain mirror_drain vss 1f
 cw_mirror_source mirror_source vss 1f
-cw_pgate pgate vss 10f
+cw_pgate pgate vss 20f
 cw_ibias ibias vss 6f
 cw_icas icas vss 4f
 cw_vbn vbn vss 4f
 cw_gate0 gate0 vss 2f
-cw_gate1 gate1 vss 2f
-cw_gate2 gate2 vss 3f
 cw_pass0 pass0 vss 1f
+cw_gate1 gate1 vss 3f
 cw_pass1 pass1 vss 1f
+cw_gate2 gate2 vss 3f
 cw_pass2 pass2 vss 1f
+cw_gate01 gate01 vss 2f
+cw_pass01a pass01a vss 1f
+cw_pass01b pass01b vss 1f
+cw_gate02 gate02 vss 2f
+cw_pass02a pass02a vss 1f
+cw_pass02b pass02b vss 1f
+cw_gate12 gate12 vss 2f
+cw_pass12a pass12a vss 1f
+cw_pass12b pass12b vss 1f
 cw_en en vss 3f
 cw_enb enb vss 3f
 cw_bc0 bc0 vss 2f

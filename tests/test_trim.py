@@ -1,4 +1,6 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,29 @@ from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match
 
 NOMINAL = 4.0e-3
 FREQ = np.linspace(1.2e9, 2.0e9, 161)
+ROOT = Path(__file__).resolve().parent.parent
+DAC_GROUP = re.compile(r"^(xd\w+)\s+ibias\s+(\w+)\s+vdd\s+vdd\s+sky130_fd_pr__pfet_01v8\b.*?\bnf=(\d+)", re.MULTILINE)
+
+
+def dac_fingers(path):
+    """DAC fingers on at each code, from the pfet groups driving ibias and their gate names."""
+    groups = DAC_GROUP.findall(path.read_text())
+    if not groups:
+        raise AssertionError(f"no DAC groups found in {path}")
+    law = []
+    for code in range(8):
+        fingers = 0
+        for name, gate, count in groups:
+            if gate == "pgate":
+                bits = ""
+            elif re.fullmatch(r"gate[0-2]+", gate):
+                bits = gate.removeprefix("gate")
+            else:
+                raise AssertionError(f"{name} has gate {gate}, which names no code bits")
+            if all(code >> int(bit) & 1 for bit in bits):
+                fingers += int(count)
+        law.append(fingers)
+    return tuple(law)
 
 
 class Instrument:
@@ -23,7 +48,13 @@ class Instrument:
 
 
 def dac(unit):
-    return Instrument(lambda code: unit * (trim.BIAS_DAC_OFFSET + code))
+    """A die whose isense is unit per DAC finger."""
+    return Instrument(lambda code: unit * trim.BIAS_DAC_LAW[code])
+
+
+def centred_on(code, offset=0.0):
+    """Unit at which bc code reads nominal times (1 + offset)."""
+    return (1 + offset) * NOMINAL / trim.BIAS_DAC_LAW[code]
 
 
 def table(readings):
@@ -44,8 +75,15 @@ def input_match(resonance_at_8, step=trim.MATCH_INVERSE_SQUARE_PER_CODE, resista
 
 # BIAS
 
+def test_bias_law_rises_and_matches_the_dac_fingers():
+    law = trim.BIAS_DAC_LAW
+    assert len(law) == 8
+    assert all(later > earlier for earlier, later in zip(law, law[1:]))
+    assert law == dac_fingers(ROOT / "spice" / "lna_bias.spice")
+
+
 def test_bias_reads_the_predicted_code_and_its_neighbour():
-    instrument = dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5))
+    instrument = dac(centred_on(5))
     result = trim_bias(instrument)
     assert result.code == 5
     assert result.current == pytest.approx(NOMINAL)
@@ -54,10 +92,19 @@ def test_bias_reads_the_predicted_code_and_its_neighbour():
     assert instrument.codes == [3, 5, 4]
 
 
-def test_bias_typical_dac_lands_between_codes():
-    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 3.5)))
+def test_bias_step_between_codes_is_near_seven_percent():
+    law = trim.BIAS_DAC_LAW
+    steps = [later / earlier - 1 for earlier, later in zip(law, law[1:])]
+    assert 0.065 < min(steps) and max(steps) < 0.075
+
+
+def test_bias_die_between_codes_lands_within_half_a_step():
+    law = trim.BIAS_DAC_LAW
+    unit = NOMINAL / (law[3] * law[4]) ** 0.5
+    result = trim_bias(dac(unit))
     assert result.code in (3, 4)
-    assert abs(result.error_pct) == pytest.approx(100 * 0.5 / (trim.BIAS_DAC_OFFSET + 3.5))
+    assert abs(result.error_pct) == pytest.approx(100 * (1 - (law[3] / law[4]) ** 0.5), rel=1e-6)
+    assert abs(result.error_pct) < 50 * (law[4] / law[3] - 1)
     assert result.accepted
 
 
@@ -80,7 +127,7 @@ def test_bias_keeps_the_nearer_reading(readings, chosen):
 
 
 def test_bias_clamps_at_the_top_code():
-    instrument = dac(0.6 * NOMINAL / 18.5)
+    instrument = dac(0.6 * NOMINAL / trim.BIAS_DAC_LAW[3])
     result = trim_bias(instrument)
     assert result.code == 7
     assert max(instrument.codes) == 7
@@ -90,7 +137,7 @@ def test_bias_clamps_at_the_top_code():
 
 
 def test_bias_clamps_at_the_bottom_code():
-    instrument = dac(1.4 * NOMINAL / 18.5)
+    instrument = dac(1.4 * NOMINAL / trim.BIAS_DAC_LAW[3])
     result = trim_bias(instrument)
     assert result.code == 0
     assert min(instrument.codes) == 0
@@ -119,8 +166,14 @@ def test_bias_garbled_reading_raises():
         trim_bias(table({3: 3.6e-3, 5: float("nan")}))
 
 
+@pytest.mark.parametrize("law", [(300,), (300, 320, 320), (320, 300)])
+def test_bias_law_that_does_not_rise_raises(law):
+    with pytest.raises(ValueError, match="rise"):
+        trim_bias(dac(centred_on(3)), law=law)
+
+
 def test_bias_result_is_frozen():
-    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)))
+    result = trim_bias(dac(centred_on(5)))
     with pytest.raises(dataclasses.FrozenInstanceError):
         result.code = 0
 
@@ -247,6 +300,6 @@ def test_code_margin_outside_range_raises(code):
 
 
 def test_whole_trim():
-    result = trim.trim(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
+    result = trim.trim(dac(centred_on(5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
     assert (result.bias.code, result.match.code) == (5, 11)
     assert result.accepted

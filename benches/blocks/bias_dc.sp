@@ -22,7 +22,7 @@ xbias iref ibias icas vbn en bc0 bc1 bc2 vdd 0 lna_bias
 
 * CORE REPLICA LOADS
 vmeter_ibias ibias ibias_load 0
-xmb ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
+xmb ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
 vmeter_icas icas icas_load 0
 xmc icas_load icas_load cascode_resistor 0 sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=3 ad=2.175 as=2.175 pd=16.74 ps=16.74
 xrc cascode_resistor 0 0 sky130_fd_pr__res_high_po w=1.41 l=33.5   ; 8 kohm
@@ -53,6 +53,9 @@ save i(vmeter_ibias) i(vmeter_icas) i(vtail) i(vsupply) i(vnode) v(vbn) v(iref) 
 tran 2n 12u
 let errors = 0
 
+* DAC fingers on at each code, as in lofnoise/trim.py
+compose law values 299 320 342 366 392 420 449 480
+
 * CODES
 let code = 0
 while code < 8
@@ -80,7 +83,7 @@ while code < 8
   let icas_ua = icas_a*1e6
   let tail_ma = -tail_a*1e3
   let supply_ma = -supply_a*1e3
-  let dac_ratio = ibias_a/(iref_value*(31 + 2*code)/19)
+  let dac_ratio = ibias_a/(iref_value*law[code]/38)
   let node_change_pct = 100*(copy_high/copy_low - 1)
   echo "code $&code: ibias_ua = $&ibias_ua icas_ua = $&icas_ua vbn_v = $&vbn_v tail_ma = $&tail_ma supply_ma = $&supply_ma"
   echo "code $&code: dac_ratio = $&dac_ratio node_change_pct = $&node_change_pct"

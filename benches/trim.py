@@ -170,6 +170,7 @@ def main():
     print(f"code_margin_extremes = {min(extreme_margins.values())}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"bias_accepted = {int(bias.accepted)}")
     print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
     for reason in (bias.reason, match.reason):
         if reason:

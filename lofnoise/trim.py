@@ -111,6 +111,10 @@ def trim_bias(
     error_pct = 100 * (current - target) / target
 
     reasons = []
+    if code == top and current < target:
+        reasons.append(f"bias code clamped at bc {top} with isense still {error_pct:+.2f} % low")
+    if code == 0 and current > target:
+        reasons.append(f"bias code clamped at bc 0 with isense still {error_pct:+.2f} % high")
     if abs(error_pct) > limit_pct:
         reasons.append(f"pair current {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %")
     return BiasTrim(

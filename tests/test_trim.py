@@ -126,22 +126,47 @@ def test_bias_keeps_the_nearer_reading(readings, chosen):
     assert dict(result.readings) == readings
 
 
-def test_bias_clamps_at_the_top_code():
-    instrument = dac(0.6 * NOMINAL / trim.BIAS_DAC_LAW[3])
+def test_bias_clamped_at_the_top_code_and_still_low_is_rejected():
+    instrument = dac(centred_on(7, -0.02))
     result = trim_bias(instrument)
     assert result.code == 7
     assert max(instrument.codes) == 7
+    assert result.error_pct == pytest.approx(-2.0)
     assert not result.accepted
-    assert "off nominal" in result.reason
-    assert result.error_pct < -5
+    assert "clamped at bc 7" in result.reason
 
 
-def test_bias_clamps_at_the_bottom_code():
-    instrument = dac(1.4 * NOMINAL / trim.BIAS_DAC_LAW[3])
+def test_bias_clamped_at_the_bottom_code_and_still_high_is_rejected():
+    instrument = dac(centred_on(0, 0.02))
     result = trim_bias(instrument)
     assert result.code == 0
     assert min(instrument.codes) == 0
+    assert result.error_pct == pytest.approx(2.0)
     assert not result.accepted
+    assert "clamped at bc 0" in result.reason
+
+
+@pytest.mark.parametrize("code, offset", [(7, 0.002), (0, -0.002)])
+def test_bias_end_code_on_the_inner_side_of_nominal_is_accepted(code, offset):
+    result = trim_bias(dac(centred_on(code, offset)))
+    assert result.code == code
+    assert result.error_pct == pytest.approx(100 * offset)
+    assert result.accepted and result.reason == ""
+
+
+def test_bias_far_beyond_the_top_code_gives_every_reason():
+    result = trim_bias(dac(0.6 * NOMINAL / trim.BIAS_DAC_LAW[3]))
+    assert result.code == 7
+    assert not result.accepted
+    assert "clamped at bc 7" in result.reason and "off nominal" in result.reason
+    assert result.error_pct < -5
+
+
+def test_bias_far_beyond_the_bottom_code_gives_every_reason():
+    result = trim_bias(dac(1.4 * NOMINAL / trim.BIAS_DAC_LAW[3]))
+    assert result.code == 0
+    assert not result.accepted
+    assert "clamped at bc 0" in result.reason and "off nominal" in result.reason
     assert result.error_pct > 5
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from lofnoise import rf  # noqa: E402
 from lofnoise.ngspice import Session, SimulationError  # noqa: E402
-from lofnoise.trim import BIAS_NOMINAL, TrimError, trim_bias, trim_match  # noqa: E402
+from lofnoise.trim import BIAS_DAC_LAW, BIAS_NOMINAL, TrimError, trim_bias, trim_match  # noqa: E402
 
 F0 = rf.CENTRE
 SWEEP = "sp lin 161 1.2g 2.0g"
@@ -56,6 +56,11 @@ class Bench:
         self.set(bc=code, vsense=self.vdd)
         self.session.command("op")
         return -self.session.value("i(vsense)")
+
+    def read_pair_in_use(self, code):
+        self.set(bc=code, vsense=0)
+        self.session.command("op")
+        return self.session.value("i(ls_p)") + self.session.value("i(ls_n)")
 
     def sweep_match(self, code):
         self.set(mc=code, vsense=0)
@@ -161,6 +166,11 @@ def main():
 
         figures, contributions, total = figures_at_codes(bench, iref)
 
+        # isense in trim against the pair in use, at every code
+        sense_offsets = [
+            100 * (bench.read_pair_in_use(code) / bench.read_isense(code) - 1) for code in range(len(BIAS_DAC_LAW))
+        ]
+
     print(f"bias_code = {bias.code}")
     print(f"match_code = {match.code}")
     print(f"isense_ma = {1e3 * bias.current:.4f}")
@@ -170,6 +180,9 @@ def main():
     print(f"code_margin_extremes = {min(extreme_margins.values())}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"sense_offset_pct = {100 * (figures['pair_ma'] * 1e-3 / bias.current - 1):.4f}")
+    print(f"sense_offset_min_pct = {min(sense_offsets):.4f}")
+    print(f"sense_offset_max_pct = {max(sense_offsets):.4f}")
     print(f"bias_accepted = {int(bias.accepted)}")
     print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
     for reason in (bias.reason, match.reason):

@@ -7,6 +7,9 @@ from lofnoise import rf
 BIAS_NOMINAL = 4.0e-3       # pair current, A
 BIAS_START_CODE = 3
 BIAS_DAC_LAW = (299, 320, 342, 366, 392, 420, 449, 480)  # DAC fingers on at bc 0 to 7, spice/lna_bias.spice
+# isense in trim over the pair current in use at the trimmed code, from the mean sense_offset_pct
+# (-0.132 %) of the trim bench's nominal dies at tt, ss_cold, ss_hot and ff_cold, schematic
+BIAS_SENSE_RATIO = 1.0013
 BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
 BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 
@@ -74,13 +77,20 @@ def trim_bias(
     nominal=BIAS_NOMINAL,
     start_code=BIAS_START_CODE,
     law=BIAS_DAC_LAW,
+    sense_ratio=BIAS_SENSE_RATIO,
     limit_pct=BIAS_LIMIT_PCT,
 ):
-    """Pick the bias code from isense readings, read_isense(code) -> A."""
+    """Pick the bias code from isense readings, read_isense(code) -> A.
+
+    isense is aimed at nominal * sense_ratio, so that the pair carries nominal in use.
+    error_pct is the pair current's predicted error at the chosen code.
+    """
     if len(law) < 2 or any(later <= earlier for earlier, later in zip(law, law[1:])):
         raise ValueError("the DAC law must rise with the code")
+    if sense_ratio <= 0:
+        raise ValueError("sense_ratio must be positive")
     top = len(law) - 1
-    target = nominal
+    target = nominal * sense_ratio
     readings = {}
 
     def read(code):

@@ -119,6 +119,8 @@ xccas icas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * MS is as wide as both input devices, so isense copies the pair current with sigma near 1%.
 * It is two fingers short of the pair because the source bond wires drop about 0.8 mV at DC
 * under M1 and nothing under MS, which would read the pair 0.8% high.
+* With isense tied low in use, MS conducts 7 to 23 uA from the on-die vss to the pin. It is left
+* on, because gated off it took the common-mode mu down to 0.996 near 1.2 GHz at ff_cold.
 xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
 xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
 

@@ -47,13 +47,13 @@ class Instrument:
         return self.answer(code)
 
 
-def dac(unit):
-    """A die whose isense is unit per DAC finger."""
-    return Instrument(lambda code: unit * trim.BIAS_DAC_LAW[code])
+def dac(unit, ratio=1.0):
+    """A die whose isense is unit per DAC finger, in units of the trim's target when ratio is 1."""
+    return Instrument(lambda code: unit * ratio * trim.BIAS_SENSE_RATIO * trim.BIAS_DAC_LAW[code])
 
 
 def centred_on(code, offset=0.0):
-    """Unit at which bc code reads nominal times (1 + offset)."""
+    """Unit at which bc code reads the target times (1 + offset)."""
     return (1 + offset) * NOMINAL / trim.BIAS_DAC_LAW[code]
 
 
@@ -86,10 +86,16 @@ def test_bias_reads_the_predicted_code_and_its_neighbour():
     instrument = dac(centred_on(5))
     result = trim_bias(instrument)
     assert result.code == 5
-    assert result.current == pytest.approx(NOMINAL)
+    assert result.current == pytest.approx(NOMINAL * trim.BIAS_SENSE_RATIO)
     assert result.error_pct == pytest.approx(0.0, abs=1e-9)
     assert result.accepted and result.reason == ""
     assert instrument.codes == [3, 5, 4]
+
+
+def test_bias_aims_isense_at_the_sense_ratio():
+    result = trim_bias(table({3: 4.00e-3, 4: 4.29e-3, 2: 3.74e-3}), sense_ratio=1.05)
+    assert result.code == 4
+    assert result.error_pct == pytest.approx(100 * (4.29 / 4.2 - 1))
 
 
 def test_bias_step_between_codes_is_near_seven_percent():
@@ -119,7 +125,7 @@ def test_bias_die_between_codes_lands_within_half_a_step():
 )
 def test_bias_keeps_the_nearer_reading(readings, chosen):
     instrument = table(readings)
-    result = trim_bias(instrument)
+    result = trim_bias(instrument, sense_ratio=1.0)
     assert result.code == chosen
     assert result.current == readings[chosen]
     assert sorted(instrument.codes) == sorted(readings)
@@ -188,7 +194,7 @@ def test_bias_garbled_reading_raises():
     with pytest.raises(TrimError, match="not a number"):
         trim_bias(Instrument(lambda code: float("nan")))
     with pytest.raises(TrimError, match="bc 5"):
-        trim_bias(table({3: 3.6e-3, 5: float("nan")}))
+        trim_bias(table({3: 3.6e-3, 5: float("nan")}), sense_ratio=1.0)
 
 
 @pytest.mark.parametrize("law", [(300,), (300, 320, 320), (320, 300)])

@@ -64,31 +64,146 @@ Bias
 - **Mirror nfet starved of Vds in lna_bias.** The pfet_01v8 threshold is near 1.0 V at tt and
   1.2 V at ss_cold, so the 19-unit pfet diode's gate sat only 0.33 V above vss and the
   mirror nfet read 4.2% low. MR and its copy now sit under cascodes gated by the iref pin,
-  offset by 1.5 kohm of res_high_po, so both share one Vds near 0.22 V.
+  offset by about 2.1 kohm of res_high_po, so both share one Vds near 0.19 V (see the
+  headroom entry below).
 - **Transmission gate and pfet pass cannot switch at 1.62 V.** Neither can pass MR's gate
   near 0.82 V or the pfet gate line at 0.37 to 0.74 V. The enable opens a source switch under
-  the mirror nfet, and the DAC bits switch the group gates through nfet pairs with pfet
-  pull-ups.
+  the mirror nfet, and the DAC bits switch the group gates through series nfets with parallel
+  pfet pull-ups.
 - **Bias code at its end at ff_cold.** With MB at a twentieth of the pair and 31 fixed DAC
   units the trim chose bc 0 at ff_cold with only 5.5% of room for MB's offset, and the
-  mirrors read about 2% high at tt. MB is now a tenth of the pair (offset sigma near 2.5%)
-  and the DAC's fixed part is 30 units, so the corners need bc 0 (ff_cold, nominal near
-  0.6) to bc 6 (ss corners, near 6.4) and each end keeps about 8% of room.
-- The bias branches draw about 0.7 mA at tt (11.45 mW in all at 1.8 V, with 4.09 mA in the
-  pair and about 1.6 mA in the followers), above the 0.4 mA of the first budget, because MB
-  and its DAC now carry a tenth of the pair rather than a twentieth.
+  mirrors read about 2% high at tt. MB was then made a tenth of the pair and the DAC's fixed
+  part 30 units, so the corners needed bc 0 (ff_cold, nominal near 0.6) to bc 6 (ss corners,
+  near 6.4) with about 8% of room at each end. That room proved too small (next entry).
+- **Bias code out of range at the slow corners (review F1).** The trim bench at ss_cold over
+  20 samples put 9 dies at bc 7 and accepted sample 17 with isense at -4.86% while its pair
+  carried -5.56% (the same run on the first cut reads -5.56% at sample 17 here too). The nominal ss_cold die read only +2.8% at bc 7. A fixed DAC unit is a fixed
+  share of the corner's own iref (88 to 117 uA), so the corners' nominal dies alone took a
+  ratio of 1.38 of the 1.47 that the code spanned. MB's offset against MS was 3.1% sigma at
+  ss_cold, and isense at a fixed code spread by 2.8 to 3.4% sigma over the corners.
+
+  The range that the code needs is the corner spread times (1 + 3 sigma) at the bc 0 end
+  over (1 - 3 sigma) at the bc 7 end. With the first cut's sigma that is 1.69, and a binary
+  law over it steps by 10% near bc 0, a residual of 5% before any MS-to-pair offset. We cut
+  the sigma first and then made the step a fixed share of the current:
+
+  * MB is 120 um, a quarter of the pair, so its offset against MS is 1.7 to 2.1%. It costs
+    0.6 mA.
+  * MR and MN are four times wider (headroom entry below), which takes the reference
+    mirror's offset from 0.9 to 0.7%.
+  * isense at a fixed code now spreads by 1.7 to 2.4% sigma over the corners and codes, so
+    the code needs a range of 1.58 with each end's own sigma. The DAC spans 299 to 480
+    fingers (1.605), and three of its seven groups switch on the product of two bits, so
+    every step is 6.8 to 7.1% at every corner. A binary law over the same range would step
+    by 8.6% near bc 0, where ff_cold trims.
+  * The trim predicts the code from the law table (``BIAS_DAC_LAW`` in lofnoise/trim.py),
+    which pytest checks against the fingers in lna_bias. It rejects a die that is clamped
+    at bc 7 and still reads low, or at bc 0 and still reads high, and the project row
+    ``bias_trim`` holds every corner's samples to that.
+
+  The nominal dies keep at least 3 sigma of offset at both ends:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - isense at bc 0
+       - isense at bc 7
+       - Offset that still finds a code
+     * - tt
+       - -21.8%
+       - +24.7%
+       - 13 sigma at bc 0, 11 sigma at bc 7
+     * - ss_cold
+       - -32.2%
+       - +8.2%
+       - 3.5 sigma at bc 7 (sigma 2.15%)
+     * - ss_hot
+       - -32.1%
+       - +8.4%
+       - 4.5 sigma at bc 7 (sigma 1.74%)
+     * - ff_cold
+       - -6.8%
+       - +48.4%
+       - 3.2 sigma at bc 0 (sigma 2.28%)
+
+  After the trim the pair error is the code residual (within 3.5%) plus the MS-to-pair
+  offset, whose sigma is 1.0 to 1.2% from the kit's coefficient and 1.2 to 1.4% over the 20
+  seeds. The residual plus twice that sigma is 5.5 to 6.3%, so the 5% limit holds for 20
+  samples only statistically. Taken as a uniform residual and a normal offset, the worst of
+  20 samples is near 4.4 to 4.6% in the median, and a 20-sample row misses about one time in
+  four. A fourth bias bit or a wider input pair would give real margin. The trim bench
+  (``signoff sim signoff/lna.toml trim --corner C --samples 20 -j 2``, schematic) gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Nominal die
+       - Codes of 20 samples
+       - Pair error of 20 samples
+     * - tt
+       - bc 4, +2.03%
+       - 3 to 4
+       - -3.14 to +4.20% (sample 12)
+     * - ss_cold
+       - bc 6, +1.04%
+       - 5 to 7
+       - -3.35 to +3.70% (sample 10)
+     * - ss_hot
+       - bc 6, +1.42%
+       - 5 to 6
+       - -3.40 to +3.61% (sample 10)
+     * - ff_cold
+       - bc 1, -0.51%
+       - 0 to 2
+       - -4.02 to +4.61% (sample 16)
+
+  The trim accepts all 80 dies. The seeds' draws fall on the devices in netlist order, so an
+  added device moves them: a netlist with three more devices in lna_core (the MS shutoff
+  below) read +5.01% at ff_cold sample 20 with the same seeds.
+- **MB short of M1's Vds.** With MBC as wide as MB, MB sat about 30 mV below M1's Vds,
+  because MBC's drain is at ibias while M2 and MSC have theirs near vdd, where DIBL lowers
+  their threshold. The ratio of the pair to the DAC current then spread by 3.7% over the
+  corners (1.030 at ss_hot to 1.068 at ff_cold), range that the code had to cover. MBC at
+  twice MB's width brings MB within 8 mV of M1 at tt and ss_cold (20 mV short at ff_cold)
+  and the spread to 2.7%.
+- **Headroom of the reference mirror.** The headroom bench read 102.8 mV at ss_cold, set by
+  MN, since MN and its cascode share the 0.37 V under the pfet diode's gate. MR and MN at
+  160 um lower their Vdsat from 103 to 61 mV, the enable switches xsr and xsn at 40 um drop
+  2 mV instead of 7.5 mV, and xrr at about 2.1 kohm splits the gain between MN and its
+  cascode. The least margin is now 127.8 mV at ss_cold, 121.0 mV at tt, 117.4 mV at ss_hot
+  and 128.0 mV at ff_cold (headroom bench, ``--samples 0``, schematic).
+- The bias branches draw about 1.3 mA at tt (12.56 mW in all at 1.8 V, with 4.08 mA in the
+  pair and about 1.6 mA in the followers), because MB and its DAC carry a quarter of the pair.
 - **Sense read 0.8% above the pair.** The source bond wires drop about 0.8 mV at DC under
   M1 and nothing under MS. MS is two fingers short of the pair (476 um), which brings isense
   within 0.2% of the pair current at tt.
+- **The trim reads a different circuit (review F4).** With isense held at vdd, MS's 3 to
+  6 mA returns through the vss bond wire and lifts the pair by 0.56 to 0.94% against the pin
+  tied low (review of the first cut, ss_cold and ff_cold). The trim bench prints ``sense_offset_pct``, the pair in use over the isense
+  reading at the trimmed code. On the nominal dies it reads -0.09% (tt), -0.27% (ss_cold),
+  -0.06% (ss_hot) and -0.11% (ff_cold), since MS's two missing fingers take out most of the
+  lift. The trim aims isense at nominal times 1.0013 (``BIAS_SENSE_RATIO``), their mean, so
+  the residual is within 0.14% at the trimmed codes. Over every code it is -0.48 to +0.38%
+  (``sense_offset_min_pct`` and ``sense_offset_max_pct`` of the same runs, from operating
+  points).
+- **MS gated off in use upset the common-mode stability.** With isense tied low, MS draws 7
+  to 23 uA from the on-die vss into the pin. A version fed MS's gate through 500 kohm and
+  grounded it from an inverter on the isense pin, because no pass device conducts at ibias
+  (near 0.85 V) from a 1.62 V supply. The stability bench then read a common-mode mu of 0.996
+  near 1.2 GHz at mc 0 and -0.82 near 4.6 GHz at mc 15 at ff_cold (-0.79 at tt, mc 15),
+  against 1.007 and 1.014 with MS on. A second ibias decap of 0.6 or 1.9 pF made it slightly
+  worse, which points to the damping of MS's channel between the on-die vss and the isense
+  pin, which the bench environment ties straight to ground. MS stays on, and the sense ratio
+  covers the offset.
 - **bias_mismatch missed by one sample.** The 20-sample run at tt read -5.36% at sample 7.
   That die's pair sat 3.4% below its sense replica (a 2.3 mV Vth difference between the pair
   and MS), on top of a 2.0% code residual. Widening MS to twice the pair left the figure at
   -5.36%, because the offset was mostly the input devices' own draw, so MS went back to the
   pair's width. After the switch gate resistors were added (see Stability), the kit's draws
-  fall on the devices in a new order, and the same 20 seeds now give -3.85 to +3.34%. The
-  margin is statistical: the code residual alone reaches 2.7% and the sense-to-pair offset has
-  a sigma near 1.1%, so some seed sets will still miss. A wider input pair or a finer DAC step
-  are the candidates if it does.
+  fell on the devices in a new order, and the same 20 seeds gave -3.85 to +3.34% with the
+  first cut's DAC.
 
 Measurement
 -----------

@@ -92,3 +92,24 @@ yet, the case stands in ``signoff/pending``.
      - Range budgeted as on-minus-off capacitance with about 1.5 ohm of switch loss, the trim
        run again at the Lg and bond-wire extremes, and codes 0 and 15 rejected.
      - ``match_code`` and the project row ``match_code_extremes`` at every corner.
+   * - F1
+     - At ss_cold over 20 samples 9 dies trim to bc 7, and sample 17 is accepted with isense
+       at -4.86% while its pair carries -5.56%. bc 7 gives the nominal ss_cold die only
+       +2.4%, because a fixed DAC unit follows each corner's own iref.
+     - blocks bias_mismatch
+     - MB at a quarter of the pair and a wider reference mirror, DAC over 1.6:1 with product
+       groups so every step is 6.8 to 7.1%, each corner's nominal die 3.2 sigma or more from
+       both code ends. The trim rejects a die clamped at an end beyond nominal on that side.
+     - ``bias_mismatch_corners`` (20 samples at ss_cold, ss_hot, ff_cold) and ``bias_trim``
+       (20 samples at every corner); pytest clamp cases and the law checked against
+       lna_bias. The margin is statistical, see design notes.
+   * - F4
+     - With isense held at vdd, MS's current lifts the on-die vss and the pair by 0.56 to
+       0.94% against the pin tied low, so the trim reads a slightly different circuit. In
+       use MS still draws 7 to 17 uA.
+     - systematic bias error
+     - The trim aims isense at nominal times 1.0013, the mean sense offset of the nominal
+       dies. The residual is within 0.14% at the trimmed codes and -0.48 to +0.38% over every code.
+       MS stays on in use, because gated off it took the common-mode mu below 1.
+     - ``sense_offset_pct``, ``sense_offset_min_pct`` and ``sense_offset_max_pct`` of the
+       trim bench at every corner; pytest case for the sense ratio.

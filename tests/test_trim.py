@@ -1,4 +1,6 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,29 @@ from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match
 
 NOMINAL = 4.0e-3
 FREQ = np.linspace(1.2e9, 2.0e9, 161)
+ROOT = Path(__file__).resolve().parent.parent
+DAC_GROUP = re.compile(r"^(xd\w+)\s+ibias\s+(\w+)\s+vdd\s+vdd\s+sky130_fd_pr__pfet_01v8\b.*?\bnf=(\d+)", re.MULTILINE)
+
+
+def dac_fingers(path):
+    """DAC fingers on at each code, from the pfet groups driving ibias and their gate names."""
+    groups = DAC_GROUP.findall(path.read_text())
+    if not groups:
+        raise AssertionError(f"no DAC groups found in {path}")
+    law = []
+    for code in range(8):
+        fingers = 0
+        for name, gate, count in groups:
+            if gate == "pgate":
+                bits = ""
+            elif re.fullmatch(r"gate[0-2]+", gate):
+                bits = gate.removeprefix("gate")
+            else:
+                raise AssertionError(f"{name} has gate {gate}, which names no code bits")
+            if all(code >> int(bit) & 1 for bit in bits):
+                fingers += int(count)
+        law.append(fingers)
+    return tuple(law)
 
 
 class Instrument:
@@ -22,8 +47,14 @@ class Instrument:
         return self.answer(code)
 
 
-def dac(unit):
-    return Instrument(lambda code: unit * (trim.BIAS_DAC_OFFSET + code))
+def dac(unit, ratio=1.0):
+    """A die whose isense is unit per DAC finger, in units of the trim's target when ratio is 1."""
+    return Instrument(lambda code: unit * ratio * trim.BIAS_SENSE_RATIO * trim.BIAS_DAC_LAW[code])
+
+
+def centred_on(code, offset=0.0):
+    """Unit at which bc code reads the target times (1 + offset)."""
+    return (1 + offset) * NOMINAL / trim.BIAS_DAC_LAW[code]
 
 
 def table(readings):
@@ -44,20 +75,42 @@ def input_match(resonance_at_8, step=trim.MATCH_INVERSE_SQUARE_PER_CODE, resista
 
 # BIAS
 
+def test_bias_law_rises_and_matches_the_dac_fingers():
+    law = trim.BIAS_DAC_LAW
+    assert len(law) == 8
+    assert all(later > earlier for earlier, later in zip(law, law[1:]))
+    assert law == dac_fingers(ROOT / "spice" / "lna_bias.spice")
+
+
 def test_bias_reads_the_predicted_code_and_its_neighbour():
-    instrument = dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5))
+    instrument = dac(centred_on(5))
     result = trim_bias(instrument)
     assert result.code == 5
-    assert result.current == pytest.approx(NOMINAL)
+    assert result.current == pytest.approx(NOMINAL * trim.BIAS_SENSE_RATIO)
     assert result.error_pct == pytest.approx(0.0, abs=1e-9)
     assert result.accepted and result.reason == ""
     assert instrument.codes == [3, 5, 4]
 
 
-def test_bias_typical_dac_lands_between_codes():
-    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 3.5)))
+def test_bias_aims_isense_at_the_sense_ratio():
+    result = trim_bias(table({3: 4.00e-3, 4: 4.29e-3, 2: 3.74e-3}), sense_ratio=1.05)
+    assert result.code == 4
+    assert result.error_pct == pytest.approx(100 * (4.29 / 4.2 - 1))
+
+
+def test_bias_step_between_codes_is_near_seven_percent():
+    law = trim.BIAS_DAC_LAW
+    steps = [later / earlier - 1 for earlier, later in zip(law, law[1:])]
+    assert 0.065 < min(steps) and max(steps) < 0.075
+
+
+def test_bias_die_between_codes_lands_within_half_a_step():
+    law = trim.BIAS_DAC_LAW
+    unit = NOMINAL / (law[3] * law[4]) ** 0.5
+    result = trim_bias(dac(unit))
     assert result.code in (3, 4)
-    assert abs(result.error_pct) == pytest.approx(100 * 0.5 / (trim.BIAS_DAC_OFFSET + 3.5))
+    assert abs(result.error_pct) == pytest.approx(100 * (1 - (law[3] / law[4]) ** 0.5), rel=1e-6)
+    assert abs(result.error_pct) < 50 * (law[4] / law[3] - 1)
     assert result.accepted
 
 
@@ -72,29 +125,54 @@ def test_bias_typical_dac_lands_between_codes():
 )
 def test_bias_keeps_the_nearer_reading(readings, chosen):
     instrument = table(readings)
-    result = trim_bias(instrument)
+    result = trim_bias(instrument, sense_ratio=1.0)
     assert result.code == chosen
     assert result.current == readings[chosen]
     assert sorted(instrument.codes) == sorted(readings)
     assert dict(result.readings) == readings
 
 
-def test_bias_clamps_at_the_top_code():
-    instrument = dac(0.6 * NOMINAL / 18.5)
+def test_bias_clamped_at_the_top_code_and_still_low_is_rejected():
+    instrument = dac(centred_on(7, -0.02))
     result = trim_bias(instrument)
     assert result.code == 7
     assert max(instrument.codes) == 7
+    assert result.error_pct == pytest.approx(-2.0)
     assert not result.accepted
-    assert "off nominal" in result.reason
-    assert result.error_pct < -5
+    assert "clamped at bc 7" in result.reason
 
 
-def test_bias_clamps_at_the_bottom_code():
-    instrument = dac(1.4 * NOMINAL / 18.5)
+def test_bias_clamped_at_the_bottom_code_and_still_high_is_rejected():
+    instrument = dac(centred_on(0, 0.02))
     result = trim_bias(instrument)
     assert result.code == 0
     assert min(instrument.codes) == 0
+    assert result.error_pct == pytest.approx(2.0)
     assert not result.accepted
+    assert "clamped at bc 0" in result.reason
+
+
+@pytest.mark.parametrize("code, offset", [(7, 0.002), (0, -0.002)])
+def test_bias_end_code_on_the_inner_side_of_nominal_is_accepted(code, offset):
+    result = trim_bias(dac(centred_on(code, offset)))
+    assert result.code == code
+    assert result.error_pct == pytest.approx(100 * offset)
+    assert result.accepted and result.reason == ""
+
+
+def test_bias_far_beyond_the_top_code_gives_every_reason():
+    result = trim_bias(dac(0.6 * NOMINAL / trim.BIAS_DAC_LAW[3]))
+    assert result.code == 7
+    assert not result.accepted
+    assert "clamped at bc 7" in result.reason and "off nominal" in result.reason
+    assert result.error_pct < -5
+
+
+def test_bias_far_beyond_the_bottom_code_gives_every_reason():
+    result = trim_bias(dac(1.4 * NOMINAL / trim.BIAS_DAC_LAW[3]))
+    assert result.code == 0
+    assert not result.accepted
+    assert "clamped at bc 0" in result.reason and "off nominal" in result.reason
     assert result.error_pct > 5
 
 
@@ -116,11 +194,17 @@ def test_bias_garbled_reading_raises():
     with pytest.raises(TrimError, match="not a number"):
         trim_bias(Instrument(lambda code: float("nan")))
     with pytest.raises(TrimError, match="bc 5"):
-        trim_bias(table({3: 3.6e-3, 5: float("nan")}))
+        trim_bias(table({3: 3.6e-3, 5: float("nan")}), sense_ratio=1.0)
+
+
+@pytest.mark.parametrize("law", [(300,), (300, 320, 320), (320, 300)])
+def test_bias_law_that_does_not_rise_raises(law):
+    with pytest.raises(ValueError, match="rise"):
+        trim_bias(dac(centred_on(3)), law=law)
 
 
 def test_bias_result_is_frozen():
-    result = trim_bias(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)))
+    result = trim_bias(dac(centred_on(5)))
     with pytest.raises(dataclasses.FrozenInstanceError):
         result.code = 0
 
@@ -247,6 +331,6 @@ def test_code_margin_outside_range_raises(code):
 
 
 def test_whole_trim():
-    result = trim.trim(dac(NOMINAL / (trim.BIAS_DAC_OFFSET + 5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
+    result = trim.trim(dac(centred_on(5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
     assert (result.bias.code, result.match.code) == (5, 11)
     assert result.accepted

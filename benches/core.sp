@@ -12,12 +12,12 @@ xcore in_p in_n src_p src_n ld_p ld_n ibias icas isense mc0 mc1 mc2 mc3 vdd vss 
 xtank ld_p ld_n vdd vss lna_tank
 
 * BIAS CURRENTS
-* MB carries a tenth of the 4.0 mA pair, and the cascode replica iref/2, as lna_bias delivers them
-* at the trimmed code. Each comes from vdd through a pfet mirror, so it has a real compliance.
-.param ibias_bench=400u icas_bench={iref/2}
+* MB carries a quarter of the 4.0 mA pair, and the cascode replica iref/2, as lna_bias delivers
+* them at the trimmed code. Each comes from vdd through a pfet mirror, so it has a real compliance.
+.param ibias_bench=1m icas_bench={iref/2}
 iibias_ref ibias_ref 0 {ibias_bench}
-xpibias_ref ibias_ref ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-xpibias ibias ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=64 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xpibias_ref ibias_ref ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
+xpibias ibias ibias_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 iicas_ref icas_ref 0 {icas_bench}
 xpicas_ref icas_ref icas_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xpicas icas icas_ref vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16

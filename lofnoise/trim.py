@@ -17,7 +17,7 @@ BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 MATCH_START_CODE = 8
 MATCH_TOP_CODE = 15
 MATCH_TARGET = 1575e6
-MATCH_INVERSE_SQUARE_PER_CODE = 0.025  # relative step of 1/f^2 per code, from the transistor sweeps at tt
+MATCH_INVERSE_SQUARE_PER_CODE = 0.033  # relative step of 1/f^2 per code, from the core bench's sweep at tt
 MATCH_S11_LIMIT_DB = -10.0
 
 

@@ -241,13 +241,13 @@ def test_match_at_mc_8_reuses_its_first_sweep():
 @pytest.mark.parametrize(
     "actual_step, chosen",
     [
-        (0.0195, 13),   # slope shallower than assumed, so the code above is nearer
+        (0.0195, 13),   # slope shallower than the assumed 0.025, so the code above is nearer
         (0.0325, 11),   # slope steeper than assumed, so the code below is nearer
         (0.025, 12),
     ],
 )
 def test_match_keeps_the_nearest_resonance(actual_step, chosen):
-    result = trim_match(input_match(1650e6, step=actual_step))
+    result = trim_match(input_match(1650e6, step=actual_step), inverse_square_per_code=0.025)
     assert result.code == chosen
     resonances = dict(result.resonances)
     assert sorted(resonances) == [8, 11, 12, 13]

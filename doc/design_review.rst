@@ -113,3 +113,40 @@ yet, the case stands in ``signoff/pending``.
        MS stays on in use, because gated off it took the common-mode mu below 1.
      - ``sense_offset_pct``, ``sense_offset_min_pct`` and ``sense_offset_max_pct`` of the
        trim bench at every corner; pytest case for the sense ratio.
+   * - F2
+     - With 250 fF of pad and ESD on each source pad, as on the gate pads, the differential mu
+       at tt is -1.02 at mc 15 and abs(Sdd11) exceeds 1 from 4.8 to 6.9 GHz. Above the
+       resonance of Ls with the source node the source looks capacitive, and gm turns it into
+       negative resistance at the gate.
+     - oscillation in use
+     - Every bonded pad is modelled in ``benches/board.spice`` (gate, source and vdd pads,
+       250 fF). The match switches are half as wide, which takes 110 to 200 fF off the source
+       node, and each source has a 120 ohm and 0.3 pF series RC to vss. The die then reads no
+       less than -0.7 to -1.5 ohm per side against about 3 ohm of board loss.
+     - ``stability`` at every corner over every match code with the source pads at 100, 150,
+       200 and 250 fF, differential and common mode.
+   * - F3
+     - mu reads 1.006 to 1.013 because the 10 kohm output ports reflect almost fully, while
+       K is 400 to 800.
+     - stability margin unreadable
+     - The four-port is renormalised to 50 ohm per port by a direct wave transform before mu,
+       and K, abs(Delta) and the largest abs(S11) and abs(S22) of each mode are printed.
+     - ``stability`` post; pytest known-answer cases (matched attenuator, unilateral
+       amplifier, a series resistor between 10 kohm ports renormalised to 50 ohm, a four-port
+       through pair).
+   * - F5
+     - At tt the -30 dBm point sits in a partial IM3 cancellation and the intercept reads
+       -3.66 dBm against -4.8 dBm from -50 and -40 dBm. The 2.4 dB move of IM3 at -40 dBm
+       came from interpolating over the solver's cut steps rather than from reltol.
+     - stretch figure 1.1 dB optimistic
+     - Intercept from -50 and -40 dBm at reltol 1e-5 on a uniform 4 ps step, a record with cut
+       steps refused, the floor taken over every half-spacing bin.
+     - ``iip3`` (stretch, tt); pytest cases on an exact cubic and the refusals.
+   * - F6
+     - During a supply ramp the bench's ideal iref drove its pin to 3.1 V, and 44 V in a
+       scratch ramp at ss_cold.
+     - bench unrealistic at power-up
+     - iref comes from a pfet mirror on the tester's own supply, within 0.5% of the corner's
+       iref. A power-up bench ramps the supply, en and the code pins from 0 V in 10 us.
+     - ``powerup`` at ss_cold and ff_cold (gain after the ramp); the bench prints the pair
+       current's settling and the highest iref pin voltage.

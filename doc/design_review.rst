@@ -103,16 +103,6 @@ yet, the case stands in ``signoff/pending``.
      - ``bias_mismatch_corners`` (20 samples at ss_cold, ss_hot, ff_cold) and ``bias_trim``
        (20 samples at every corner); pytest clamp cases and the law checked against
        lna_bias. The margin is statistical, see design notes.
-   * - F4
-     - With isense held at vdd, MS's current lifts the on-die vss and the pair by 0.56 to
-       0.94% against the pin tied low, so the trim reads a slightly different circuit. In
-       use MS still draws 7 to 17 uA.
-     - systematic bias error
-     - The trim aims isense at nominal times 1.0013, the mean sense offset of the nominal
-       dies. The residual is within 0.14% at the trimmed codes and -0.48 to +0.38% over every code.
-       MS stays on in use, because gated off it took the common-mode mu below 1.
-     - ``sense_offset_pct``, ``sense_offset_min_pct`` and ``sense_offset_max_pct`` of the
-       trim bench at every corner; pytest case for the sense ratio.
    * - F2
      - With 250 fF of pad and ESD on each source pad, as on the gate pads, the differential mu
        at tt is -1.02 at mc 15 and abs(Sdd11) exceeds 1 from 4.8 to 6.9 GHz. Above the
@@ -134,6 +124,16 @@ yet, the case stands in ``signoff/pending``.
      - ``stability`` post; pytest known-answer cases (matched attenuator, unilateral
        amplifier, a series resistor between 10 kohm ports renormalised to 50 ohm, a four-port
        through pair).
+   * - F4
+     - With isense held at vdd, MS's current lifts the on-die vss and the pair by 0.56 to
+       0.94% against the pin tied low, so the trim reads a slightly different circuit. In
+       use MS still draws 7 to 17 uA.
+     - systematic bias error
+     - The trim aims isense at nominal times 1.0013, the mean sense offset of the nominal
+       dies. The residual is within 0.14% at the trimmed codes and -0.48 to +0.38% over every code.
+       MS stays on in use, because gated off it took the common-mode mu below 1.
+     - ``sense_offset_pct``, ``sense_offset_min_pct`` and ``sense_offset_max_pct`` of the
+       trim bench at every corner; pytest case for the sense ratio.
    * - F5
      - At tt the -30 dBm point sits in a partial IM3 cancellation and the intercept reads
        -3.66 dBm against -4.8 dBm from -50 and -40 dBm. The 2.4 dB move of IM3 at -40 dBm

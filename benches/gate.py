@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 CELL = "lna_core"
-DEVICES = ("xm1p", "xm1n")
+SIDES = ("p", "n")
 MODEL = "sky130_fd_pr__nfet_01v8"
 NODE_COUNT = 4
 SHEET_FILE = "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
@@ -110,15 +110,8 @@ def subcircuit(lines, name):
     return found[0]
 
 
-def device_sizes(body, device):
-    """l, w and nf of one nfet_01v8 instance, in the netlist's own length unit."""
-    matches = [(where, line) for where, line in body if line.split()[0].lower() == device]
-    if not matches:
-        raise GateError(f"{CELL} has no device {device}")
-    if len(matches) > 1:
-        raise GateError(f"{CELL} has {len(matches)} devices named {device}")
-    where, line = matches[0]
-
+def instance(where, line):
+    """Nodes, model and parameters of one MOS instance line."""
     words = line.split()[1:]
     positional = []
     parameters = {}
@@ -133,22 +126,50 @@ def device_sizes(body, device):
         else:
             positional.append(word)
     if len(positional) != NODE_COUNT + 1:
-        raise GateError(f"{where}: {device} has {len(positional) - 1} nodes, expected {NODE_COUNT}")
-    if positional[-1].lower() != MODEL:
-        raise GateError(f"{where}: {device} is a {positional[-1]}, expected {MODEL}")
+        return None
+    return [node.lower() for node in positional[:NODE_COUNT]], positional[-1].lower(), parameters
 
+
+def input_devices(body, side):
+    """The fingers of one input device: every MOS with its gate on g_<side> and a channel end on s_<side>.
+
+    The schematic holds each input device as one instance with nf fingers, an extracted netlist
+    one instance a finger, so the devices are found by their nets, not their names.
+    """
+    gate_net, source_net = f"g_{side}", f"s_{side}"
+    found = []
+    for where, line in body:
+        if not line.lower().startswith("x"):
+            continue
+        parsed = instance(where, line)
+        if parsed is None:
+            continue
+        (drain, gate, source, _), model, parameters = parsed
+        if gate == gate_net and source_net in (drain, source):
+            if model != MODEL:
+                raise GateError(f"{where}: the input device on {gate_net} is a {model}, expected {MODEL}")
+            found.append((where, parameters))
+    if not found:
+        raise GateError(f"{CELL} has no input device on {gate_net} and {source_net}")
+    return found
+
+
+def device_sizes(where, parameters):
+    """l, w and nf of one instance, in the netlist's own length unit; nf is 1 unless given."""
     for name in ("m", "mult"):
         if name in parameters and spice_number(parameters[name], f"{where}: {name}") != 1:
-            raise GateError(f"{where}: {device} has {name}={parameters[name]}; only single devices are handled")
-    sizes = {}
+            raise GateError(f"{where}: {name}={parameters[name]}; only single devices are handled")
+    sizes = {"nf": 1.0}
     for name in ("l", "w", "nf"):
         if name not in parameters:
-            raise GateError(f"{where}: {device} has no {name}")
+            if name == "nf":
+                continue
+            raise GateError(f"{where}: the input device has no {name}")
         sizes[name] = spice_number(parameters[name], f"{where}: {name}")
         if sizes[name] <= 0:
-            raise GateError(f"{where}: {device} has {name} = {parameters[name]}")
+            raise GateError(f"{where}: the input device has {name} = {parameters[name]}")
     if sizes["nf"] != int(sizes["nf"]):
-        raise GateError(f"{where}: {device} has a fractional nf = {parameters['nf']}")
+        raise GateError(f"{where}: the input device has a fractional nf = {parameters['nf']}")
     return sizes
 
 
@@ -205,8 +226,14 @@ def finger_resistance(sheet, sizes):
 
 
 def input_gate_resistances(netlist, sheet):
+    """Rg of each input device, its fingers' resistances in parallel."""
     body = subcircuit(logical_lines(netlist, "netlist"), CELL)
-    return {device: finger_resistance(sheet, device_sizes(body, device)) for device in DEVICES}
+    resistances = {}
+    for side in SIDES:
+        conductance = sum(1 / finger_resistance(sheet, device_sizes(where, parameters))
+                          for where, parameters in input_devices(body, side))
+        resistances[f"m1{side}"] = 1 / conductance
+    return resistances
 
 
 def board_errors(resistances, board):
@@ -242,7 +269,7 @@ def main(argv=None):
 
     print(f"poly sheet resistance {sheet:.4g} ohm per square")
     for device, resistance in resistances.items():
-        print(f"rg_{device[1:]}_ohm = {resistance:.6g}")
+        print(f"rg_{device}_ohm = {resistance:.6g}")
     print(f"rg_ohm = {max(resistances.values()):.6g}")
 
     errors = board_errors(resistances, board)

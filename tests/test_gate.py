@@ -51,7 +51,7 @@ def test_included_netlist_is_read(cases):
 
 @pytest.mark.parametrize(
     "netlist, wider",
-    [("gate_core_p_wider.spice", "xm1p"), ("gate_core_n_wider.spice", "xm1n")],
+    [("gate_core_p_wider.spice", "m1p"), ("gate_core_n_wider.spice", "m1n")],
 )
 def test_the_larger_resistance_is_reported_in_either_order(cases, netlist, wider):
     resistances = gate.input_gate_resistances(cases / netlist, 48.2)
@@ -89,7 +89,7 @@ def test_board_without_rg_finger_fails(cases):
 def test_board_agreement_uses_both_devices(cases):
     resistances = gate.input_gate_resistances(cases / "gate_core_p_wider.spice", 48.2)
     errors = gate.board_errors(resistances, 0.446)
-    assert len(errors) == 1 and "xm1p" in errors[0]
+    assert len(errors) == 1 and "m1p" in errors[0]
 
 
 # MISSING OR GARBLED INPUT
@@ -97,13 +97,29 @@ def test_board_agreement_uses_both_devices(cases):
 def test_missing_device_fails(cases):
     result = run_gate(cases, "gate_missing_device.spice")
     assert result.returncode != 0
-    assert "no device xm1n" in result.stderr
+    assert "no input device on g_n and s_n" in result.stderr
 
 
-def test_missing_size_fails(cases):
+def test_missing_width_fails(cases):
+    result = run_gate(cases, "gate_missing_w.spice")
+    assert result.returncode != 0
+    assert "the input device has no w" in result.stderr
+
+
+def test_missing_nf_counts_one_finger(cases):
+    # one 240 um finger: 48.2 ohm/sq x 240 um / (12 x 0.15 um)
+    resistances = gate.input_gate_resistances(cases / "gate_missing_nf.spice", 48.2)
+    assert resistances["m1n"] == pytest.approx(6426.67, rel=1e-4)
     result = run_gate(cases, "gate_missing_nf.spice")
     assert result.returncode != 0
-    assert "xm1n has no nf" in result.stderr
+    assert "rg_finger" in result.stderr
+
+
+def test_extracted_fingers_are_found_by_their_nets(cases):
+    # four 2 um fingers a side, some with drain and source swapped, beside a switch and a dummy
+    resistances = gate.input_gate_resistances(cases / "gate_fingers.spice", 48.2)
+    assert resistances["m1p"] == pytest.approx(48.2 * 2 / (12 * 0.15 * 4), rel=1e-6)
+    assert resistances["m1n"] == pytest.approx(48.2 * 2 / (12 * 0.15 * 2), rel=1e-6)
 
 
 def test_wrong_device_model_fails(cases):

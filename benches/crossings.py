@@ -277,18 +277,23 @@ def record(results, seconds):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Each block's shortest bench at the crossings of the ranges")
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--only", help="one bench at one crossing, BENCH or BENCH@CROSSING; prints and records nothing")
     args = parser.parse_args(argv)
     combined = kit_root()
     start = time.monotonic()
     results = {}
     for crossing in CROSSINGS:
         for bench in BENCHES:
+            if args.only and args.only not in (bench.name, f"{bench.name}@{crossing.name}"):
+                continue
             folder = Path(args.out) / crossing.name / bench.name
             try:
                 results[(crossing.name, bench.name)] = run_bench(bench, crossing, folder, combined)
             except SimulationError as error:
                 results[(crossing.name, bench.name)] = str(error)
             print(f"{crossing.name} {bench.name}: {results[(crossing.name, bench.name)]}", flush=True)
+    if args.only:
+        return 1 if any(isinstance(outcome, str) for outcome in results.values()) else 0
     misses = record(results, time.monotonic() - start)
     print(f"crossings: {len(misses)} misses, recorded in {RECORD.relative_to(ROOT)}")
     return 1 if any("the run failed" in miss for miss in misses) else 0

@@ -229,6 +229,14 @@ Bias
   fell on the devices in a new order, and the same 20 seeds gave -3.85 to +3.34% with the
   first cut's DAC.
 
+- **Mirror cascode short of headroom where slow devices meet low passives.** The crossings run
+  (``make crossings``, schematic) put ss devices at -40 C and 1.62 V with low res and cap, so
+  iref is 117 uA while the pfet diode's gate stays as low as at ss_cold. The reference offset of
+  about 2.1 kohm then lifted the cascode gates so far that the mirror cascode kept 99.9 mV of
+  Vds over Vdsat, under the 100 mV of the headroom row, while MN kept 123 mV. A cascode's margin
+  depends on its gate height, not its width, so the offset resistor went from 7.8 to 7.4 um
+  (about 2.0 kohm). The crossing now reads 107 mV and ss_cold 121.5 mV (headroom bench).
+
 Measurement
 -----------
 

@@ -5,9 +5,10 @@
 * and holds both cascode gates, so MR and the mirror nfet share one Vds near 0.19 V. iref times a
 * res_high_po tracks the bandgap, so the offset holds over corners. The mirror cascode drain is the
 * pfet diode, only 0.37 V up at ss_cold, so MR and MN are wide for a Vdsat near 60 mV there. At
-* 40 um they left the stack 103 mV of headroom at ss_cold; at 160 um it is 128 mV, and their
-* offset falls from 0.9 to 0.7%.
-xrr iref ref_gate vss sky130_fd_pr__res_high_po w=1.41 l=7.8   ; about 2.1 kohm
+* 40 um they left the stack 103 mV of headroom at ss_cold; at 160 um it is 121 mV, and their
+* offset falls from 0.9 to 0.7%. The offset resistor balances the mirror cascode against MN where
+* slow devices meet low passives (iref 117 uA at 1.62 V, -40 C), which leaves both 107 to 116 mV.
+xrr iref ref_gate vss sky130_fd_pr__res_high_po w=1.41 l=7.4   ; about 2.0 kohm
 xmrc ref_gate iref ref_drain vss sky130_fd_pr__nfet_01v8 l=1 w=320 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56   ; wide, low Vdsat
 xmr ref_drain ref_gate ref_source vss sky130_fd_pr__nfet_01v8 l=1 w=160 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
 xsr ref_source vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   ; always on, matches xsn

@@ -57,7 +57,8 @@ class Bench:
 # stability benches of the whole macro stand for them
 BENCHES = (
     Bench("core", "lna_core", deck="benches/core.sp", post="benches/core_post.py", figures=("nf_db", "match_code")),
-    Bench("bias_dc", "lna_bias", deck="benches/blocks/bias_dc.sp"),
+    Bench("bias_dc", "lna_bias", deck="benches/blocks/bias_dc.sp",
+          figures=("dac_ratio_min", "dac_ratio_max", "node_change_max_pct", "off_supply_max_na")),
     Bench("buffer_ac", "lna_buffer", deck="benches/blocks/buffer_ac.sp",
           figures=("buffer_gain_db", "mixer_gain_db", "input_cap_ff", "tail_ma")),
     Bench("trim", "lofnoise_lna, lna_tank", command="benches/trim.py",

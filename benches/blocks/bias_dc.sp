@@ -57,6 +57,8 @@ let errors = 0
 compose law values 299 320 342 366 392 420 449 480
 
 * CODES
+let ratios = vector(8)
+let changes = vector(8)
 let code = 0
 while code < 8
   let settled = 1.95e-6 + code*1e-6
@@ -87,13 +89,22 @@ while code < 8
   let node_change_pct = 100*(copy_high/copy_low - 1)
   echo "code $&code: ibias_ua = $&ibias_ua icas_ua = $&icas_ua vbn_v = $&vbn_v tail_ma = $&tail_ma supply_ma = $&supply_ma"
   echo "code $&code: dac_ratio = $&dac_ratio node_change_pct = $&node_change_pct"
+  let ratios[code] = dac_ratio
+  let changes[code] = abs(node_change_pct)
   let code = code + 1
 end
+let dac_ratio_min = vecmin(ratios)
+let dac_ratio_max = vecmax(ratios)
+let node_change_max_pct = vecmax(changes)
+echo "dac_ratio_min = $&dac_ratio_min"
+echo "dac_ratio_max = $&dac_ratio_max"
+echo "node_change_max_pct = $&node_change_max_pct"
 
 * OFF STATE
 let off_times = vector(2)
 let off_times[0] = 0.95e-6
 let off_times[1] = 11.95e-6
+let off_supplies = vector(2)
 let index = 0
 while index < 2
   let at_time = off_times[index]
@@ -115,8 +126,11 @@ while index < 2
   let off_icas_na = icas_a*1e9
   let off_supply_na = -supply_a*1e9
   echo "off at $&at_time s: ibias_na = $&off_ibias_na icas_na = $&off_icas_na vbn_v = $&vbn_v supply_na = $&off_supply_na iref_v = $&iref_v"
+  let off_supplies[index] = off_supply_na
   let index = index + 1
 end
+let off_supply_max_na = vecmax(off_supplies)
+echo "off_supply_max_na = $&off_supply_max_na"
 
 if errors > 0
   echo "error: $&errors measurement groups failed"

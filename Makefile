@@ -39,7 +39,7 @@ run: venv
 # crossings of the ranges. Both rewrite their record in doc/.
 JOBS ?= 2
 MISMATCH_SAMPLES ?= 200
-MISMATCH_CORNERS ?= tt ss_cold
+MISMATCH_CORNERS ?= tt ff_cold
 
 mismatch: venv
 	@mkdir -p build

@@ -191,7 +191,11 @@ Bias
   their threshold. The ratio of the pair to the DAC current then spread by 3.7% over the
   corners (1.030 at ss_hot to 1.068 at ff_cold), range that the code had to cover. MBC at
   twice MB's width brings MB within 8 mV of M1 at tt and ss_cold (20 mV short at ff_cold)
-  and the spread to 2.7%.
+  and the spread to 2.7%. The drawn replica row gives MB and MBC one finger count, so MBC went
+  back to MB's width and MB to 124 um, which keeps the nominal dies at bc 0.9 (ff_cold, about
+  6% from bc 0) to 5.8 (ss_cold, about 8.6% from bc 7). The trim bench then reads bc 4, 6, 6
+  and 1 at tt, ss_cold, ss_hot and ff_cold, and 20 samples at ff_cold read -3.38 to +4.38%
+  (schematic).
 - **Headroom of the reference mirror.** The headroom bench read 102.8 mV at ss_cold, set by
   MN, since MN and its cascode share the 0.37 V under the pfet diode's gate. MR and MN at
   160 um lower their Vdsat from 103 to 61 mV, the enable switches xsr and xsn at 40 um drop

@@ -112,11 +112,13 @@ xrbn ibias g_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 * MB carries a quarter of the pair current under a replica cascode, so M1, MB and MS share one Vds.
 * Its offset against MS moves the bias code. At a tenth of the pair (48 um) that offset was 3.1%
 * sigma at ss_cold and took most of the code range; at 120 um it is 1.7 to 2.1% over the corners.
-* MBC is twice as wide as MB. Its drain sits at ibias, near 0.8 V, while MSC and M2 have theirs near
-* vdd, so at MB's density the cascode's DIBL left MB about 30 mV short of M1's Vds. At half the
-* density MB is within 8 mV of M1 at tt and ss_cold and 20 mV short at ff_cold.
-xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=60 ad=17.4 as=17.98 pd=137.4 ps=141.98
-xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+* MBC's drain sits at ibias, near 0.8 V, while MSC and M2 have theirs near vdd, so the cascode's
+* DIBL leaves MB about 30 mV short of M1's Vds and the pair/MB ratio moves by about 1% over the
+* corners more than with matched drains. A twice-wide MBC halved that, but MB and MBC share one
+* finger count in the drawn replica row, so MB is 124 um rather than 120 um, which centres the
+* nominal dies at bc 0.9 (ff_cold) to 5.8 (ss_cold).
+xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
+xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
 * gate decoupling, about 1.9 pF
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: check test signoff run venv clean mismatch crossings
+.PHONY: check test signoff run venv clean mismatch crossings layout layout-plot
 
-check: test signoff
+check: test layout signoff
 
 venv: $(VENV)/.ready
 
@@ -32,6 +32,23 @@ signoff: venv
 run: venv
 	signoff sim signoff/lna.toml trim --corner tt
 	signoff sim signoff/lna.toml function --corner tt
+
+# LAYOUT
+# Magic draws lna_core with the kit's device procedures; signoff extracts it and every bench of
+# both configurations simulates that netlist.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl < /dev/null > build/lna_core.magic.log 2>&1 || { tail -n 20 build/lna_core.magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+# doc/lna_core_layout.png is generated from the drawn GDS and committed
+layout-plot: build/gds/lna_core.gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot.py $< doc/lna_core_layout.png
 
 # RECORDS OUTSIDE CI
 # The mismatch run takes the trim bench over 200 fixed-seed samples at tt and at the corner whose

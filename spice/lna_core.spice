@@ -141,37 +141,4 @@ xccas icas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
 xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
 
-* WIRE LOADS
-* estimates until the core is drawn and extracted; MIM bottom plates at 2% of the cap plus 1 fF
-cw_g_p g_p vss 12f
-cw_s_p s_p vss 15f
-cbpf_p s_p vss 1.68f
-cw_sn_p sn_p vss 3f
-cw_x_p x_p vss 6f
-cw_d_p d_p vss 20f
-cbp0_p b0_p vss 1.68f
-cbp1_p b1_p vss 2.36f
-cbp2_p b2_p vss 3.72f
-cbp3_p b3_p vss 6.44f
-cw_g_n g_n vss 12f
-cw_s_n s_n vss 15f
-cbpf_n s_n vss 1.68f
-cw_sn_n sn_n vss 3f
-cw_x_n x_n vss 6f
-cw_d_n d_n vss 20f
-cbp0_n b0_n vss 1.68f
-cbp1_n b1_n vss 2.36f
-cbp2_n b2_n vss 3.72f
-cbp3_n b3_n vss 6.44f
-cw_swg0_p swg0_p vss 2f
-cw_swg1_p swg1_p vss 3f
-cw_swg2_p swg2_p vss 4f
-cw_swg3_p swg3_p vss 5f
-cw_swg0_n swg0_n vss 2f
-cw_swg1_n swg1_n vss 3f
-cw_swg2_n swg2_n vss 4f
-cw_swg3_n swg3_n vss 5f
-cw_ibias ibias vss 10f
-cw_icas icas vss 10f
-cw_isense isense vss 10f
 .ends lna_core

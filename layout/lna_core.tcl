@@ -1,0 +1,854 @@
+# SIZES
+set finger_w   2.0     ;# input, cascode and replica fingers
+set gate_l     0.15
+set m1_w       240     ;# M1p, M1n and M2p, M2n, each
+set m1_pieces  4       ;# per side, a multiple of 4
+set ms_w       476     ;# MS and MSC
+set ms_pieces  8
+set mb_w       124     ;# MB and MBC
+set mb_pieces  2
+set mcr_w      6
+set dummy_nf   4
+set unit_cap   3.97    ;# Cex unit, cap_mim_m3_1
+set sw_finger  15
+set sw_nf      {1 2 4 8}
+set rsg_l      9
+set rpu_l      84      ;# drawn as a snake of seven legs
+set pu_w       0.42
+set pu_l       0.5
+set rsn_w      5.73
+set rsn_l      0.84
+set csn_side   12.1
+set rb_l       9
+set rcas_l     6.9
+set cbias_side 30
+set ccas_side  30
+set res_w      0.35
+
+# GEOMETRY
+set pitch   0.48      ;# finger pitch of the kit's nfet at L 0.15
+set gap     2.6       ;# stripe to stripe between pieces
+set hw      [expr {$finger_w / 2.0}]
+set yM1     0.0
+set yM2     11.3
+set yMS     -14.7
+set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
+
+drc off
+load lna_core -silent
+units internal
+snap internal
+box values 0 0 0 0
+
+# HELPERS
+proc i {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] \
+        [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Metals from low to high over the region, each via shrunk inside it.
+proc stack {x1 y1 x2 y2 low high} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    for {set m $low} {$m <= $high} {incr m} { rect m$m $xa $ya $xb $yb }
+    for {set m $low} {$m < $high} {incr m} {
+        set s [expr {$m == 4 ? 0.15 : 0.1}]
+        rect via$m [expr {$xa+$s}] [expr {$ya+$s}] [expr {$xb-$s}] [expr {$yb-$s}]
+    }
+}
+
+proc device {gencell args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$gencell scratch {*}$args
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $cell
+}
+
+proc place {cell x y {orient 0}} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    if {$orient eq "0"} {
+        return [getcell $cell child 0 0]
+    }
+    return [getcell $cell $orient child 0 0]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] \
+        [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
+    label $name c $layer
+    port make
+}
+
+# PIECES
+# A row of nfet pieces of 2 um fingers. Each element is {kind nf}; xc is filled in.
+proc row_place {elements} {
+    set total 0.0
+    foreach e $elements { set total [expr {$total + [lindex $e 1] * $::pitch}] }
+    set total [expr {$total + ([llength $elements] - 1) * $::gap}]
+    set x [expr {-$total / 2.0}]
+    set out {}
+    foreach e $elements {
+        set w [expr {[lindex $e 1] * $::pitch}]
+        lappend out [list {*}$e [expr {$x + $w / 2.0}]]
+        set x [expr {$x + $w + $::gap}]
+    }
+    return $out
+}
+
+# Stripe k of a piece, counted from its outer end so that the right half mirrors the left.
+proc stripe_x {nf xc k} {
+    set kk [expr {$xc > 0 ? $nf - $k : $k}]
+    return [expr {$xc + ($kk - $nf / 2.0) * $::pitch}]
+}
+
+# Draw one piece: the kit's device, poly bars joining every finger at both ends, m1 bars
+# over the gate heads, and via1 from each stripe to the lower or upper m2 strap.
+# The kit alternates the gate heads at L 0.15, so the poly bars give each finger a
+# contact at both ends.
+proc piece {nf xc yc low_parity {bars {}} {split 0}} {
+    global hw pitch finger_w
+    set cover {}
+    if {$split} {
+        # m1 only on the half of each stripe that its strap needs, so that source and drain
+        # m1 do not face each other along the finger (kit sources are the odd stripes)
+        set cover [expr {$low_parity ? {viasrc +45 viadrn -45} : {viasrc -45 viadrn +45}}]
+    }
+    set cell [nfet_cell $finger_w $nf $cover]
+    place $cell $xc $yc [expr {$xc > 0 ? "h" : "0"}]
+    set x0 [expr {$xc - $nf * $pitch / 2.0}]
+    set xn [expr {$xc + $nf * $pitch / 2.0}]
+    set f0 [expr {$x0 + $pitch / 2.0 - 0.165}]
+    set fn [expr {$xn - $pitch / 2.0 + 0.165}]
+    foreach side {1 -1} {
+        rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44)}]
+    }
+    if {$bars eq {}} { set bars [list [expr {$x0 - 0.9}] [expr {$xn + 0.9}]] }
+    foreach side {1 -1} {
+        rect m1 [lindex $bars 0] [expr {$yc + $side * ($hw + 0.16)}] \
+            [lindex $bars 1] [expr {$yc + $side * ($hw + 0.39)}]
+    }
+    if {$low_parity < 0} { return [list $x0 $xn] }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [stripe_x $nf $xc $k]
+        if {$k % 2 == $low_parity} {
+            rect m1 [expr {$x - 0.13}] [expr {$yc - $hw + 0.18}] [expr {$x + 0.13}] [expr {$yc - 0.18}]
+            rect via1 [expr {$x - 0.13}] [expr {$yc - $hw + 0.21}] [expr {$x + 0.13}] [expr {$yc - 0.21}]
+        } else {
+            rect m1 [expr {$x - 0.13}] [expr {$yc + 0.18}] [expr {$x + 0.13}] [expr {$yc + $hw - 0.18}]
+            rect via1 [expr {$x - 0.13}] [expr {$yc + 0.21}] [expr {$x + 0.13}] [expr {$yc + $hw - 0.21}]
+        }
+    }
+    rect m2 [expr {$x0 - 0.18}] [expr {$yc - $hw + 0.1}] [expr {$xn + 0.18}] [expr {$yc - 0.15}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yc + 0.15}] [expr {$xn + 0.18}] [expr {$yc + $hw - 0.1}]
+    return [list $x0 $xn]
+}
+
+# Side straps close the m1 bars into a ring around the piece.
+proc gate_ring {x0 xn yc} {
+    global hw
+    rect m1 [expr {$x0 - 0.9}] [expr {$yc - $hw - 0.39}] [expr {$x0 - 0.54}] [expr {$yc + $hw + 0.39}]
+    rect m1 [expr {$xn + 0.54}] [expr {$yc - $hw - 0.39}] [expr {$xn + 0.9}] [expr {$yc + $hw + 0.39}]
+}
+
+# Dummies have gate, source and drain in one m1 block.
+proc dummy {nf xc yc} {
+    global hw
+    lassign [piece $nf $xc $yc -1] x0 xn
+    rect m1 [expr {$x0 - 0.9}] [expr {$yc - $hw - 0.39}] [expr {$xn + 0.9}] [expr {$yc + $hw + 0.39}]
+    return [list $x0 $xn]
+}
+
+set nfet_cells [dict create]
+proc nfet_cell {w nf cover} {
+    global nfet_cells gate_l
+    set key [list $w $nf $cover]
+    if {![dict exists $nfet_cells $key]} {
+        dict set nfet_cells $key [device sky130_fd_pr__nfet_01v8 w $w l $gate_l nf $nf guard 0 {*}$cover]
+    }
+    return [dict get $nfet_cells $key]
+}
+
+# Split nf fingers into n pieces, the larger ones outermost and mirrored.
+proc split_fingers {nf n} {
+    set base [expr {$nf / $n}]
+    set extra [expr {$nf - $base * $n}]
+    set left {}
+    for {set k 0} {$k < $n / 2} {incr k} {
+        lappend left [expr {$base + ($k < $extra / 2 ? 1 : 0)}]
+    }
+    set right [lreverse $left]
+    if {$n % 2} { return [concat $left [expr {$base + $extra % 2}] $right] }
+    if {$extra % 2} { lset right end [expr {[lindex $right end] + 1}] }
+    return [concat $left $right]
+}
+
+# ROWS
+set m1_nf  [expr {int(round($m1_w / $finger_w))}]
+set m1_piece_nf [expr {$m1_nf / $m1_pieces}]
+if {$m1_piece_nf * $m1_pieces != $m1_nf || $m1_pieces % 4} {
+    error "M1 of $m1_nf fingers does not split into $m1_pieces equal pieces in ABBA groups"
+}
+# ABBA on the left, its mirror with p and n exchanged on the right, so that both centroids
+# sit on the axis and the n half is the mirror image of the p half.
+set pattern {}
+for {set k 0} {$k < $m1_pieces} {incr k} {
+    lappend pattern [expr {($k % 4 == 0 || $k % 4 == 3) ? "p" : "n"}]
+}
+foreach side [lreverse $pattern] { lappend pattern [expr {$side eq "p" ? "n" : "p"}] }
+
+set pair_row [list [list dummy $dummy_nf]]
+foreach side $pattern { lappend pair_row [list $side $m1_piece_nf] }
+lappend pair_row [list dummy $dummy_nf]
+
+set ms_split [split_fingers [expr {int(round($ms_w / $finger_w))}] $ms_pieces]
+set mb_split [split_fingers [expr {int(round($mb_w / $finger_w))}] $mb_pieces]
+set mcr_nf   [expr {int(round($mcr_w / $finger_w))}]
+set half [expr {$ms_pieces / 2}]
+set replica_row [list [list dummy $dummy_nf]]
+foreach nf [lrange $ms_split 0 [expr {$half - 1}]] { lappend replica_row [list ms $nf] }
+foreach nf [lrange $mb_split 0 [expr {$mb_pieces / 2 - 1}]] { lappend replica_row [list mb $nf] }
+lappend replica_row [list mid $mcr_nf]
+foreach nf [lrange $mb_split [expr {$mb_pieces / 2}] end] { lappend replica_row [list mb $nf] }
+foreach nf [lrange $ms_split $half end] { lappend replica_row [list ms $nf] }
+lappend replica_row [list dummy $dummy_nf]
+
+set pair_row    [row_place $pair_row]
+set replica_row [row_place $replica_row]
+
+# CHANNELS
+# Two tracks per channel: near is next to the row that feeds it.
+set s_width 3.0
+set s_near [list [expr {$yM1 - $hw - 3.89}] [expr {$yM1 - $hw - 0.89}]]
+set s_far  [list [expr {$yM1 - $hw - 9.89}] [expr {$yM1 - $hw - 6.89}]]
+set vss_bus [list [expr {$yM1 - $hw - 11.99}] [expr {$yM1 - $hw - 10.49}]]
+set g_width 2.5
+set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 3.29}]]
+set g_far  [list [expr {$yM1 + $hw + 5.29}] [expr {$yM1 + $hw + 7.79}]]
+# x_p and x_n tie the columns' cascode nodes into one net per side
+set x_near [list [expr {$yM2 - 2.1}] [expr {$yM2 - 1.5}]]
+set x_far  [list [expr {$yM2 - 0.9}] [expr {$yM2 - 0.3}]]
+set d_near [list [expr {$yM2 + $hw + 0.79}] [expr {$yM2 + $hw + 3.29}]]
+set d_far  [list [expr {$yM2 + $hw + 5.29}] [expr {$yM2 + $hw + 7.79}]]
+set isense_bus [list [expr {$yMSC - $hw - 2.39}] [expr {$yMSC - $hw - 0.89}]]
+set ibias_bus  [list [expr {$yMSC - $hw - 4.39}] [expr {$yMSC - $hw - 2.89}]]
+set icas_bus   [list [expr {$yMSC - $hw - 6.39}] [expr {$yMSC - $hw - 4.89}]]
+
+proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
+
+# The p net takes the near track on the left and the far one on the right, the n net the
+# reverse, so the halves mirror. They cross once on the axis, n on the bridge layer.
+proc twist {layer bridge near far width space via p_left p_right n_left n_right} {
+    set lo [expr {min([lindex $near 0], [lindex $far 0])}]
+    set hi [expr {max([lindex $near 1], [lindex $far 1])}]
+    set a [expr {$width / 2.0}]
+    set b [expr {$a + $space}]
+    set c [expr {$b + $via}]
+    rect $layer $p_left [lindex $near 0] $a [lindex $near 1]
+    rect $layer -$a $lo $a $hi
+    rect $layer -$a [lindex $far 0] $p_right [lindex $far 1]
+    rect $layer $n_left [lindex $far 0] -$b [lindex $far 1]
+    rect $layer $b [lindex $near 0] $n_right [lindex $near 1]
+    set l [string index $layer end]
+    set m [string index $bridge end]
+    set low [expr {min($l, $m)}]; set high [expr {max($l, $m)}]
+    rect $bridge -$c $lo $c $hi
+    stack -$c [lindex $far 0] -$b [lindex $far 1] $low $high
+    stack $b [lindex $near 0] $c [lindex $near 1] $low $high
+    return $c
+}
+
+# Track that a piece of the pair row drops to.
+proc track_of {side xc near far} {
+    if {($side eq "p") == ($xc < 0)} { return $near }
+    return $far
+}
+
+# Stacks spread over a piece, kept clear of the crossing on the axis.
+proc spread {x0 xn width count keep} {
+    set out {}
+    set step [expr {($xn - $x0 - $width) / max(1, $count - 1)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set xa [expr {$x0 + $k * $step}]
+        set xb [expr {$xa + $width}]
+        if {abs($xa) < $keep || abs($xb) < $keep || ($xa < 0 && $xb > 0)} { continue }
+        lappend out [list $xa $xb]
+    }
+    return $out
+}
+
+# PAIR ROWS
+set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.3}]
+set g_keep [expr {$g_width / 2.0 + 2.0 + 0.6 + 0.3}]
+set d_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
+set pair_ends {}
+foreach e $pair_row {
+    lassign $e kind nf xc
+    if {$kind eq "dummy"} {
+        dummy $nf $xc $yM1
+        lassign [dummy $nf $xc $yM2] x0 xn
+        lappend pair_ends [list $x0 $xn]
+        continue
+    }
+    lassign [piece $nf $xc $yM1 1 {} 1] x0 xn
+    gate_ring $x0 $xn $yM1
+
+    # x: M1 drain strap to M2 source strap, in stripes so the gate tracks above see little of it
+    set track [track_of $kind $xc $x_near $x_far]
+    foreach span [spread $x0 $xn 1.2 5 0] {
+        rect m2 [lindex $span 0] [expr {$yM1 + $hw - 0.2}] [lindex $span 1] [expr {$yM2 - $hw + 0.2}]
+        if {$track eq $x_near} {
+            stack [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $track 1] 2 3
+        }
+    }
+    if {$track eq $x_far} {
+        stack [expr {$x0 + 0.3}] [lindex $track 0] [expr {$xn - 0.3}] [lindex $track 1] 2 3
+    }
+
+    # s: source plate down to its track, under the other side's track in stripes only
+    set track [track_of $kind $xc $s_near $s_far]
+    set full [expr {$track eq $s_near ? [lindex $track 0] : [lindex $s_near 1]}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] $full
+    foreach span [spread $x0 $xn 1.5 4 $s_keep] {
+        if {$track eq $s_far} { rect m2 [lindex $span 0] [lindex $track 0] [lindex $span 1] $full }
+        stack [lindex $span 0] [expr {[lindex $track 0] + 0.3}] \
+            [lindex $span 1] [expr {[lindex $track 1] - 0.3}] 2 5
+    }
+
+    # g: both side straps up to the gate track
+    set track [track_of $kind $xc $g_near $g_far]
+    set yt [mid $track]
+    foreach {xs out} [list [expr {$x0 - 0.72}] -1 [expr {$xn + 0.72}] 1] {
+        if {abs($xs) < $g_keep} { continue }
+        rect m1 [expr {$xs - 0.18}] [expr {$yM1 + $hw + 0.39}] [expr {$xs + 0.18}] [expr {$yt + 0.3}]
+        stack [expr {$xs - $out * 0.2}] [expr {$yt - 0.3}] [expr {$xs + $out * 0.4}] [expr {$yt + 0.3}] 1 4
+    }
+}
+set pair_left  [lindex $pair_ends 0]
+
+# CASCODE ROW
+set real [lrange $pair_row 1 end-1]
+set cas_x0 [expr {[lindex $real 0 2] - [lindex $real 0 1] * $pitch / 2.0}]
+set cas_xn [expr {-$cas_x0}]
+set cas_bars [list [expr {$cas_x0 - 0.9}] [expr {$cas_xn + 0.9}]]
+foreach e $real {
+    lassign $e kind nf xc
+    lassign [piece $nf $xc $yM2 0 $cas_bars 1] x0 xn
+    set track [track_of $kind $xc $d_near $d_far]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yM2 + 0.15}] [expr {$xn + 0.18}] [lindex $track 1]
+    foreach span [spread $x0 $xn 1.0 5 $d_keep] {
+        stack [lindex $span 0] [expr {[lindex $track 0] + 0.3}] \
+            [lindex $span 1] [expr {[lindex $track 1] - 0.3}] 2 4
+    }
+}
+gate_ring $cas_x0 $cas_xn $yM2
+
+# REPLICA ROWS
+# MS and MB share the row of ibias gates, MSC, MBC and MCR the row of icas gates below.
+set rep_real [lrange $replica_row 1 end-1]
+set mid_index [expr {[llength $rep_real] / 2}]
+set rep_x0 [expr {[lindex $rep_real 0 2] - [lindex $rep_real 0 1] * $pitch / 2.0}]
+set rep_xn [expr {-$rep_x0}]
+set mid_e [lindex $rep_real $mid_index]
+set mid_x0 [expr {[lindex $mid_e 2] - [lindex $mid_e 1] * $pitch / 2.0}]
+set mid_xn [expr {-$mid_x0}]
+set ms_bars_left  [list [expr {$rep_x0 - 0.9}] [expr {$mid_x0 - $gap + 0.9}]]
+set ms_bars_right [list [expr {$mid_xn + $gap - 0.9}] [expr {$rep_xn + 0.9}]]
+set msc_bars [list [expr {$rep_x0 - 0.9}] [expr {$rep_xn + 0.9}]]
+set replica_ends {}
+set msd_line [list [expr {$yMS - $hw + 0.22}] [expr {$yMS - 0.22}]]
+set mbd_line [list [expr {$yMSC + 0.22}] [expr {$yMSC + $hw - 0.22}]]
+set mb_x {}
+foreach e $replica_row {
+    lassign $e kind nf xc
+    if {$kind eq "dummy"} {
+        dummy $nf $xc $yMS
+        lassign [dummy $nf $xc $yMSC] x0 xn
+        lappend replica_ends [list $x0 $xn]
+        continue
+    }
+    if {$kind eq "mid"} {
+        # inner dummy above MCR, tied up to the vss bus
+        lassign [dummy $nf $xc $yMS] x0 xn
+        rect via1 [expr {$x0 - 0.1}] [expr {$yMS + 0.2}] [expr {$xn + 0.1}] [expr {$yMS + $hw}]
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
+        stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+
+        # MCR: drain on the icas gate bar above, source down to rcas
+        lassign [piece $nf $xc $yMSC 1 $msc_bars] x0 xn
+        rect m1 [expr {$x0 - 0.1}] [expr {$yMSC + $hw + 0.16}] [expr {$xn + 0.1}] [expr {$yMSC + $hw + 0.52}]
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMSC + $hw + 0.6}]
+        rect via1 [expr {$x0 - 0.05}] [expr {$yMSC + $hw + 0.2}] [expr {$xn + 0.05}] [expr {$yMSC + $hw + 0.48}]
+        set mcr_source [list [expr {$x0 - 0.18}] [expr {$xn + 0.18}]]
+        rect m2 [lindex $mcr_source 0] [expr {$yMSC - 0.15}] [lindex $mcr_source 1] [expr {[lindex $icas_bus 0] - 1.0}]
+        continue
+    }
+    set bars [expr {$xc < 0 ? $ms_bars_left : $ms_bars_right}]
+    lassign [piece $nf $xc $yMS 1 $bars] x0 xn
+    piece $nf $xc $yMSC 0 $msc_bars
+
+    # vss: upper strap of MS and MB up to the vss bus, and down onto the tap strip
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
+    rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
+    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+
+    # msd, mbd: MS drain to MSC source
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
+
+    # one msd line over the MS drains, one mbd line over the MBC sources
+    if {$kind eq "ms"} {
+        stack [expr {$x0 + 0.3}] [lindex $msd_line 0] [expr {$xn - 0.3}] [lindex $msd_line 1] 2 3
+    } else {
+        stack [expr {$x0 + 0.3}] [lindex $mbd_line 0] [expr {$xn - 0.3}] [lindex $mbd_line 1] 2 3
+        lappend mb_x $x0 $xn
+    }
+
+    # isense from MSC, ibias from MBC
+    set bus [expr {$kind eq "ms" ? $isense_bus : $ibias_bus}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMSC - 0.15}] [expr {$xn + 0.18}] [lindex $bus 0]
+    foreach span [spread $x0 $xn 1.0 [expr {max(2, $nf / 6)}] 0] {
+        stack [lindex $span 0] [expr {[lindex $bus 0] + 0.2}] \
+            [lindex $span 1] [expr {[lindex $bus 1] - 0.2}] 2 4
+    }
+}
+gate_ring $rep_x0 $rep_xn $yMS
+rect m3 [expr {$rep_x0 + 0.3}] [lindex $msd_line 0] [expr {$rep_xn - 0.3}] [lindex $msd_line 1]
+rect m3 [tcl::mathfunc::min {*}$mb_x] [lindex $mbd_line 0] [tcl::mathfunc::max {*}$mb_x] [lindex $mbd_line 1]
+gate_ring $rep_x0 $rep_xn $yMSC
+
+# BIAS RISERS AND RING
+# Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
+set row_end [expr {max(-[lindex $pair_left 0], -[lindex $replica_ends 0 0]) + 0.9}]
+set rb_x    [list [expr {$row_end + 0.5}] [expr {$row_end + 1.1}]]
+set rc_x    [list [expr {$row_end + 1.6}] [expr {$row_end + 2.2}]]
+set ring_x  [expr {$row_end + 3.0}]
+set ring_lo [expr {[lindex $icas_bus 0] - 1.0}]
+set ring_hi [expr {[lindex $d_far 1] + 1.0}]
+set top_exit [expr {$ring_hi - 0.5}]
+
+# Substrate guard ring: the kit's tap ring, with m1 strapped over it.
+proc tap_ring {xa ya xb yb} {
+    set x1 [expr {min($xa,$xb)}]; set x2 [expr {max($xa,$xb)}]
+    set y1 [expr {min($ya,$yb)}]; set y2 [expr {max($ya,$yb)}]
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    sky130::subconn_guard_draw
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect m1 [expr {$xa - 0.3}] [expr {$ya - 0.3}] [expr {$xb + 0.3}] [expr {$yb + 0.3}]
+        rect mcon [expr {$xa + 0.4}] [expr {$ya - 0.085}] [expr {$xb - 0.4}] [expr {$yb + 0.085}]
+    }
+    foreach {xa ya xb yb} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect m1 [expr {$xa - 0.3}] [expr {$ya - 0.3}] [expr {$xb + 0.3}] [expr {$yb + 0.3}]
+        rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.4}] [expr {$xb + 0.085}] [expr {$yb - 0.4}]
+    }
+}
+tap_ring -$ring_x $ring_lo $ring_x $ring_hi
+
+# Tap strip above the MS row keeps every device of the pair within latch-up reach. It sits
+# under the vss plates rather than next to the M1 gate bars.
+set tap_y [expr {$yMS + $hw + 0.86}]
+box values [i [expr {-$ring_x + 0.6}]] [i [expr {$tap_y - 0.085}]] [i [expr {$ring_x - 0.6}]] [i [expr {$tap_y + 0.085}]]
+sky130::subconn_draw
+rect li -$ring_x [expr {$tap_y - 0.085}] $ring_x [expr {$tap_y + 0.085}]
+rect m1 -$ring_x [expr {$tap_y - 0.2}] $ring_x [expr {$tap_y + 0.2}]
+rect mcon [expr {-$ring_x + 0.8}] [expr {$tap_y - 0.085}] [expr {$ring_x - 0.8}] [expr {$tap_y + 0.085}]
+
+foreach sign {-1 1} {
+    set rb [lsort -real [list [expr {$sign * [lindex $rb_x 0]}] [expr {$sign * [lindex $rb_x 1]}]]]
+    set rc [lsort -real [list [expr {$sign * [lindex $rc_x 0]}] [expr {$sign * [lindex $rc_x 1]}]]]
+    rect m3 [lindex $rb 0] [lindex $ibias_bus 0] [lindex $rb 1] $top_exit
+    rect m2 [lindex $rc 0] [lindex $icas_bus 0] [lindex $rc 1] [expr {$yM2 + 0.3}]
+    stack [lindex $rc 0] [expr {[lindex $icas_bus 0] + 0.2}] [lindex $rc 1] [expr {[lindex $icas_bus 1] - 0.2}] 2 4
+    stack [lindex $rb 0] [expr {[lindex $ibias_bus 0] + 0.2}] [lindex $rb 1] [expr {[lindex $ibias_bus 1] - 0.2}] 3 4
+    set ring_edge [expr {$sign * ($ring_x - 0.3)}]
+
+    # jumpers from the outer gate straps of the rows to the risers
+    foreach {y x0 riser} [list $yM2 $cas_x0 $rc  $yMSC $rep_x0 $rc  $yMS $rep_x0 $rb] {
+        set xs [expr {$sign * (-$x0 + 0.72)}]
+        stack [expr {$xs - $sign * 0.2}] [expr {$y - 0.3}] [expr {$xs + $sign * 0.4}] [expr {$y + 0.3}] 1 2
+        set far_edge [expr {$sign < 0 ? [lindex $riser 0] : [lindex $riser 1]}]
+        rect m2 $xs [expr {$y - 0.3}] $far_edge [expr {$y + 0.3}]
+    }
+    stack [lindex $rb 0] [expr {$yMS - 0.3}] [lindex $rb 1] [expr {$yMS + 0.3}] 2 3
+
+    # dummies tied to the ring on m1
+    foreach {y ends} [list $yM1 $pair_left $yM2 $pair_left $yMS [lindex $replica_ends 0] $yMSC [lindex $replica_ends 0]] {
+        set inner [expr {$sign * (-[lindex $ends 0] + 0.9)}]
+        rect m1 $inner [expr {$y - 0.3}] $ring_edge [expr {$y + 0.3}]
+    }
+
+    # vss bus onto the ring
+    stack [expr {$sign * ($ring_x - 0.3)}] [expr {[lindex $vss_bus 0] + 0.1}] \
+        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $vss_bus 1] - 0.1}] 1 4
+}
+rect m3 [expr {-$row_end - 0.2}] [lindex $vss_bus 0] [expr {$row_end + 0.2}] [lindex $vss_bus 1]
+rect m4 -$ring_x [lindex $vss_bus 0] $ring_x [lindex $vss_bus 1]
+rect m4 [lindex $rc_x 1] [lindex $icas_bus 0] -[lindex $rc_x 1] [lindex $icas_bus 1]
+rect m4 [lindex $rb_x 1] [lindex $ibias_bus 0] -[lindex $rb_x 1] [lindex $ibias_bus 1]
+rect m4 [expr {$rep_x0 - 0.18}] [lindex $isense_bus 0] [expr {$rep_xn + 0.18}] [lindex $isense_bus 1]
+
+# TRACKS
+set p_x {}; set n_x {}
+foreach e $real {
+    lassign $e kind nf xc
+    set x0 [expr {$xc - $nf * $pitch / 2.0 - 0.18}]
+    set xn [expr {$xc + $nf * $pitch / 2.0 + 0.18}]
+    if {$kind eq "p"} { lappend p_x $x0 $xn } else { lappend n_x $x0 $xn }
+}
+set p_min [tcl::mathfunc::min {*}$p_x]; set p_max [tcl::mathfunc::max {*}$p_x]
+set n_min [tcl::mathfunc::min {*}$n_x]; set n_max [tcl::mathfunc::max {*}$n_x]
+twist m3 m4 $x_near $x_far 0.6 0.9 0.52 $p_min $p_max $n_min $n_max
+twist m4 m5 $d_near $d_far $g_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
+
+# SIDE GEOMETRY
+# Distances d from the axis; the p side is drawn at x = -d, the n side at x = +d.
+set sw_hw       [expr {$sw_finger / 2.0}]
+set yc_sw       -4.8
+set sw_ring_in  [expr {$ring_x + 2.8}]
+set s_stack     [list [expr {$sw_ring_in + 0.6}] [expr {$sw_ring_in + 2.2}]]
+set s_strap     [list [expr {[lindex $s_near 0] + 0.49}] [expr {[lindex $s_near 1] - 0.51}]]
+set sw_order    {3 2 1 0}
+set sw_d        {}
+set d [expr {$sw_ring_in + 3.4}]
+foreach bit $sw_order {
+    set nf [lindex $sw_nf $bit]
+    dict set sw_d $bit [list $d [expr {$d + $nf * $pitch}]]
+    set d [expr {$d + $nf * $pitch + 2.0}]
+}
+set sw_ring_out [expr {$d - 2.0 + 1.5}]
+set sw_ring_lo  [expr {$yc_sw - $sw_hw - 0.99}]
+set sw_ring_hi  4.2
+
+set cap_half_x  [expr {$unit_cap / 2.0 + 0.93}]     ;# bottom plate of the kit's unit
+set cap_half_y  [expr {$unit_cap / 2.0 + 0.2}]
+set cap_pitch_x [expr {2 * $cap_half_x + 1.17}]   ;# capm to another net's m3 1.34 um
+set cap_pitch_y [expr {$unit_cap + 1.58}]
+set col_d {}
+for {set c 3} {$c >= 0} {incr c -1} {
+    lappend col_d [expr {$sw_ring_out + 0.7 + $cap_half_x + (3 - $c) * $cap_pitch_x}]
+}
+set col_d [lreverse $col_d]                            ;# column 0 is outermost
+set row_y {}
+for {set r 0} {$r < 4} {incr r} {
+    lappend row_y [expr {[lindex $g_near 0] - 0.3 - $unit_cap / 2.0 - 0.14 - $r * $cap_pitch_y}]
+}
+set array_out [expr {[lindex $col_d 0] + $cap_half_x}]
+set g_end     [expr {[lindex $col_d 0] + $unit_cap / 2.0 + 0.535}]
+set y0 [lindex $row_y 0]
+set strap_y [dict create \
+    1 [list [expr {$y0 + 0.15}] [expr {$y0 + 0.75}]] \
+    0 [list [expr {$y0 - 0.75}] [expr {$y0 - 0.15}]] \
+    2 [list [expr {[lindex $row_y 1] - 0.3}] [expr {[lindex $row_y 1] + 0.3}]] \
+    3 [list [expr {[lindex $row_y 2] - 0.3}] [expr {[lindex $row_y 2] + 0.3}]]]
+set strap_col [dict create 1 1 0 2 2 3 3 3]
+set vert_order {1 0 2 3}                               ;# inner to outer, so no strap crosses
+set vert_d [dict create]
+foreach bit $vert_order k {0 1 2 3} {
+    dict set vert_d $bit [expr {$array_out + 0.6 + $k * 0.9}]
+}
+set edge_d [expr {$array_out + 0.6 + 4 * 0.9 + 1.6}]
+
+set rpu_segment [expr {round(($rpu_l + 3.38) / 0.07) * 0.01}]   ;# Magic extracts the seven-leg snake 3.38 um short
+set rpu_y    [expr {$sw_ring_hi + 1.2 + $rpu_segment / 2.0}]
+set rpu_half [expr {$rpu_segment / 2.0}]
+set rpu_d    [dict create]
+foreach bit {0 1 2 3} { dict set rpu_d $bit [expr {[lindex $col_d 3] + 0.45 + $bit * 5.93}] }
+set jog_y    [dict create 0 5.5 1 6.3 2 7.1 3 7.9]
+set pu_y     [expr {$rpu_y + $rpu_half + 2.9}]
+set mc_y     {}
+for {set k 0} {$k < 4} {incr k} { lappend mc_y [expr {$pu_y + 1.9 + $k * 0.9}] }
+set vdd_rail [list [expr {[lindex $mc_y 3] + 0.9}] [expr {[lindex $mc_y 3] + 2.4}]]
+set rs_y     [expr {$sw_ring_hi + 1.2 + $rsg_l / 2.0 + 2.08}]
+set rb_d     [expr {$sw_ring_in + 1.7}]
+
+set rsn_y    [expr {$sw_ring_lo - 3.7}]
+set rsn_d    [expr {$sw_ring_in + 3.4}]
+set csn_d    [expr {$ring_x + 7.6}]
+set csn_y    [expr {$rsn_y - 2.5 - 1.05 - $csn_side / 2.0 - 0.2}]
+set bias_cap_side [expr {max($cbias_side, $ccas_side)}]
+set bias_cap_d [expr {$csn_d + $csn_side / 2.0 + 0.93 + 1.45 + $bias_cap_side / 2.0 + 0.73}]
+set bias_line  [list [expr {[lindex $ibias_bus 0] - 0.1}] [lindex $ibias_bus 1]]
+set bias_cap_y [expr {[lindex $bias_line 0] - 0.43 - $bias_cap_side / 2.0 - 0.2}]
+set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
+
+# TRACKS TO THE SIDES
+twist m5 m4 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
+twist m4 m3 $g_near $g_far $g_width 2.0 0.6 -$g_end $p_max $n_min $g_end
+
+# SIDE ARRAYS
+proc X {d} { return [expr {$::sgn * $d}] }
+proc drect {layer d1 y1 d2 y2} { rect $layer [X $d1] $y1 [X $d2] $y2 }
+proc dstack {d1 y1 d2 y2 low high} { stack [X $d1] $y1 [X $d2] $y2 $low $high }
+proc dplace {cell d y {flip 0}} {
+    set mirror [expr {($::sgn > 0) != $flip}]
+    return [place $cell [X $d] $y [expr {$mirror ? "h" : "0"}]]
+}
+proc lo {r} { return [lindex $r 0] }
+proc hi {r} { return [lindex $r 1] }
+
+# Terminal of a snake or bare resistor contact: li to m1 over the poly contact.
+proc res_terminal {dc y1 y2} {
+    drect mcon [expr {$dc - 0.095}] [expr {$y1 + 0.09}] [expr {$dc + 0.095}] [expr {$y2 - 0.09}]
+    drect m1 [expr {$dc - 0.125}] [expr {$y1 + 0.03}] [expr {$dc + 0.125}] [expr {$y2 - 0.03}]
+}
+
+# Switch with m1 only on the part of each stripe that reaches its strap, which keeps the
+# drain-to-source wiring capacitance of an off bit low. Kit sources are the odd stripes,
+# counted from the outer end on either side.
+proc switch_cell {bit} {
+    global sw_nf sw_finger sw_hw yc_sw strap_y s_strap
+    set nf [lindex $sw_nf $bit]
+    set dy [dict get $strap_y $bit]
+    set span [expr {$sw_finger - 0.12}]
+    if {[lindex $dy 1] < [lindex $s_strap 0]} {
+        set dcov +[expr {int(ceil(100.0 * ([lindex $dy 1] - $yc_sw + $sw_hw - 0.1) / $span))}]
+        set scov -[expr {int(ceil(100.0 * ($yc_sw + $sw_hw - 0.1 - [lindex $s_strap 0]) / $span))}]
+    } else {
+        set dcov -[expr {int(ceil(100.0 * ($yc_sw + $sw_hw - 0.1 - [lindex $dy 0]) / $span))}]
+        set scov +[expr {int(ceil(100.0 * ([lindex $s_strap 1] - $yc_sw + $sw_hw - 0.1) / $span))}]
+    }
+    return [nfet_cell $sw_finger $nf [list viasrc $dcov viadrn $scov]]
+}
+set unit_cell [device sky130_fd_pr__cap_mim_m3_1 w $unit_cap l $unit_cap]
+set csn_cell  [device sky130_fd_pr__cap_mim_m3_1 w $csn_side l $csn_side]
+set cbias_cell [device sky130_fd_pr__cap_mim_m3_1 w $cbias_side l $cbias_side]
+set ccas_cell [device sky130_fd_pr__cap_mim_m3_1 w $ccas_side l $ccas_side]
+set rsg_cell  [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rsg_l guard 0]
+set rb_cell   [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rb_l guard 0]
+set rpu_cell  [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rpu_segment nx 7 snake 1 guard 0]
+set rsn_cell  [device sky130_fd_pr__res_high_po_5p73 w $rsn_w l $rsn_l guard 0]
+set pu_cell   [device sky130_fd_pr__pfet_01v8 w $pu_w l $pu_l guard 1]
+
+proc side {sign} {
+    global sw_d sw_nf sw_hw yc_sw sw_ring_in sw_ring_out sw_ring_lo sw_ring_hi s_stack s_strap
+    global col_d row_y cap_half_x cap_half_y unit_cap strap_y strap_col vert_d g_near g_end
+    global rpu_d rpu_y rpu_half jog_y pu_y mc_y vdd_rail rs_y rb_d rsg_l rb_l edge_d
+    global rsn_d rsn_y csn_d csn_y csn_side bias_cap_d bias_cap_y bottom_y pitch ring_x
+    global unit_cell csn_cell cbias_cell ccas_cell rsg_cell rb_cell rpu_cell rsn_cell pu_cell
+    global rb_x rc_x ibias_bus icas_bus top_exit bias_cap_side
+    set ::sgn $sign
+
+    # SWITCHES
+    tap_ring [X $sw_ring_in] $sw_ring_lo [X $sw_ring_out] $sw_ring_hi
+    drect m1 $ring_x -8.3 $sw_ring_in -7.7
+    set sw_center [dict create]
+    foreach bit {0 1 2 3} {
+        lassign [dict get $sw_d $bit] d0 dn
+        set nf [lindex $sw_nf $bit]
+        set dc [expr {($d0 + $dn) / 2.0}]
+        dict set sw_center $bit $dc
+        set xc [X $dc]
+        dplace [switch_cell $bit] $dc $yc_sw
+        set x0 [expr {$xc - $nf * $pitch / 2.0}]
+        set xn [expr {$xc + $nf * $pitch / 2.0}]
+        foreach s {1 -1} {
+            rect poly [expr {$x0 + $pitch / 2.0 - 0.165}] [expr {$yc_sw + $s * ($sw_hw + 0.11)}] \
+                [expr {$xn - $pitch / 2.0 + 0.165}] [expr {$yc_sw + $s * ($sw_hw + 0.44)}]
+            rect m1 [expr {$x0 - 0.9}] [expr {$yc_sw + $s * ($sw_hw + 0.16)}] \
+                [expr {$xn + 0.9}] [expr {$yc_sw + $s * ($sw_hw + 0.39)}]
+        }
+        foreach xs [list [expr {$x0 - 0.9}] [expr {$xn + 0.54}]] {
+            rect m1 $xs [expr {$yc_sw - $sw_hw - 0.39}] [expr {$xs + 0.36}] [expr {$yc_sw + $sw_hw + 0.39}]
+        }
+
+        # drain stripes to the bit's strap, sources to the s strap
+        set dy [dict get $strap_y $bit]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [stripe_x $nf $xc $k]
+            set r [expr {$k % 2 ? $dy : $s_strap}]
+            rect m1 [expr {$x - 0.13}] [expr {[lo $r] + 0.07}] [expr {$x + 0.13}] [expr {[hi $r] - 0.07}]
+            rect via1 [expr {$x - 0.13}] [expr {[lo $r] + 0.1}] [expr {$x + 0.13}] [expr {[hi $r] - 0.1}]
+        }
+        set col [dict get $strap_col $bit]
+        set unit_d [lindex $col_d $col]
+        drect m2 [expr {$d0 - 0.18}] [lo $dy] [expr {[dict get $vert_d $bit] + 0.5}] [hi $dy]
+        dstack [expr {$unit_d - 2.2}] [lo $dy] [expr {$unit_d - 1.45}] [hi $dy] 2 3
+
+        # gate pad, up to the gate resistor
+        drect m1 [expr {$dc - 0.25}] [expr {$yc_sw + $sw_hw + 0.16}] [expr {$dc + 0.25}] [expr {$yc_sw + $sw_hw + 0.8}]
+        dstack [expr {$dc - 0.25}] [expr {$yc_sw + $sw_hw + 0.2}] [expr {$dc + 0.25}] [expr {$yc_sw + $sw_hw + 0.8}] 1 2
+        set rs_lo [expr {$rs_y - $rsg_l / 2.0 - 2.08}]
+        drect m2 [expr {$dc - 0.2}] [expr {$yc_sw + $sw_hw + 0.5}] [expr {$dc + 0.2}] [expr {$rs_lo + 0.8}]
+    }
+
+    # s strap: switch sources, the fixed unit and the stack up to the source track
+    set c3 [lindex $col_d 3]
+    drect m2 [lo $s_stack] [lo $s_strap] [expr {$c3 - 1.45}] [hi $s_strap]
+    dstack [lo $s_stack] [lo $s_strap] [hi $s_stack] [hi $s_strap] 2 5
+    set y0 [lindex $row_y 0]
+    drect m2 [expr {$c3 - 2.2}] [lo $s_strap] [expr {$c3 - 1.45}] [expr {$y0 - 1.265}]
+    dstack [expr {$c3 - 2.2}] [expr {$y0 - 2.065}] [expr {$c3 - 1.45}] [expr {$y0 - 1.265}] 2 3
+
+    # CEX UNITS
+    foreach r {0 1 2 3} {
+        foreach c {0 1 2 3} { dplace $unit_cell [lindex $col_d $c] [lindex $row_y $r] }
+    }
+    set outer [expr {[lindex $col_d 0] + $cap_half_x}]
+    set y1 [lindex $row_y 1]; set y2 [lindex $row_y 2]; set y3 [lindex $row_y 3]
+    drect m3 [expr {[lindex $col_d 1] - $cap_half_x}] [expr {$y0 - $cap_half_y}] $outer [expr {$y0 + $cap_half_y}]
+    drect m3 [expr {$c3 - $cap_half_x}] [expr {$y1 - $cap_half_y}] $outer [expr {$y1 + $cap_half_y}]
+    drect m3 [expr {$c3 - $cap_half_x}] [expr {$y3 - $cap_half_y}] $outer [expr {$y2 + $cap_half_y}]
+
+    # top plates: a narrow m4 strap per column into the gate bar, so that little of g
+    # lies over bottom plates outside the capm
+    foreach c {0 1 2 3} {
+        set du [expr {[lindex $col_d $c] + 0.73}]
+        drect m4 [expr {$du - 0.4}] $y3 [expr {$du + 0.4}] [lo $g_near]
+    }
+
+    # PULL-UPS
+    foreach bit {0 1 2 3} {
+        set dv [dict get $vert_d $bit]
+        set dy [dict get $strap_y $bit]
+        set jy [dict get $jog_y $bit]
+        drect m2 $dv [lo $dy] [expr {$dv + 0.5}] [expr {$jy + 0.5}]
+        dstack $dv $jy [expr {$dv + 0.5}] [expr {$jy + 0.5}] 2 3
+        set dr [dict get $rpu_d $bit]
+        dplace $rpu_cell $dr $rpu_y
+        set dt [expr {$dr + 2.49}]
+        set tb [expr {$rpu_y - $rpu_half}]
+        res_terminal $dt $tb [expr {$tb + 2.16}]
+        res_terminal [expr {$dr - 2.49}] [expr {$rpu_y + $rpu_half - 2.16}] [expr {$rpu_y + $rpu_half}]
+        drect m1 [expr {$dt - 0.125}] [expr {$tb + 0.5}] [expr {$dt + 0.125}] [expr {$jy + 0.5}]
+        drect m3 [expr {$dt - 0.25}] $jy $dv [expr {$jy + 0.5}]
+        dstack [expr {$dt - 0.25}] $jy [expr {$dt + 0.25}] [expr {$jy + 0.5}] 1 3
+
+        # pfet above the snake: drain down, source and well up to vdd, gate up to mc
+        set dp [expr {$dr - 2.49 - 0.395}]
+        dplace $pu_cell $dp $pu_y
+        set dd [expr {$dp + 0.395}]
+        set ds [expr {$dp - 0.395}]
+        foreach dx [list $dd $ds] {
+            drect m1 [expr {$dx - 0.13}] [expr {$pu_y - 0.21}] [expr {$dx + 0.13}] [expr {$pu_y + 0.21}]
+            drect via1 [expr {$dx - 0.13}] [expr {$pu_y - 0.13}] [expr {$dx + 0.13}] [expr {$pu_y + 0.13}]
+        }
+        set rt [expr {$rpu_y + $rpu_half}]
+        drect m2 [expr {$dd - 0.13}] [expr {$rt - 1.2}] [expr {$dd + 0.13}] [expr {$pu_y + 0.23}]
+        dstack [expr {$dd - 0.25}] [expr {$rt - 1.2}] [expr {$dd + 0.25}] [expr {$rt - 0.6}] 1 2
+        drect m2 [expr {$ds - 0.13}] [expr {$pu_y - 0.23}] [expr {$ds + 0.13}] [hi $vdd_rail]
+        dstack [expr {$ds - 0.3}] [lo $vdd_rail] [expr {$ds + 0.3}] [hi $vdd_rail] 2 4
+        drect m1 [expr {$dp - 1.08}] [expr {$pu_y - 0.21}] [expr {$ds + 0.13}] [expr {$pu_y + 0.21}]
+        drect m1 [expr {$dp - 1.08}] [expr {$pu_y - 0.36}] [expr {$dp - 0.85}] [expr {$pu_y + 0.36}]
+        drect mcon [expr {$dp - 1.05}] [expr {$pu_y - 0.3}] [expr {$dp - 0.88}] [expr {$pu_y + 0.3}]
+        set my [lindex $mc_y $bit]
+        drect m1 [expr {$dp - 0.1}] [expr {$pu_y + 0.45}] [expr {$dp + 0.4}] [expr {$my + 0.5}]
+        dstack [expr {$dp - 0.05}] $my [expr {$dp + 0.55}] [expr {$my + 0.5}] 1 3
+
+        # gate resistor of the switch, up to mc
+        set dc [dict get $sw_center $bit]
+        dplace $rsg_cell $dc $rs_y
+        set rs_lo [expr {$rs_y - $rsg_l / 2.0 - 2.08}]
+        set rs_hi [expr {$rs_y + $rsg_l / 2.0 + 2.08}]
+        dstack [expr {$dc - 0.25}] [expr {$rs_lo + 0.2}] [expr {$dc + 0.25}] [expr {$rs_lo + 0.8}] 1 2
+        dstack [expr {$dc - 0.25}] [expr {$rs_hi - 0.8}] [expr {$dc + 0.25}] [expr {$rs_hi - 0.2}] 1 2
+        drect m2 [expr {$dc - 0.2}] [expr {$rs_hi - 0.8}] [expr {$dc + 0.2}] [expr {$my + 0.5}]
+        dstack [expr {$dc - 0.25}] $my [expr {$dc + 0.25}] [expr {$my + 0.5}] 2 3
+    }
+
+    # GATE BIAS RESISTOR
+    dplace $rb_cell $rb_d $rs_y
+    set rb_lo [expr {$rs_y - $rb_l / 2.0 - 2.08}]
+    set rb_hi [expr {$rs_y + $rb_l / 2.0 + 2.08}]
+    dstack [expr {$rb_d - 0.3}] [expr {$rb_lo + 0.2}] [expr {$rb_d + 0.3}] [expr {$rb_lo + 0.8}] 1 4
+    drect m4 [expr {$rb_d - 0.3}] [hi $g_near] [expr {$rb_d + 0.3}] [expr {$rb_lo + 0.8}]
+    dstack [expr {$rb_d - 0.3}] [expr {$rb_hi - 0.8}] [expr {$rb_d + 0.3}] [expr {$rb_hi - 0.2}] 1 3
+    drect m3 [expr {$rb_d - 0.3}] [expr {$rb_hi - 0.8}] [expr {$rb_d + 0.3}] $top_exit
+    drect m3 [lo $rb_x] [expr {$top_exit - 0.6}] [expr {$rb_d + 0.3}] $top_exit
+
+    # SOURCE DAMPING
+    dplace $rsn_cell $rsn_d $rsn_y
+    drect m5 [lo $s_stack] [expr {$rsn_y + 0.5}] [hi $s_stack] [hi $s_strap]
+    dstack [lo $s_stack] [expr {$rsn_y + 0.5}] [hi $s_stack] [expr {$rsn_y + 2.3}] 1 5
+    dstack [lo $s_stack] [expr {$rsn_y - 2.3}] [hi $s_stack] [expr {$rsn_y - 0.5}] 1 4
+    dplace $csn_cell $csn_d $csn_y
+    drect m4 [lo $s_stack] [expr {$csn_y + $csn_side / 2.0 - 0.5}] [hi $s_stack] [expr {$rsn_y - 0.5}]
+    set csn_in [expr {$csn_d - $csn_side / 2.0 - 0.93}]
+    set ring_lo $::ring_lo
+    drect m3 [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] $csn_in [expr {$csn_y + 5.5}]
+    dstack [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] [expr {$ring_x + 0.3}] [expr {$csn_y + 5.5}] 1 3
+
+    # BIAS DECAP: cbias on the p side, ccas on the n side, kit contact strip outward
+    set cell [expr {$sign < 0 ? $cbias_cell : $ccas_cell}]
+    dplace $cell $bias_cap_d $bias_cap_y 1
+    set side_cap [expr {$sign < 0 ? $::cbias_side : $::ccas_side}]
+    set plate_in [expr {$bias_cap_d - $side_cap / 2.0 - 0.535}]
+    set bus [expr {$sign < 0 ? $ibias_bus : $icas_bus}]
+    set riser [expr {$sign < 0 ? [hi $rb_x] : [hi $rc_x]}]
+    set line $::bias_line
+    dstack [expr {$riser - 1.6}] [lo $bus] $riser [hi $bus] 4 5
+    drect m5 [expr {$riser - 1.6}] [lo $bus] $riser [hi $line]
+    drect m5 [expr {$riser - 1.6}] [lo $line] [expr {$plate_in + 2.6}] [hi $line]
+
+    # The kit's plate contact takes no via4 above it, so land beside the cap.
+    dstack [expr {$plate_in + 1.0}] [lo $line] [expr {$plate_in + 2.6}] [hi $line] 4 5
+    drect m4 [expr {$plate_in + 1.0}] [expr {$bias_cap_y + $side_cap / 2.0 - 0.5}] [expr {$plate_in + 2.6}] [hi $line]
+    if {$sign < 0} {
+        # cbias returns to vss through the bottom plate of csnp
+        set csn_out [expr {$csn_d + $csn_side / 2.0 + 0.93}]
+        drect m3 [expr {$csn_out - 0.1}] [expr {$csn_y - $csn_side / 2.0}] \
+            [expr {$bias_cap_d - $side_cap / 2.0 - 0.83}] [expr {$bias_cap_y + $side_cap / 2.0}]
+    } else {
+        # ccas returns to vdd down the outer edge
+        set strip [expr {$bias_cap_d + $side_cap / 2.0 + 0.43}]
+        drect m4 [expr {$edge_d - 1.2}] [expr {$bias_cap_y - 1.0}] [expr {$edge_d - 0.2}] [hi $vdd_rail]
+        drect m4 $strip [expr {$bias_cap_y - 1.0}] [expr {$edge_d - 0.2}] [expr {$bias_cap_y + 1.0}]
+    }
+}
+
+side -1
+side 1
+
+# TOP LINES
+foreach k {0 1 2 3} {
+    set y [lindex $mc_y $k]
+    rect m3 [expr {-$edge_d + 0.2}] $y [expr {$edge_d - 0.2}] [expr {$y + 0.5}]
+}
+rect m4 -$edge_d [lindex $vdd_rail 0] $edge_d [lindex $vdd_rail 1]
+
+# d pins up through the top lines
+foreach x0 [list [expr {$p_min - 1.0}] [expr {$n_max - 0.6}]] {
+    stack $x0 [lindex $d_near 0] [expr {$x0 + 1.6}] [lindex $d_near 1] 4 5
+    rect m5 $x0 [lindex $d_near 0] [expr {$x0 + 1.6}] [lindex $vdd_rail 1]
+}
+
+# CASCODE REPLICA RESISTOR
+set rcas_y [expr {$ring_lo - 0.8 - $rcas_l / 2.0 - 2.08}]
+set rcas_cell [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rcas_l guard 0]
+place $rcas_cell 0 $rcas_y
+set rcas_top [expr {$rcas_y + $rcas_l / 2.0 - 0.08}]
+set rcas_bot [expr {$rcas_y - $rcas_l / 2.0 + 0.08}]
+rect m2 [lindex $mcr_source 0] [expr {[lindex $icas_bus 0] - 1.0}] [lindex $mcr_source 1] [expr {$rcas_top + 0.8}]
+stack -0.25 [expr {$rcas_top + 0.2}] 0.25 [expr {$rcas_top + 0.8}] 1 2
+set vss_x {14.0 16.0}
+rect m1 -0.125 [expr {$rcas_bot - 1.4}] [lindex $vss_x 1] [expr {$rcas_bot - 0.6}]
+rect m1 [lindex $vss_x 0] [expr {$ring_lo - 0.3}] [lindex $vss_x 1] $bottom_y
+
+# PINS
+foreach {side sign} {p -1 n 1} {
+    set ::sgn $sign
+    pin g_$side m4 [X [expr {$sw_ring_in - 1.0}]] [lindex $g_near 0] [X [expr {$sw_ring_in + 1.0}]] [lindex $g_near 1]
+    pin s_$side m5 [X [lindex $s_stack 0]] [lindex $s_strap 0] [X [lindex $s_stack 1]] [lindex $s_strap 1]
+}
+pin d_p m5 [expr {$p_min - 1.0}] [expr {[lindex $vdd_rail 1] - 1.6}] [expr {$p_min + 0.6}] [lindex $vdd_rail 1]
+pin d_n m5 [expr {$n_max - 0.6}] [expr {[lindex $vdd_rail 1] - 1.6}] [expr {$n_max + 1.0}] [lindex $vdd_rail 1]
+foreach k {0 1 2 3} {
+    set y [lindex $mc_y $k]
+    pin mc$k m3 [expr {-$edge_d + 0.2}] $y [expr {-$edge_d + 2.2}] [expr {$y + 0.5}]
+}
+pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
+pin vss m1 [lindex $vss_x 0] $bottom_y [lindex $vss_x 1] [expr {$bottom_y + 1.6}]
+foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
+    stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
+    rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]
+    pin $name m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [expr {$bottom_y + 1.6}]
+}
+
+# OUTPUT
+select top cell
+file mkdir build/gds
+gds write build/gds/lna_core.gds
+quit -noprompt

@@ -67,7 +67,8 @@ mismatch: venv
 	done
 	$(PY) benches/mismatch_record.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
 
-crossings: venv
+crossings: venv layout
+	signoff extract signoff/lna_core.toml lna_core
 	$(PY) benches/crossings.py
 
 clean:

@@ -67,6 +67,20 @@ Stability
   DC block reflects almost fully, so the margin of the differential mode is read from its
   largest abs(Sdd11) (0.9997 at 10.4 GHz, ff_cold, schematic) and from mu above 1 GHz.
 
+Layout
+------
+
+- **Codes pulled to the low end by the drawn wiring.** With lna_core extracted (C only) each
+  gate net carries about 130 fF of wiring (39 fF to vss, 19 fF to its source, 18 fF to x, 35 fF
+  to the Cex bottom-plate nets, 9 fF to the other gate) against the 12 fF estimated, and each
+  source net about 130 fF against 17 fF. The trim bench at tt then chose mc 3 with a margin of
+  3, 31 ohm at the pad and -14.2 dB of S11. Lg went from 11.2 to 9.8 nH, which brings the codes
+  back to 8 (tt), 7 (ss_cold), 6 (ss_hot) and 10 (ff_cold) on the nominal dies (trim bench,
+  extracted core). The extra gate capacitance costs real part at the pad (32 to 36 ohm) and
+  noise figure: ss_hot reads 3.02 dB against 2.52 dB with the schematic core.
+- **MBC narrowed to MB's width.** The replica row draws MB and MBC with one finger count, see
+  Bias.
+
 Load tank
 ---------
 

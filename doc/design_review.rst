@@ -76,7 +76,9 @@ yet, the case stands in ``signoff/pending``.
      - would ship S11 or imbalance out of limits
      - Once lna_core is drawn, the build extracts it and the trim, function, headroom and
        stability benches use that netlist inside the whole macro, failing if it is missing.
-     - Not built yet (``core_layout`` in ``signoff/pending``).
+     - Both configurations carry lna_core's layout key, so every bench of ``signoff run``
+       simulates the extracted core and the drc and lvs checks fail on a missing GDS; the
+       gate row reads the drawn fingers.
    * - R2
      - At ff_cold the old DAC law gives the nominal at code 0, so an MB offset of more than
        2.2 sigma has no code left and the trim clamps and accepts the die.

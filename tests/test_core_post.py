@@ -1,15 +1,11 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from lofnoise.ngspice import SimulationError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-spec = importlib.util.spec_from_file_location("core_post", BENCHES / "core_post.py")
-core_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(core_post)
+from benches import load
+
+core_post = load("core_post")
 
 
 def write(path, header, rows):

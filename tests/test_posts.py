@@ -1,8 +1,6 @@
-import importlib.util
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,14 +8,7 @@ import skrf
 
 from lofnoise.ngspice import SimulationError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from benches import BENCHES, load
 
 
 def printed(output):

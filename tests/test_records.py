@@ -1,19 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from lofnoise.ngspice import SimulationError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from benches import load
 
 mismatch_record = load("mismatch_record")
 crossings = load("crossings")

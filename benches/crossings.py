@@ -66,7 +66,7 @@ BENCHES = (
                    "code_margin", "code_margin_extremes", "bias_error_pct", "power_mw")),
     Bench("stability", "lofnoise_lna, lna_decap", deck="benches/stability.sp", post="benches/stability_post.py",
           figures=("mu_min",)),
-    Bench("headroom", "lofnoise_lna", deck="benches/headroom.sp", figures=("vds_margin_mv",)),
+    Bench("headroom", "lofnoise_lna", command="benches/headroom.py", figures=("vds_margin_mv",)),
 )
 
 

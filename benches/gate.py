@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lofnoise.netlist import NetlistError, instance, logical_lines, spice_number, subcircuit  # noqa: E402
+
 CELL = "lna_core"
 SIDES = ("p", "n")
 MODEL = "sky130_fd_pr__nfet_01v8"
@@ -14,8 +18,6 @@ BOARD = "benches/board.spice"
 BOARD_PARAMETER = "rg_finger"
 TOLERANCE = 0.02
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SHEET_VALUE = re.compile(
     r"^\{\s*(?P<nominal>\d*\.?\d+(?:e[+-]?\d+)?)\s*(?:\+\s*corner_factor\s*\*\s*(?P<corner>\d*\.?\d+(?:e[+-]?\d+)?)\s*)?\}"
     r"\s*(?P<rest>.*)$",
@@ -24,110 +26,8 @@ SHEET_VALUE = re.compile(
 MONTE_CARLO_TERM = re.compile(r"^\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*GAUSS\([^)]*\)$", re.IGNORECASE)
 
 
-class GateError(Exception):
+class GateError(NetlistError):
     pass
-
-
-# SPICE READING
-
-def spice_number(text, what):
-    match = NUMBER.match(text.strip())
-    if match is None:
-        raise GateError(f"{what} = {text!r} is not a number")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIXES[match.group(2).lower()]
-    return value
-
-
-def read_text(path, what):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise GateError(f"can't read {what} {path}: {error.strerror}") from None
-
-
-def logical_lines(path, what, followed=None):
-    """Lines of a SPICE file with continuations joined, comments dropped and includes followed."""
-    path = Path(path)
-    followed = set() if followed is None else followed
-    if path.resolve() in followed:
-        raise GateError(f"{path} includes itself")
-    followed.add(path.resolve())
-
-    joined = []
-    for number, raw in enumerate(read_text(path, what).splitlines(), start=1):
-        line = re.split(r"\s;|^;|\s\$\s|//", raw, maxsplit=1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise GateError(f"{path}:{number}: continuation with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
-            continue
-        joined.append((f"{path}:{number}", stripped))
-
-    lines = []
-    for where, line in joined:
-        words = line.split()
-        if words[0].lower() in (".include", ".inc"):
-            if len(words) != 2:
-                raise GateError(f"{where}: unparsed include {line!r}")
-            target = Path(words[1].strip("\"'"))
-            if not target.is_absolute():
-                beside = path.parent / target
-                target = beside if beside.exists() else target
-            lines.extend(logical_lines(target, "included file", followed))
-        else:
-            lines.append((where, line))
-    return lines
-
-
-def subcircuit(lines, name):
-    """Body lines of the one subcircuit of that name."""
-    found = []
-    inside = None
-    for where, line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            if inside is not None:
-                raise GateError(f"{where}: .subckt inside another subcircuit")
-            if len(words) < 2:
-                raise GateError(f"{where}: unparsed .subckt line")
-            inside = words[1]
-            if inside == name:
-                found.append([])
-        elif words[0] == ".ends":
-            inside = None
-        elif inside == name:
-            found[-1].append((where, line))
-    if not found:
-        raise GateError(f"the netlist has no subcircuit {name}")
-    if len(found) > 1:
-        raise GateError(f"the netlist defines {name} {len(found)} times")
-    return found[0]
-
-
-def instance(where, line):
-    """Nodes, model and parameters of one MOS instance line."""
-    words = line.split()[1:]
-    positional = []
-    parameters = {}
-    for word in words:
-        if "=" in word:
-            name, _, value = word.partition("=")
-            if not name or not value:
-                raise GateError(f"{where}: unparsed parameter {word!r} (write name=value without spaces)")
-            parameters[name.lower()] = value
-        elif parameters:
-            raise GateError(f"{where}: unparsed word {word!r} after the parameters")
-        else:
-            positional.append(word)
-    if len(positional) != NODE_COUNT + 1:
-        return None
-    return [node.lower() for node in positional[:NODE_COUNT]], positional[-1].lower(), parameters
 
 
 def input_devices(body, side):
@@ -141,10 +41,10 @@ def input_devices(body, side):
     for where, line in body:
         if not line.lower().startswith("x"):
             continue
-        parsed = instance(where, line)
-        if parsed is None:
+        nodes, model, parameters = instance(where, line)
+        if len(nodes) != NODE_COUNT:
             continue
-        (drain, gate, source, _), model, parameters = parsed
+        drain, gate, source, _ = nodes
         if gate == gate_net and source_net in (drain, source):
             if model != MODEL:
                 raise GateError(f"{where}: the input device on {gate_net} is a {model}, expected {MODEL}")
@@ -281,6 +181,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except GateError as error:
+    except NetlistError as error:
         print(f"error: gate: {error}", file=sys.stderr)
         sys.exit(1)

@@ -15,10 +15,10 @@ rsrc_n bal_n port_n 50
 .csparam ramp_s={tramp} tone_s={ttone}
 
 * SOLVER
-* A 1 ns step ceiling carries the ramp, and once the tone starts the truncation-error control sets
+* A 2 ns step ceiling carries the ramp, and once the tone starts the truncation-error control sets
 * the step. At the default trtol of 7 that is about 9 points a period, which reads the gain 0.1 dB
-* low against a 20 ps ceiling. trtol 0.1 brings it within 0.02 dB (tt, schematic) in a tenth of
-* the time.
+* low against a 20 ps ceiling, and trtol 1 still 0.2 dB low at ss_cold. trtol 0.1 brings it within
+* 0.02 dB (tt and ss_cold, schematic).
 .options trtol=0.1
 
 .control
@@ -39,7 +39,7 @@ foreach source vsupply vref_supply vmc0 vmc1 vmc2 vmc3 vbc0 vbc1 vbc2
 end
 
 save v(vdd) v(vdd_ref) v(iref) i(viref) i(ls_p) i(ls_n) v(mg_p) v(mg_n) v(pad_p) v(pad_n)
-tran 1n 12.3u
+tran 2n 12.17u
 let vout = v(mg_p) - v(mg_n)
 let vpin = v(pad_p) - v(pad_n)
 let pair = i(ls_p) + i(ls_n)

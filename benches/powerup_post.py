@@ -7,13 +7,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
-from lofnoise.wave import tone_gain_db  # noqa: E402
+from lofnoise.wave import settled_current, tone_gain_db  # noqa: E402
 
 TONE_HZ = 1575e6
 FINAL_WINDOW_S = 0.5e-6  # before the tone starts
 FINAL_DRIFT_PCT = 0.5
 SETTLE_PCT = 2.0
-WINDOW_DELAY_S = 200e-9
+WINDOW_DELAY_S = 70e-9  # about 35 time constants of the load tank
 WINDOW_PERIODS = 150
 COLUMNS = ("vout", "vpin", "pair", "iref_pin", "vdd_pin", "vdd_tester", "iref_v", "ramp_end_s", "tone_start_s")
 
@@ -55,23 +55,12 @@ def figures(record, iref):
     if time[-1] < window_start + WINDOW_PERIODS / TONE_HZ:
         raise SimulationError(f"the record ends at {time[-1]:.4g} s, before the gain window closes")
 
-    quiet = (time >= tone_start - FINAL_WINDOW_S) & (time < tone_start)
-    if np.count_nonzero(quiet) < 10:
-        raise SimulationError("the quiet window before the tone holds too few points")
     pair = record["pair"]
-    final = float(np.mean(pair[quiet]))
-    if final <= 0:
-        raise SimulationError(f"the pair carries {final * 1e3:.4g} mA after the ramp, so the macro did not start")
-    drift = 100 * np.ptp(pair[quiet]) / final
-    if drift > FINAL_DRIFT_PCT:
-        raise SimulationError(f"the pair current still moves {drift:.2f}% in the quiet window, so it has no final value")
-
-    # settled from the first point after which the pair stays within the band until the tone
-    before_tone = time < tone_start
-    outside = np.nonzero(before_tone & (np.abs(pair - final) > SETTLE_PCT / 100 * final))[0]
-    if outside.size == 0:
-        raise SimulationError("the pair current is never outside its band, so the record holds no ramp")
-    settled_at = time[outside[-1] + 1]
+    try:
+        final, settled_at = settled_current(time, pair, tone_start, FINAL_WINDOW_S, SETTLE_PCT, FINAL_DRIFT_PCT)
+    except ValueError as error:
+        raise SimulationError(f"pair current after the ramp: {error}") from None
+    quiet = (time >= tone_start - FINAL_WINDOW_S) & (time < tone_start)
     at_ramp_end = float(np.interp(ramp_end, time, pair))
 
     return {

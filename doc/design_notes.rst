@@ -265,3 +265,20 @@ Measurement
 - **Ringing in the bias block's output-resistance bench.** Trapezoidal integration rang on
   an ideal source stepping the ibias node, which showed false 8% changes. The block bench
   uses gear integration.
+- **Headroom bench blind to the drawn core.** The deck probed each device by its schematic name
+  (``@m.xdut.xcore.xm1p...``), and the extraction names the core's 1102 saturated fingers X0 and
+  on, so it gave no value. The headroom bench now finds each schematic device's fingers in the
+  run's netlist by model and terminal nets (drain and source in either order), checks that their
+  widths add up to the schematic's, and reports the least finger. It reads 121.5 mV at ss_cold
+  on the extracted core (``signoff sim signoff/lna.toml headroom --corner ss_cold``), as the
+  schematic did.
+- **Transients too slow with the extracted core.** The function record ran at a 20 ps ceiling for
+  its whole 2.12 us, about half an hour with 1102 extracted fingers in place of 28 devices, and
+  the power-up record took over 10 minutes. Both now keep the tone off while the bias settles,
+  on steps of up to 1 or 2 ns, start it 70 ns before the gain window, and let trtol 0.1 set
+  steps of about 14 ps under the tone. The function gain moved 0.005 dB at tt and 0.025 dB at
+  ss_hot against the 20 ps record, and the power-up gain 0.001 dB at ss_cold (schematic runs of
+  both decks). trtol 1 was tried first and read 0.2 dB low at ss_hot and ss_cold. With the tone
+  off during settling, the function bench times its start by the pair current entering 2% of
+  its final value, 1.46 us after en at tt (extracted), in place of the tone gain entering
+  0.5 dB. The extracted runs take 9 to 10 minutes at tt and ss_cold.

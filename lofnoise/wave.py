@@ -25,19 +25,23 @@ def tone_gain_db(time, output, reference, frequency, start, periods):
     return 20.0 * np.log10(a_out / a_ref)
 
 
-def settle_time(time, output, reference, frequency, start, final_gain_db, tolerance_db=0.5, periods=20):
-    """Time from start after which every window's gain stays within tolerance of the final gain.
+def settled_current(time, current, stop, quiet_s, band_pct, drift_pct):
+    """Final value of a current and the time from which it stays within band_pct of it until stop.
 
-    Windows of a fixed number of periods step through the record; the result is the start of
-    the first window from which no later window strays. Raises when the record never settles.
+    The final value is the mean over the quiet window of quiet_s before stop, and the current
+    must move less than drift_pct there. Raises when it has no final value or never left the band.
     """
-    width = periods / frequency
-    starts = np.arange(start, time[-1] - width, width)
-    if len(starts) < 2:
-        raise ValueError("record too short for a settling measurement")
-    outside = [abs(tone_gain_db(time, output, reference, frequency, t0, periods) - final_gain_db) > tolerance_db
-               for t0 in starts]
-    if outside[-1]:
-        raise ValueError("the gain is still outside its tolerance at the end of the record")
-    last_bad = max((i for i, bad in enumerate(outside) if bad), default=-1)
-    return starts[last_bad + 1] - start
+    quiet = (time >= stop - quiet_s) & (time < stop)
+    if np.count_nonzero(quiet) < 10:
+        raise ValueError("the quiet window holds too few points")
+    final = float(np.mean(current[quiet]))
+    if final <= 0:
+        raise ValueError(f"the current is {final * 1e3:.4g} mA at the end of the quiet window, so the macro did not start")
+    drift = 100 * np.ptp(current[quiet]) / final
+    if drift > drift_pct:
+        raise ValueError(f"the current still moves {drift:.2f}% in the quiet window, so it has no final value")
+
+    outside = np.nonzero((time < stop) & (np.abs(current - final) > band_pct / 100 * final))[0]
+    if outside.size == 0:
+        raise ValueError("the current is never outside its band, so the record holds no start")
+    return final, float(time[outside[-1] + 1])

@@ -389,7 +389,7 @@ def test_powerup_refuses_a_short_record():
 def test_powerup_refuses_a_record_that_never_left_its_band():
     record = powerup_record()
     record["pair"] = np.full(record["time"].size, 4e-3)
-    with pytest.raises(SimulationError, match="holds no ramp"):
+    with pytest.raises(SimulationError, match="never outside its band"):
         powerup_post.figures(record, 100e-6)
 
 
@@ -407,3 +407,66 @@ def test_powerup_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_IREF")
     with pytest.raises(SimulationError, match="SIGNOFF_IREF"):
         powerup_post.main()
+
+
+# FUNCTION POST
+
+function_post = load("function_post")
+
+EN_S = 20e-9
+FUNCTION_TONE_S = 1.95e-6
+
+
+def function_record(gain=5.0, tau=200e-9, stop=2.12e-6):
+    time = np.arange(0, stop, 20e-12)
+    pair = np.where(time > EN_S, 4e-3 * (1 - np.exp(-(time - EN_S) / tau)), 0.0)
+    tone = np.where(time >= FUNCTION_TONE_S, np.sin(2 * np.pi * function_post.TONE_HZ * time), 0.0)
+    return {
+        "time": time,
+        "vout": gain * 1e-3 * tone,
+        "vpin": 1e-3 * tone,
+        "pair": pair,
+        "en_rise_s": np.full(time.size, EN_S),
+        "tone_start_s": np.full(time.size, FUNCTION_TONE_S),
+    }
+
+
+def test_function_figures_of_a_known_start():
+    record = function_record()
+    values = function_post.figures(record)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=1e-3)
+    quiet = (record["time"] >= FUNCTION_TONE_S - function_post.QUIET_S) & (record["time"] < FUNCTION_TONE_S)
+    final = np.mean(record["pair"][quiet])
+    assert values["pair_ma"] == pytest.approx(1e3 * final)
+    # the pair enters 2% of its final value once 4 mA (1 - exp(-t/tau)) reaches 0.98 of it
+    expected = -200 * np.log(1 - 0.98 * final / 4e-3)
+    assert values["settle_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_function_refuses_a_pair_current_still_moving():
+    with pytest.raises(ValueError, match="still moves"):
+        function_post.figures(function_record(tau=1e-6))
+
+
+def test_function_refuses_a_record_short_of_the_window():
+    with pytest.raises(ValueError, match="outside the waveform"):
+        function_post.figures(function_record(stop=2.05e-6))
+
+
+def test_function_refuses_a_tone_that_starts_late():
+    record = function_record()
+    record["tone_start_s"] = np.full(record["time"].size, 2.0e-6)
+    with pytest.raises(ValueError, match="before the gain window"):
+        function_post.figures(record)
+
+
+def test_function_post_exits_non_zero_without_records(tmp_path):
+    completed = subprocess.run(
+        [sys.executable, str(BENCHES / "function_post.py")],
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+    )
+    assert completed.returncode == 1
+    assert "function_post" in completed.stderr
+    assert "gain_db" not in completed.stdout

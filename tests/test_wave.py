@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lofnoise.wave import settle_time, tone_amplitude, tone_gain_db
+from lofnoise.wave import settled_current, tone_amplitude, tone_gain_db
 
 F = 1575e6
 STEP = 20e-12
@@ -31,29 +31,34 @@ def test_gain_sign_follows_the_ratio(ratio, expected):
     assert tone_gain_db(t, output, reference, F, 20e-9, 150) == pytest.approx(expected, abs=0.01)
 
 
-def test_settle_time_of_a_known_envelope():
-    t = record(1.2e-6)
+def test_settled_current_of_a_known_exponential():
+    t = record(2e-6)
     start = 20e-9
     tau = 100e-9
-    envelope = np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
-    reference = 0.01 * np.sin(2 * np.pi * F * t)
-    output = 5 * envelope * reference
-    final = tone_gain_db(t, output, reference, F, 1.0e-6, 150)
-    # a window of width w starting x after the step averages 1 - k exp(-x/tau), with
-    # k = (tau/w)(1 - exp(-w/tau)); it is within 0.5 dB once that reaches 10^(-0.5/20)
-    width = 20 / F
-    k = tau / width * (1 - np.exp(-width / tau))
-    expected = tau * np.log(k / (1 - 10 ** (-0.5 / 20)))
-    settle = settle_time(t, output, reference, F, start, final)
-    assert expected <= settle < expected + width
+    current = np.where(t > start, 4e-3 * (1 - np.exp(-(t - start) / tau)), 0.0)
+    final, settled = settled_current(t, current, 1.9e-6, 0.2e-6, 1.0, 0.5)
+    assert final == pytest.approx(4e-3, rel=1e-6)
+    assert settled == pytest.approx(start + tau * np.log(100), abs=2 * STEP)
 
 
-def test_settle_fails_when_the_record_never_settles():
-    t = record(400e-9)
-    reference = 0.01 * np.sin(2 * np.pi * F * t)
-    output = reference * (1 + 5 * t / t[-1])
-    with pytest.raises(ValueError, match="still outside"):
-        settle_time(t, output, reference, F, 20e-9, 0.0)
+def test_settled_current_fails_while_the_current_still_moves():
+    t = record(2e-6)
+    current = 4e-3 * t / t[-1]
+    with pytest.raises(ValueError, match="still moves"):
+        settled_current(t, current, 1.9e-6, 0.2e-6, 1.0, 0.5)
+
+
+def test_settled_current_fails_on_a_record_with_no_start():
+    t = record(2e-6)
+    current = np.full_like(t, 4e-3)
+    with pytest.raises(ValueError, match="never outside"):
+        settled_current(t, current, 1.9e-6, 0.2e-6, 1.0, 0.5)
+
+
+def test_settled_current_fails_when_the_macro_is_off():
+    t = record(2e-6)
+    with pytest.raises(ValueError, match="did not start"):
+        settled_current(t, np.zeros_like(t), 1.9e-6, 0.2e-6, 1.0, 0.5)
 
 
 def test_window_outside_the_record_fails():

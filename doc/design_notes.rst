@@ -278,7 +278,8 @@ Measurement
   on steps of up to 1 or 2 ns, start it 70 ns before the gain window, and let trtol 0.1 set
   steps of about 14 ps under the tone. The function gain moved 0.005 dB at tt and 0.025 dB at
   ss_hot against the 20 ps record, and the power-up gain 0.001 dB at ss_cold (schematic runs of
-  both decks). trtol 1 was tried first and read 0.2 dB low at ss_hot and ss_cold. With the tone
+  both decks). With the core extracted at tt, the new record reads 15.675 dB against 15.660 dB
+  from the 20 ps record, which took 43 minutes. trtol 1 was tried first and read 0.2 dB low at ss_hot and ss_cold. With the tone
   off during settling, the function bench times its start by the pair current entering 2% of
   its final value, 1.46 us after en at tt (extracted), in place of the tone gain entering
   0.5 dB. The extracted runs take 9 to 10 minutes at tt and ss_cold.

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import load
+from lofnoise.netlist import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases" / "headroom"
 
@@ -35,29 +36,29 @@ def test_extracted_fingers_are_found_by_their_nets(one_core):
 
 
 def test_a_lost_finger_fails_on_width(one_core):
-    with pytest.raises(headroom.HeadroomError, match="add up to w = 2"):
+    with pytest.raises(NetlistError, match="add up to w = 2"):
         probes("extracted_finger_lost.spice")
 
 
 def test_a_lost_device_fails(one_core):
-    with pytest.raises(headroom.HeadroomError, match="no finger of xm2p"):
+    with pytest.raises(NetlistError, match="no finger of xm2p"):
         probes("extracted_device_lost.spice")
 
 
 def test_devices_that_share_their_nets_fail(one_core):
-    with pytest.raises(headroom.HeadroomError, match="share their nets"):
+    with pytest.raises(NetlistError, match="share their nets"):
         probes("extracted.spice", schematic=CASES / "shared_nets")
 
 
 def test_a_device_missing_from_the_schematic_fails(monkeypatch):
     monkeypatch.setattr(headroom, "SATURATED", {"lna_core": ("xm1p", "xm9p")})
-    with pytest.raises(headroom.HeadroomError, match="has no xm9p"):
+    with pytest.raises(NetlistError, match="has no xm9p"):
         probes("extracted.spice")
 
 
 def test_a_block_missing_from_the_macro_fails(monkeypatch):
     monkeypatch.setattr(headroom, "SATURATED", {"lna_bias": ("xmr",)})
-    with pytest.raises(headroom.HeadroomError, match="holds no lna_bias"):
+    with pytest.raises(NetlistError, match="holds no lna_bias"):
         probes("extracted.spice")
 
 

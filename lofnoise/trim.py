@@ -1,5 +1,14 @@
+import argparse
+import io
 import math
+import sys
+import warnings
 from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import skrf
+from skrf.io.touchstone import Touchstone
 
 from lofnoise import rf
 
@@ -205,3 +214,189 @@ def trim(read_isense, sweep_match, **match_options):
     bias = trim_bias(read_isense)
     match = trim_match(sweep_match, **match_options)
     return Trim(bias=bias, match=match)
+
+
+# MEASURED DATA
+
+class MeasurementError(ValueError):
+    pass
+
+
+SENSE_HEADER = ("bc", "isense_ma")
+
+
+def _one_line(text):
+    return " ".join(part.strip() for part in str(text).splitlines() if part.strip())
+
+
+def _read_text(path, what):
+    try:
+        return path.read_bytes().decode("latin-1")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no {what} (file not found)") from None
+    except OSError as exc:
+        raise MeasurementError(f"{path}: {what} cannot be read ({exc.strerror or exc})") from None
+
+
+def read_sense_table(path, codes=len(BIAS_DAC_LAW)):
+    """isense in A by bias code, from a table whose header reads bc isense_ma."""
+    path = Path(path)
+    text = _read_text(path, "sense table")
+    readings = {}
+    header = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.replace(",", " ").split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if header is None:
+            header = tuple(field.lower() for field in fields)
+            if header != SENSE_HEADER:
+                raise MeasurementError(f"{where}: header must read '{' '.join(SENSE_HEADER)}', got '{line.strip()}'")
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{where}: expected a bias code and an isense in mA, got '{line.strip()}'")
+        try:
+            code = int(fields[0])
+        except ValueError:
+            raise MeasurementError(f"{where}: bias code '{fields[0]}' is not a whole number") from None
+        try:
+            current = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{where}: isense '{fields[1]}' is not a number") from None
+        if not 0 <= code < codes:
+            raise MeasurementError(f"{where}: bias code {code} lies outside 0 to {codes - 1}")
+        if not math.isfinite(current):
+            raise MeasurementError(f"{where}: isense '{fields[1]}' is not finite")
+        if code in readings:
+            raise MeasurementError(f"{where}: second reading at bc {code}")
+        readings[code] = current * 1e-3
+    if header is None:
+        raise MeasurementError(f"{path}: no header line '{' '.join(SENSE_HEADER)}'")
+    if not readings:
+        raise MeasurementError(f"{path}: no readings below the header")
+    return readings
+
+
+def _named_buffer(text, path):
+    buffer = io.StringIO(text)
+    buffer.name = path.name
+    return buffer
+
+
+def read_sweep(path, band=rf.BAND, label="sweep"):
+    """Frequency and Sdd11 from a Touchstone file of the input's single-ended 2-port (p, n)."""
+    path = Path(path)
+    text = _read_text(path, label)
+
+    # The file is parsed from text because skrf.Network(path) first tries to unpickle it. skrf's
+    # parser raises whatever its failing step raises, so every exception from it is a garbled file.
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            declared = Touchstone(_named_buffer(text, path)).frequency_nb
+            network = skrf.Network(_named_buffer(text, path))
+    except Exception as exc:
+        raise MeasurementError(f"{path}: not a readable Touchstone file ({_one_line(exc) or type(exc).__name__})") from None
+
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: {network.nports}-port data, expected the input's 2 ports (p, n)")
+    freq = network.f
+    if freq.size == 0:
+        raise MeasurementError(f"{path}: no frequency points")
+    if declared is not None and declared != freq.size:
+        raise MeasurementError(f"{path}: {freq.size} frequency points, the header declares {declared}")
+    # Touchstone 1.0 takes a falling frequency in a 2-port file as the start of noise data
+    if network.noisy:
+        raise MeasurementError(f"{path}: frequency falls after {freq[-1] / 1e6:.6g} MHz (noise data or a garbled sweep)")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(network.s))):
+        raise MeasurementError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise strictly")
+    low, high = band
+    if freq[0] > low or freq[-1] < high:
+        raise MeasurementError(
+            f"{path}: sweep {freq[0] / 1e6:.6g} to {freq[-1] / 1e6:.6g} MHz does not cover "
+            f"{low / 1e6:.6g} to {high / 1e6:.6g} MHz"
+        )
+
+    # rf.sdd11 refers Sdd11 to twice the ports' own impedance, so the ports are brought to 50 ohm first
+    try:
+        network = rf.renormalized(network, rf.Z0)
+    except ValueError as exc:
+        raise MeasurementError(f"{path}: {exc}") from None
+    return freq, rf.sdd11(network)
+
+
+def sweep_file(pattern, code):
+    try:
+        return Path(pattern.format(code=code))
+    except (KeyError, IndexError, ValueError, AttributeError) as exc:
+        raise MeasurementError(
+            f"sweep pattern '{pattern}' must name the match code as {{code}} ({_one_line(exc)})"
+        ) from None
+
+
+# COMMAND LINE
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python -m lofnoise.trim",
+        description="Bias and match codes of one die from its sense readings and swept input reflection.",
+    )
+    parser.add_argument(
+        "--sweep",
+        required=True,
+        metavar="PATTERN",
+        help="Touchstone file of the input ports (p, n) at each match code, with {code} in the name, "
+        "e.g. 'die7_mc{code:02d}.s2p'",
+    )
+    parser.add_argument(
+        "--sense",
+        required=True,
+        metavar="FILE",
+        help="table of isense by bias code, header 'bc isense_ma'",
+    )
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    pattern = arguments.sweep
+
+    try:
+        if sweep_file(pattern, 0) == sweep_file(pattern, 1):
+            raise MeasurementError(f"sweep pattern '{pattern}' must name the match code as {{code}}")
+        readings = read_sense_table(arguments.sense)
+
+        def read_isense(code):
+            if code not in readings:
+                raise MeasurementError(f"{arguments.sense}: no isense reading at bc {code}")
+            return readings[code]
+
+        def sweep_match(code):
+            return read_sweep(sweep_file(pattern, code), label=f"sweep at mc {code}")
+
+        result = trim(read_isense, sweep_match)
+    except (MeasurementError, TrimError) as error:
+        print(f"trim: {_one_line(error)}", file=sys.stderr)
+        return 1
+
+    bias, match = result.bias, result.match
+    print(f"bias_code = {bias.code}")
+    print(f"match_code = {match.code}")
+    print(f"isense_ma = {1e3 * bias.current:.4f}")
+    print(f"pair_error_pct = {bias.error_pct:.2f}")
+    print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
+    print(f"s11_db = {match.s11_db:.3f}")
+    print(f"code_margin = {match.margin}")
+    print(f"bias_accepted = {int(bias.accepted)}")
+    print(f"match_accepted = {int(match.accepted)}")
+    print(f"trim_accepted = {int(result.accepted)}")
+    print(f"bias_reason = {bias.reason or 'none'}")
+    print(f"match_reason = {match.reason or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -107,6 +107,18 @@ match code lands on 0 or 15, whose in-band S11 is above -10 dB, whose bias code 
 or 7 with the reading still beyond the target on that side, or whose final reading is more than
 5% off.
 
+The same procedure runs on a die's measured data as `python -m lofnoise.trim`. Each match code
+the trim asks for is read from its own Touchstone file of the single-ended 2-port at the board's
+two input ports (p, n), which the tool reduces to Sdd11. The sense readings are a table of bc
+against isense in mA under the header `bc isense_ma`. The tool prints both codes and the trim's
+figures as `name = value` lines, and a rejected die still gets its codes with `trim_accepted = 0`.
+A file or reading that is missing or cannot be used stops the tool with a one-line message naming
+it, a non-zero exit and no code.
+
+```
+.venv/bin/python -m lofnoise.trim --sweep "die7_mc{code:02d}.s2p" --sense die7_sense.txt
+```
+
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)

@@ -27,6 +27,7 @@ signoff: venv
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	echo "KNOWN MISSES (tests/misses.rst)"; cat tests/misses.rst; \
 	exit $$status
 
 run: venv

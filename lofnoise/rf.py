@@ -107,8 +107,10 @@ def mixed_mode(network):
 
 
 def sdd11(network):
-    """Differential input reflection of a 2-port (p, n), referred to 100 ohm."""
+    """Differential input reflection of a 2-port (p, n) with 50 ohm ports, referred to 100 ohm."""
     _ports(network, 2)
+    if not np.allclose(network.z0, Z0):
+        raise ValueError(f"sdd11 needs {Z0:g} ohm ports; renormalise the network first")
     return mixed_mode(network).s[:, 0, 0]
 
 

@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: check test signoff run venv clean mismatch crossings layout layout-plot
+.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot
 
 check: test layout signoff
 
@@ -71,6 +71,16 @@ mismatch: venv
 crossings: venv layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PY) benches/crossings.py
+
+# The Monte Carlo fits the model at the four corners with the model bench (lna_core extracted),
+# then runs the trim on it over 10,000 dies and rewrites doc/montecarlo.rst.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+montecarlo: venv layout
+	@mkdir -p build
+	signoff sim signoff/lna.toml model --samples 0 -j 4 --out build/montecarlo/models > build/montecarlo.models.log 2>&1 \
+		|| { tail -n 5 build/montecarlo.models.log; exit 1; }
+	$(PY) benches/montecarlo.py $(foreach corner,$(MODEL_CORNERS),build/montecarlo/models/spec/model/$(corner)/model.json)
 
 clean:
 	rm -rf build

@@ -241,6 +241,7 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP")) + 273.15
     corner = environment("SIGNOFF_CORNER")
+    iref = float(environment("SIGNOFF_IREF"))
 
     fingers = device_fingers({"lna_core": ("xm1p", "xm1n")}, ROOT / "spice", netlist,
                              ROOT / "spice" / f"{TOP}.spice", TOP)
@@ -259,7 +260,7 @@ def main():
         # INPUT MODEL AND ITS TRIM
         input_model, misfit = fit_input(bench)
         network = bench.network()
-        model = DieModel(corner=corner, temperature=temperature, network=network, input=input_model, bias=bias,
+        model = DieModel(corner=corner, temperature=temperature, iref=iref, network=network, input=input_model, bias=bias,
                          bias_code=bias_trim.code)
         match_trim = trim_match(model.sweep_match)
 

@@ -238,6 +238,7 @@ class BiasModel:
 class DieModel:
     corner: str
     temperature: float             # K
+    iref: float                    # A, the corner's reference current
     network: SourceNetwork
     input: InputModel
     bias: BiasModel

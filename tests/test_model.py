@@ -79,7 +79,7 @@ def die_model():
     bias = BiasModel(isense_start=3.9e-3, pair_over_isense=0.999, gm_exponent=0.6, pair_gm_over_id=16.0,
                      dac_gm_over_id=7.0)
     noise = {2: KNOWN, 7: NoiseParameters(1.46, 112.0, 1.55e-3, -4.8e-3), 13: NoiseParameters(1.48, 115.0, 1.5e-3, -4.5e-3)}
-    return DieModel(corner="tt", temperature=300.15, network=NETWORK, input=known_input(), bias=bias,
+    return DieModel(corner="tt", temperature=300.15, iref=100e-6, network=NETWORK, input=known_input(), bias=bias,
                     noise_codes=noise, bias_code=4)
 
 

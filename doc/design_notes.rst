@@ -255,6 +255,30 @@ Bias
   depends on its gate height, not its width, so the offset resistor went from 7.8 to 7.4 um
   (about 2.0 kohm). The crossing now reads 107 mV and ss_cold 121.5 mV (headroom bench).
 
+Model
+-----
+
+- **Match frequency of the model 18 MHz off at the long bond wires.** The first input fit took
+  the die's impedance at the pads over 1.2 to 2.0 GHz at six codes, and its lumped source node
+  could not follow the whole band, so with every bond wire at +20% the predicted resonance sat
+  15 to 18 MHz above the transistors' (model bench, tt, extracted). The fit now spans 1.44 to
+  1.72 GHz, where the codes resonate with the board network, takes mc 8 at both bond-wire
+  extremes as well, and carries one effective series inductance in the gate path. The largest
+  error over three codes and both extremes fell to 6.4 to 10.5 MHz at the four corners, about
+  0.4 of a code step.
+- **Model noise figure equal to the transistors' by construction.** Noise parameters fitted at the
+  trimmed code reproduce that code's noise figure exactly, so model_nf read 0.0000 dB and tested
+  only the source network. They are now fitted at mc 2, 7 and 13 and interpolated, so the row
+  also holds the interpolation to the trimmed code (0.010 to 0.031 dB at the four corners, model
+  bench, extracted; 0 at ss_cold, whose code is 7).
+- **Bias codes clamped in a fifth of the Monte Carlo dies.** Scaling each corner's own iref (88,
+  100 and 117 uA) by a further +-15% counted the reference's spread twice and put 22% of 500 dies
+  at bc 0 or 7. iref is now drawn within +-15% of 100 uA whatever the corner, and 3 of 10,000 dies
+  land on bc 7.
+- **gm over g_d0 above 1.** The input devices sit in moderate inversion, where drain-induced
+  barrier lowering makes gm at their own Vds exceed the channel conductance at 1 mV (1.07 to 1.27
+  over the corners). The induced-gate-noise estimate holds alpha at its long-channel bound of 1.
+
 Measurement
 -----------
 

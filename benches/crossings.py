@@ -1,7 +1,5 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -11,30 +9,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lofnoise.ngspice import SimulationError, error_lines, printed_values, write_spiceinit  # noqa: E402
+from lofnoise.corners import CELLS, Corner, kit_root, prepare, run  # noqa: E402
+from lofnoise.ngspice import SimulationError, error_lines, printed_values  # noqa: E402
 
-CELLS = ("lna_core", "lna_bias", "lna_tank", "lna_buffer", "lna_decap")
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CORE_LIMITS = ROOT / "signoff" / "lna_core.limits.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
 PYTHON = str(ROOT / ".venv" / "bin" / "python")
-TIMEOUT_S = 1800
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
-class Crossing:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    passives: str        # res and cap together, as the kit's rescap files pair them
-    iref: float          # follows the res corner, as in the locked corners
+class Crossing(Corner):
     about: str
 
 
 # The locked corners pair slow devices with high passives and low supply, and fast devices with low
 # passives and high supply. These are the combinations that the ranges allow and the corners miss.
+# iref follows the res corner, as in the locked corners.
 CROSSINGS = (
     Crossing("slow_cold_high_supply", "ss", 1.98, -40, "high", 88e-6, "slow devices and passives, -40 C, 1.98 V"),
     Crossing("fast_hot_low_supply", "ff", 1.62, 85, "low", 117e-6, "fast devices and passives, 85 C, 1.62 V"),
@@ -70,64 +62,6 @@ BENCHES = (
 )
 
 
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    if not combined.is_dir():
-        raise SimulationError(f"{combined} is not there")
-    return combined
-
-
-# HEADER
-# The same includes as the sign-off tool's header for a corner, with the rescap pair chosen freely.
-
-def header(crossing, combined):
-    continuous = combined / "continuous"
-    corners = combined / "corners"
-    rescap = combined / "rescap"
-    res = crossing.passives
-    files = [
-        continuous / f"parameters_fet_{crossing.process}.spice",
-        continuous / f"parameters_res_{res}.spice",
-        continuous / f"parameters_cap_{res}.spice",
-        continuous / "models_global.spice",
-        continuous / "models_fet.spice",
-        continuous / "models_bjt.spice",
-        continuous / "models_diodes.spice",
-        continuous / "models_resistors.spice",
-        continuous / "models_capacitors.spice",
-        corners / f"{crossing.process}.spice",
-        corners / crossing.process / "specialized_cells.spice",
-        rescap / f"res_{res}__cap_{res}.spice",
-        rescap / f"res_{res}__cap_{res}__lin.spice",
-    ]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        raise SimulationError("kit files missing: " + ", ".join(missing))
-    lines = [f"* {crossing.name}"]
-    lines += [f".param {name}={value}" for name, value in (
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-        ("process_mc_factor", 1), ("mismatch_factor", 1))]
-    lines += [f".include {path}" for path in files]
-    lines += [".option seed=1", f".temp {crossing.temp:g}", f".param vdd={crossing.vdd:g}", f".param iref={crossing.iref:g}"]
-    return "\n".join(lines) + "\n"
-
-
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "lna_core.spice"
-
-
-def cells_netlist():
-    """The drawn core as extracted, the other leaves as schematics."""
-    if not EXTRACTED_CORE.is_file():
-        raise SimulationError(f"{EXTRACTED_CORE.relative_to(ROOT)} is missing; run make layout and "
-                              "signoff extract signoff/lna_core.toml lna_core first")
-    parts = [EXTRACTED_CORE.read_text()]
-    parts += [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS if cell != "lna_core"]
-    return "\n".join(parts) + "\n"
-
-
 # RUNS
 
 def deck_text(path, header_path, cells_path):
@@ -152,30 +86,10 @@ def deck_text(path, header_path, cells_path):
     return "\n".join([lines[0], f".include {header_path}", f".include {cells_path}", *body]) + "\n"
 
 
-def run(argv, folder, environment, what, cwd=None):
-    try:
-        completed = subprocess.run(argv, cwd=cwd or folder, env=environment, stdin=subprocess.DEVNULL,
-                                   capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{what} did not finish within {TIMEOUT_S} s") from None
-    output = completed.stdout + completed.stderr
-    (folder / f"{what}.log").write_text(output)
-    if completed.returncode != 0:
-        raise SimulationError(f"{what} exited with {completed.returncode}: " + " | ".join(output.splitlines()[-3:]))
-    return completed.stdout.splitlines(), output.splitlines()
-
-
 def run_bench(bench, crossing, folder, combined):
-    folder.mkdir(parents=True, exist_ok=True)
-    header_path = folder / "header.spice"
-    header_path.write_text(header(crossing, combined))
-    cells_path = folder / "cells.spice"
-    cells_path.write_text(cells_netlist())
-    write_spiceinit(folder, kit=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_path),
-                       SIGNOFF_NETLIST=str(cells_path), SIGNOFF_CORNER=crossing.name,
-                       SIGNOFF_PROCESS=crossing.process, SIGNOFF_VDD=f"{crossing.vdd:g}",
-                       SIGNOFF_TEMP=f"{crossing.temp:g}", SIGNOFF_SEED="1", SIGNOFF_IREF=f"{crossing.iref:g}")
+    environment = prepare(crossing, folder, combined)
+    header_path = Path(environment["SIGNOFF_HEADER"])
+    cells_path = Path(environment["SIGNOFF_NETLIST"])
 
     values = {}
     if bench.command:

@@ -1,5 +1,6 @@
 import pytest
 
+from lofnoise import corners
 from lofnoise.ngspice import SimulationError
 
 from benches import load
@@ -66,7 +67,7 @@ def test_crossing_verdicts_respect_each_bound():
 
 def test_crossing_header_fails_without_the_kit_files(tmp_path):
     with pytest.raises(SimulationError, match="kit files missing"):
-        crossings.header(crossings.CROSSINGS[0], tmp_path)
+        corners.header(crossings.CROSSINGS[0], tmp_path)
 
 
 def test_headroom_row_holds_only_at_the_slow_cold_low_supply_crossing():

@@ -107,6 +107,37 @@ match code lands on 0 or 15, whose in-band S11 is above -10 dB, whose bias code 
 or 7 with the reading still beyond the target on that side, or whose final reading is more than
 5% off.
 
+## Views
+
+`make views` gives a board designer the macro's views at every corner of
+signoff/lna.limits.toml. It runs the trim bench on the transistors (lna_core extracted, the other
+cells schematic) and, at the trimmed codes, writes these files into build/views/CORNER:
+
+| File | Contents |
+|---|---|
+| lofnoise_lna.s4p | 4-port S-parameters, 50 ohm at every port, 0.1 to 6 GHz |
+| response.txt | gain from the gate pads to the mixer gates, and Sdd11 at the board's 50 ohm ports, 1.2 to 2.0 GHz |
+| noise_figure.txt | noise figure from .noise as in the trim bench, without induced gate noise, 1.2 to 2.0 GHz |
+| codes.txt | bias_code and match_code |
+
+The Touchstone ports are these:
+
+| Port | Node | Reference plane |
+|---|---|---|
+| 1, 2 | pad_p, pad_n | die side of the gate bond wires, pad capacitance and finger gate resistance inside |
+| 3, 4 | rf_out_p, rf_out_n | follower outputs, no mixer input stage |
+
+The bench's source bond wires and pads, supply bond wires, load inductors and iref mirror stay in
+place. Each port is held at its node's bias level, so no port draws bias current. The response and
+the noise figure come from the trim bench's own deck. Two checks stop the run: the gain, noise
+figure and worst in-band Sdd11 must agree with the trim bench's printout within 0.01 dB, and the
+4-port view with the board's input network in front of its pads must give the board's Sdd11 within
+0.01.
+
+`make datasheet` draws gain, Sdd11 and noise figure at every corner into doc/datasheet/ from one
+whole views run, and writes nothing when a corner's file is missing or garbled or the corners come
+from different runs.
+
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -135,18 +166,19 @@ own for what it judges. `make check` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 Outside CI, `make mismatch` runs the trim bench over 200 samples at tt and ff_cold and rewrites
 doc/mismatch.rst, `make crossings` runs each block's shortest bench at the crossings of the
-ranges and rewrites doc/crossings.rst, and `make layout-plot` redraws doc/lna_core_layout.png from
-the GDS with KLayout (`$PYTHON_EXE`).
+ranges and rewrites doc/crossings.rst, `make layout-plot` redraws doc/lna_core_layout.png from
+the GDS with KLayout (`$PYTHON_EXE`), `make views` writes the views of every corner into
+build/views (about 2.5 minutes a corner), and `make datasheet` redraws doc/datasheet/ from them.
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a leaf (lna_core, lna_bias, lna_tank, lna_buffer, lna_decap) and the top level |
 | layout/ | the Magic script of lna_core and the plot script |
-| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, core; block benches; the crossings and mismatch records |
-| lofnoise/ | measurement reductions (scikit-rf), the trim, the ngspice session driver |
+| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, core; block benches; the crossings and mismatch records; the views run |
+| lofnoise/ | measurement reductions (scikit-rf), the trim, the ngspice session driver, the corner headers, the Touchstone writer and the view tables |
 | tests/ | pytest cases on circuits with known answers (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | the configurations, the locked limits' copies and the pending list |
-| doc/ | design review, design notes, crossings and mismatch records, layout plot |
+| doc/ | design review, design notes, crossings and mismatch records, layout plot, datasheet plots and their script |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
 empty HOME took 38 minutes for `make check`, nearly all of it the lna configuration's spec check,

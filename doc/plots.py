@@ -1,6 +1,7 @@
 import argparse
 import io
 import sys
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,6 +23,7 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 SIZE_IN = (5, 3.5)
 DPI = 100
 MAX_BYTES = 100_000
+CAPTION_WIDTH = 105            # characters a line at 5.5 pt across 5 in
 
 
 class InputError(Exception):
@@ -87,7 +89,7 @@ def frequency_figure(tables, column, label, title, caption):
     axes.tick_params(labelsize=7)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=6.5, loc="best")
-    figure.text(0.01, 0.01, caption, fontsize=5.5, wrap=True)
+    figure.text(0.01, 0.01, textwrap.fill(caption, CAPTION_WIDTH), fontsize=5.5)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     return figure
 

@@ -138,6 +138,20 @@ figure and worst in-band Sdd11 must agree with the trim bench's printout within 
 whole views run, and writes nothing when a corner's file is missing or garbled or the corners come
 from different runs.
 
+The plots in doc/datasheet/ and the figures below come from views run 20261224T045530Z at dabd1d0
+(transistors, lna_core extracted, other cells schematic, no induced gate noise). Each corner took
+100 to 154 s on one ngspice thread, of which the trim took about four fifths.
+
+| Corner | bias_code | match_code | Gain, 1575 MHz | NF, 1575 MHz | Worst Sdd11, 1550 to 1600 MHz |
+|---|---|---|---|---|---|
+| tt | 4 | 8 | 15.94 dB | 2.23 dB | -16.21 dB |
+| ss_cold | 6 | 7 | 15.29 dB | 1.81 dB | -17.67 dB |
+| ss_hot | 6 | 6 | 14.31 dB | 3.02 dB | -14.81 dB |
+| ff_cold | 1 | 10 | 15.96 dB | 1.56 dB | -17.76 dB |
+
+At every corner the noise figure has its minimum near 1.45 GHz, below the band, and at the ss
+corners the gain peaks there too, so the band sits on the falling side of the tank.
+
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)
@@ -168,7 +182,7 @@ Outside CI, `make mismatch` runs the trim bench over 200 samples at tt and ff_co
 doc/mismatch.rst, `make crossings` runs each block's shortest bench at the crossings of the
 ranges and rewrites doc/crossings.rst, `make layout-plot` redraws doc/lna_core_layout.png from
 the GDS with KLayout (`$PYTHON_EXE`), `make views` writes the views of every corner into
-build/views (about 2.5 minutes a corner), and `make datasheet` redraws doc/datasheet/ from them.
+build/views (about two minutes a corner), and `make datasheet` redraws doc/datasheet/ from them.
 
 | Path | Contents |
 |---|---|

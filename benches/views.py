@@ -18,7 +18,8 @@ from lofnoise import rf  # noqa: E402
 from lofnoise.corners import kit_root, locked_corners, prepare, run  # noqa: E402
 from lofnoise.ngspice import Session, SimulationError, printed_values  # noqa: E402
 from lofnoise.touchstone import write_touchstone  # noqa: E402
-from lofnoise.views import (CODES, NOISE_FIGURE, RESPONSE, SPARAMETERS, ViewError, write_codes,  # noqa: E402
+from lofnoise.model import DieModel, ModelError  # noqa: E402
+from lofnoise.views import (CODES, NOISE_FIGURE, NOISE_PARAMETERS, RESPONSE, SPARAMETERS, ViewError, write_codes,  # noqa: E402
                             write_table)
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -137,6 +138,19 @@ def trim_codes(corner, folder, combined):
     if values["trim_accepted"] != 1:
         raise SimulationError(f"the trim rejects the die at {corner.name}, see {folder / 'command.log'}")
     return int(values["bias_code"]), int(values["match_code"]), values
+
+
+# NOISE PARAMETERS
+# The model bench fits them at the pads from four noise runs at each of three match codes, with
+# the macro at the bias code that its own trim picks.
+
+def noise_view(corner, folder, combined):
+    environment = prepare(corner, folder, combined)
+    run([PYTHON, str(ROOT / "benches" / "model.py")], folder, environment, "command", cwd=ROOT)
+    try:
+        return DieModel.from_json((folder / "model.json").read_text())
+    except OSError as error:
+        raise SimulationError(f"the model bench at {corner.name} left no model.json: {error.strerror}") from None
 
 
 # BOARD VIEWS
@@ -273,7 +287,26 @@ def corner_words(corner):
             f"{corner.temp:g} C, iref {corner.iref * 1e6:g} uA)")
 
 
-def write_views(corner, codes, board, sparameters, folder, run_id):
+def write_noise_parameters(corner, codes, model, folder, settings):
+    bias_code, match_code = codes
+    noise = model.noise_parameters(match_code)
+    zopt = 1 / noise.yopt
+    nf_board = float(model.noise_figure_db(rf.CENTRE, match_code))
+    write_table(folder / NOISE_PARAMETERS, {
+        "frequency_hz": [rf.CENTRE], "fmin_db": [10 * np.log10(noise.fmin)], "rn_ohm": [noise.rn],
+        "gopt_ms": [1e3 * noise.gopt], "bopt_ms": [1e3 * noise.bopt], "zopt_real_ohm": [zopt.real],
+        "zopt_imag_ohm": [zopt.imag], "nf_board_db": [nf_board]}, settings, [
+        f"Noise model at {corner_words(corner)}, match code {match_code}, at the gate pads, differential.",
+        f"Fitted by benches/model.py at bias code {model.bias_code} from .noise runs at four source admittances "
+        f"at each of match codes {', '.join(str(code) for code in sorted(model.noise_codes))}, quadratic between them.",
+        "F = Fmin + (Rn / Gs) |Ys - Yopt|^2 with Ys the source admittance at the pads; nf_board_db is the",
+        "model's noise figure through the board's input network (Lg at Q 40, the gate bond wire) from 100 ohm.",
+        "ngspice carries no induced gate noise, so these parameters leave it out.",
+    ] + ([] if model.bias_code == bias_code else [
+        f"The transistors' trim picked bias code {bias_code}, the model's own trim {model.bias_code}."]))
+
+
+def write_views(corner, codes, board, sparameters, folder, run_id, model):
     bias_code, match_code = codes
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"corner": corner.name, "bias_code": bias_code, "match_code": match_code,
@@ -293,6 +326,8 @@ def write_views(corner, codes, board, sparameters, folder, run_id):
         "mixer gates is referred to the source EMF, and the source's 4kT0 100 ohm is added at T0 = 290 K.",
         "ngspice carries no induced gate noise, so this noise figure leaves it out.",
     ])
+    write_noise_parameters(corner, codes, model, folder, settings)
+    (folder / "model.json").write_text(model.to_json())
     write_codes(folder / CODES, bias_code, match_code, [
         f"trimmed codes at {corner.name}, from the trim bench on the transistors",
         f"netlist: {NETLIST}",
@@ -367,9 +402,10 @@ def main(argv=None):
             codes = (bias_code, match_code)
             board = board_views(corner, codes, runs / "board", combined)
             sparameters = sparameter_view(corner, codes, runs / "sparameters", combined)
+            model = noise_view(corner, runs / "model", combined)
             gain, nf, s11, difference = check_agreement(corner, board, sparameters, values)
-            write_views(corner, codes, board, sparameters, folder, run_id)
-        except (SimulationError, ViewError, ValueError) as error:
+            write_views(corner, codes, board, sparameters, folder, run_id, model)
+        except (SimulationError, ViewError, ModelError, ValueError) as error:
             failed.append(corner.name)
             print(f"{corner.name}: {error}", flush=True)
             continue

@@ -6,6 +6,9 @@ import numpy as np
 
 RESPONSE = "response.txt"
 NOISE_FIGURE = "noise_figure.txt"
+NOISE_PARAMETERS = "noise_parameters.txt"
+NOISE_PARAMETER_COLUMNS = ("frequency_hz", "fmin_db", "rn_ohm", "gopt_ms", "bopt_ms", "zopt_real_ohm", "zopt_imag_ohm",
+                           "nf_board_db")
 CODES = "codes.txt"
 SPARAMETERS = "lofnoise_lna.s4p"
 
@@ -68,7 +71,7 @@ def write_codes(path, bias_code, match_code, notes=()):
 
 # READERS
 
-def read_table(path, columns, band=None):
+def read_table(path, columns, band=None, min_rows=2):
     """A table written by write_table, with exactly these columns and a strictly rising
     frequency; band (low, high) in Hz must lie inside the sweep."""
     path = Path(path)
@@ -104,8 +107,8 @@ def read_table(path, columns, band=None):
 
     if header is None:
         raise ViewError(f"{path} has no column line")
-    if len(rows) < 2:
-        raise ViewError(f"{path} holds {len(rows)} data rows, at least two are needed")
+    if len(rows) < min_rows:
+        raise ViewError(f"{path} holds {len(rows)} data rows, at least {min_rows} are needed")
     missing = [key for key in REQUIRED if key not in settings]
     if missing:
         raise ViewError(f"{path} lacks the settings {', '.join(missing)}")
@@ -130,6 +133,14 @@ def read_noise_figure(path, band=None):
     table = read_table(path, NOISE_COLUMNS, band)
     if np.any(table["nf_db"] < 0):
         raise ViewError(f"{path}: a noise figure below 0 dB")
+    return table
+
+
+def read_noise_parameters(path):
+    """One row at 1575 MHz, the only frequency that the model fits."""
+    table = read_table(path, NOISE_PARAMETER_COLUMNS, min_rows=1)
+    if len(table["frequency_hz"]) != 1 or np.any(table["rn_ohm"] <= 0) or np.any(table["gopt_ms"] <= 0):
+        raise ViewError(f"{path}: expected one row with positive Rn and Gopt")
     return table
 
 

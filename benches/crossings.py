@@ -211,7 +211,7 @@ def main(argv=None):
         for bench in BENCHES:
             if args.only and args.only not in (bench.name, f"{bench.name}@{crossing.name}"):
                 continue
-            folder = Path(args.out) / crossing.name / bench.name
+            folder = Path(args.out).resolve() / crossing.name / bench.name
             try:
                 results[(crossing.name, bench.name)] = run_bench(bench, crossing, folder, combined)
             except SimulationError as error:

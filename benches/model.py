@@ -153,7 +153,7 @@ class Bench:
         return values
 
     def sweep_match(self, code, bond_scale=1.0):
-        self.set(mc=code, vsense=0, bond_scale=bond_scale)
+        self.set(mc=code, vsense=0, bond_scale=bond_scale, zport=50, lg_scale=1)
         self.session.run("sp lin 161 1.2g 2.0g")
         vectors = self.session.vectors(["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
         network = rf.network_from_sp(vectors)
@@ -206,7 +206,7 @@ def fit_input(bench):
     return fit_input_model(freq, impedances, known, start)
 
 
-def fit_noise(bench, code, network_at):
+def fit_noise(bench, code):
     """Noise parameters at the pads from the four noise runs at one match code."""
     admittances, factors = [], []
     for zport, lg_scale in NOISE_SOURCES:
@@ -219,7 +219,6 @@ def fit_noise(bench, code, network_at):
         z_diff = 2 * network.thevenin(F0)
         factors.append(1 + die_share / (4 * BOLTZMANN * T0 * z_diff.real * abs(gain) ** 2))
         admittances.append(1 / z_diff)
-        network_at[(zport, lg_scale)] = network
     return fit_noise_parameters(admittances, factors)
 
 
@@ -264,10 +263,9 @@ def main():
                          bias_code=bias_trim.code)
         match_trim = trim_match(model.sweep_match)
 
-        # NOISE PARAMETERS AROUND THE TRIMMED CODE
-        network_at = {}
+        # NOISE PARAMETERS AT THREE CODES
         for code in NOISE_CODES:
-            model.noise_codes[code] = fit_noise(bench, code, network_at)
+            model.noise_codes[code] = fit_noise(bench, code)
 
         # MODEL AGAINST TRANSISTORS
         f_model = 10 ** (model.noise_figure_db(F0, match_trim.code) / 10)
@@ -275,7 +273,7 @@ def main():
         nf_model = 10 * np.log10(f_model)
         nf_transistors = 10 * np.log10(f_transistors)
 
-        gm, cgs, vgs, vds = bench.input_device()
+        _, cgs, vgs, vds = bench.input_device()
         # DIBL lifts gm over g_d0 above 1 in moderate inversion; the estimate holds alpha at its
         # long-channel bound of 1 at most
         alpha_measured = bench.alpha(vgs, vds)

@@ -11,10 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lofnoise import rf  # noqa: E402
 from lofnoise.model import DieModel, ModelError  # noqa: E402
-from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, BIAS_SENSE_RATIO, MATCH_START_CODE, MATCH_TARGET,  # noqa: E402
-                           MATCH_TOP_CODE, TrimError, trim_bias, trim_match)
+from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, MATCH_START_CODE, MATCH_TARGET, MATCH_TOP_CODE,  # noqa: E402
+                           TrimError, trim_bias, trim_match)
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")

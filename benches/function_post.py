@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
-from lofnoise.wave import settled_current, tone_gain_db  # noqa: E402
+from lofnoise.wave import constant_column, settled_current, tone_gain_db  # noqa: E402
 
 TONE_HZ = 1575e6
 WINDOW_AFTER_EN_S = 2.0e-6
@@ -19,19 +19,12 @@ DRIFT_PCT = 1.0
 COLUMNS = ("vout", "vpin", "pair", "en_rise_s", "tone_start_s")
 
 
-def constant(wave, name):
-    values = np.real(wave[name])
-    if np.ptp(values) > 1e-9 * max(1e-6, abs(values[0])):
-        raise ValueError(f"function_wave.txt: {name} is not constant")
-    return float(values[0])
-
-
 def figures(wave):
     if not all(np.all(np.isfinite(np.real(wave[name]))) for name in ("time",) + COLUMNS):
         raise ValueError("function_wave.txt holds non-finite values")
     time = np.real(wave["time"])
-    en_rise = constant(wave, "en_rise_s")
-    tone_start = constant(wave, "tone_start_s")
+    en_rise = constant_column(wave, "en_rise_s")
+    tone_start = constant_column(wave, "tone_start_s")
     window_start = en_rise + WINDOW_AFTER_EN_S
     if not en_rise + QUIET_S < tone_start <= window_start - TONE_LEAD_S:
         raise ValueError(f"the tone at {tone_start:.4g} s must start after a quiet window and "

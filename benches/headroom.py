@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofnoise.netlist import NetlistError, device_fingers  # noqa: E402
-from lofnoise.ngspice import SimulationError, run_batch  # noqa: E402
+from lofnoise.ngspice import SimulationError, environment, run_batch  # noqa: E402
 
 TOP = "lofnoise_lna"
 TIMEOUT_S = 1800
@@ -46,13 +45,6 @@ let n = length(time) - 1
 
 class HeadroomError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise HeadroomError(f"{name} is not set")
-    return value
 
 
 # DEVICES

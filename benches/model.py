@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from lofnoise import rf  # noqa: E402
 from lofnoise.model import (BOLTZMANN, T0, BiasModel, DieModel, ModelError, SourceNetwork,  # noqa: E402
                             fit_input_model, fit_noise_parameters, gate_noise_estimate)
 from lofnoise.netlist import NetlistError, device_fingers  # noqa: E402
-from lofnoise.ngspice import Session, SimulationError  # noqa: E402
+from lofnoise.ngspice import Session, SimulationError, environment  # noqa: E402
 from lofnoise.trim import BIAS_START_CODE, TrimError, trim_bias, trim_match  # noqa: E402
 
 F0 = rf.CENTRE
@@ -51,17 +50,6 @@ vds_replica dr 0 {{vds_replica}}
 xreplica dr gr 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .end
 """
-
-
-class ModelBenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelBenchError(f"{name} is not set")
-    return value
 
 
 class Bench:
@@ -320,5 +308,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModelBenchError, ModelError, NetlistError, SimulationError, TrimError) as error:
+    except (ModelError, NetlistError, SimulationError, TrimError) as error:
         sys.exit(f"model: {error}")

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -6,8 +5,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
-from lofnoise.wave import settled_current, tone_gain_db  # noqa: E402
+from lofnoise.ngspice import SimulationError, environment, read_wrdata  # noqa: E402
+from lofnoise.wave import constant_column, settled_current, tone_gain_db  # noqa: E402
 
 TONE_HZ = 1575e6
 FINAL_WINDOW_S = 0.5e-6  # before the tone starts
@@ -18,18 +17,11 @@ WINDOW_PERIODS = 150
 COLUMNS = ("vout", "vpin", "pair", "iref_pin", "vdd_pin", "vdd_tester", "iref_v", "ramp_end_s", "tone_start_s")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
-
-
 def constant(vectors, name):
-    values = np.real(vectors[name])
-    if np.ptp(values) > 1e-9 * max(1e-6, abs(values[0])):
-        raise SimulationError(f"powerup_wave.txt: {name} is not constant")
-    return float(values[0])
+    try:
+        return constant_column(vectors, name)
+    except ValueError as error:
+        raise SimulationError(f"powerup_wave.txt: {error}") from None
 
 
 def read_record(path):

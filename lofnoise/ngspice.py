@@ -44,6 +44,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def environment(name):
+    """A SIGNOFF_* setting that a bench cannot run without."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
 def error_lines(lines, tolerate=()):
     """Lines that report an error, less those matching a tolerated pattern."""
     tolerated = [re.compile(pattern, re.IGNORECASE) for pattern in tolerate]

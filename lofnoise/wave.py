@@ -25,6 +25,14 @@ def tone_gain_db(time, output, reference, frequency, start, periods):
     return 20.0 * np.log10(a_out / a_ref)
 
 
+def constant_column(vectors, name):
+    """The one value of a column that a deck writes as a constant beside its waveforms."""
+    values = np.real(vectors[name])
+    if np.ptp(values) > 1e-9 * max(1e-6, abs(values[0])):
+        raise ValueError(f"{name} is not constant")
+    return float(values[0])
+
+
 def settled_current(time, current, stop, quiet_s, band_pct, drift_pct):
     """Final value of a current and the time from which it stays within band_pct of it until stop.
 

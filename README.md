@@ -24,56 +24,44 @@ otherwise schematic macro.
 
 ## Results
 
-Worst corner of tt, ss_cold, ss_hot and ff_cold, after trim, with lna_core extracted from its
-layout (C only) and the other leaves schematic with estimated wire loads. Mismatch rows use the
-sign-off tool's 20 fixed seeds. ngspice carries no induced gate noise, so every noise figure here
-leaves it out.
+The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
+parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
+are the same run.
 
-Every figure below comes from one `signoff run` of each configuration in the clean-clone CI run
-(`make check`), taken from its spec/table.md.
+| Row | Limit | Worst | Where | Kind | Run |
+|---|---|---|---|---|---|
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.31 dB | ss_hot | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.55 dB | ss_hot | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 3.02 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -14.8 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 5 | ff_cold | extracted | CI |
+| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.18 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | +2.95% | tt | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | -4.75% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
+| Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
+| Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
+| Finger gate resistance | at most 5 ohm | 0.45 ohm | | extracted netlist | CI |
+| Transient gain after enable | at least 12 dB | 15.68 dB | tt | extracted | CI |
+| Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
+| Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model | CI |
+| IIP3 (stretch) | at least -10 dBm | -5.04 dBm | tt | schematic | trim of the first cut |
+| Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain, input pins to mixer gates, 1575 MHz | at least 12 dB | 14.31 dB | ss_hot |
-| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.55 dB | ss_hot |
-| Noise figure, 1575 MHz | at most 3.5 dB (stretch 3.0, missed) | 3.02 dB | ss_hot |
-| Worst S11dd in band | at most -10 dB | -14.8 dB | ss_hot |
-| Match code margin | at least 1 | 5 | ff_cold |
-| Match code margin, Lg +-5% and bond wires +-20% (own row) | at least 1 | 4 | ff_cold |
-| Imbalance between halves, 20 samples | at most 0.5 dB | 0.18 dB | tt sample 1 |
-| Pair current against 4.0 mA | within 5% | +2.95% | tt |
-| Pair current, 20 samples at tt | within 5% | -4.75% | tt sample 16 |
-| Pair current, 20 samples at ss_cold, ss_hot, ff_cold (own row) | within 5% | -4.41% | ff_cold sample 19 |
-| Bias trim accepts the die, 20 samples at every corner (own row) | every die | every die | |
-| Total power | at most 22 mW | 12.66 mW | tt |
-| Finger gate resistance (drawn fingers) | at most 5 ohm | 0.45 ohm | extracted netlist |
-| Stability, least mu over every code, source pads 100 to 250 fF | at least 1 | 1.0109 | ff_cold |
-| Core noise figure, lna_core alone (lna_core configuration) | at most 3.5 dB | 2.44 dB | ss_hot |
-| Headroom, Vds - Vdsat | at least 100 mV | not measured (pending) | |
-| Transient gain after enable | at least 12 dB | not measured (pending) | |
-| Transient gain after power-up (own row) | at least 12 dB | not measured (pending) | |
-| IIP3 (stretch) | at least -10 dBm | not measured | |
-| Model against transistors, NF | at most 0.3 dB | not built | |
-
-The lna configuration is of kind models, so signoff labels its rows "on the schematic"; the core
-in every one of its benches is the extraction, as the move of the trimmed codes shows when the
-layout key is added. lna_core ends SIGNOFF PASS (DRC, LVS, extraction, the core bench and the
-layout fault); lna ends OPEN.
-
-Three rows that were met on the schematic give no value with the extracted core, and stand in
-`signoff/pending`. The headroom bench probes the core's devices by their schematic names, which
-the extraction renumbers (schematic: 121.5 mV at ss_cold). The function and power-up transients
-and the IIP3 transient did not finish within their time limits with the 1072 extracted fingers
-(schematic: 14.21 dB at ss_hot, 15.39 dB at ss_cold after power-up, -5.04 dBm at tt).
-
-Only `SIGNOFF PASS` is signed off. Every failure of lna stands in `signoff/pending`, which CI
-prints: the rows above that give no value, and the noise model, its Monte Carlo, the datasheet and
-the planted fault that moves a model figure, which are not built yet.
+Both configurations are judged by `signoff`. lna_core ends SIGNOFF PASS (DRC, LVS, extraction, the
+core bench and the layout fault). The lna configuration is of kind models, so signoff labels its
+rows "on the schematic", but the core in every one of its benches is the extraction. lna ends
+SIGNOFF OPEN only on the rows of signoff/pending, which CI prints. Only SIGNOFF PASS is signed
+off.
 
 The bias rows over 20 samples hold with a statistical margin. 200 samples at tt and at ff_cold
 (`make mismatch`, schematic core, doc/mismatch.rst) put one die at each corner beyond 5% (-6.27%
-and -6.23%), because the 7% code step leaves a residual of up to 3.5% on top of the sense
-replica's 1.1% offset.
+and -6.23%), and the Monte Carlo of the trim on the model puts 73 of 10,000 dies beyond it
+(doc/montecarlo.rst), because the 7% code step leaves a residual of up to 3.5% on top of the
+sense replica's 1.1% offset.
 
 ## Pins
 
@@ -119,50 +107,21 @@ it, a non-zero exit and no code.
 .venv/bin/python -m lofnoise.trim --sweep "die7_mc{code:02d}.s2p" --sense die7_sense.txt
 ```
 
-## Views
+## Model and views
 
-`make views` gives a board designer the macro's views at every corner of
-signoff/lna.limits.toml. It runs the trim bench on the transistors (lna_core extracted, the other
-cells schematic) and, at the trimmed codes, writes these files into build/views/CORNER:
+lofnoise/model.py is the die's noise and match model at its gate pads. The model bench
+(benches/model.py) fits it per corner from block simulations of the extracted core in the same
+run: Fmin, Rn and Yopt from .noise at four source admittances at each of three match codes, and
+the input (Ct per match bit, gm, the pad and source-node parasitics) from .ac at eight codes and
+bond-wire scales. The trim then runs on the model, and the model's noise figure through the board
+network is compared with the transistors' at the same codes (row model_nf). Its match frequency
+against the transistors' at three codes and both bond-wire extremes is printed beside it.
 
-| File | Contents |
-|---|---|
-| lofnoise_lna.s4p | 4-port S-parameters, 50 ohm at every port, 0.1 to 6 GHz |
-| response.txt | gain from the gate pads to the mixer gates, and Sdd11 at the board's 50 ohm ports, 1.2 to 2.0 GHz |
-| noise_figure.txt | noise figure from .noise as in the trim bench, without induced gate noise, 1.2 to 2.0 GHz |
-| codes.txt | bias_code and match_code |
-
-The Touchstone ports are these:
-
-| Port | Node | Reference plane |
-|---|---|---|
-| 1, 2 | pad_p, pad_n | die side of the gate bond wires, pad capacitance and finger gate resistance inside |
-| 3, 4 | rf_out_p, rf_out_n | follower outputs, no mixer input stage |
-
-The bench's source bond wires and pads, supply bond wires, load inductors and iref mirror stay in
-place. Each port is held at its node's bias level, so no port draws bias current. The response and
-the noise figure come from the trim bench's own deck. Two checks stop the run: the gain, noise
-figure and worst in-band Sdd11 must agree with the trim bench's printout within 0.01 dB, and the
-4-port view with the board's input network in front of its pads must give the board's Sdd11 within
-0.01.
-
-`make datasheet` draws gain, Sdd11 and noise figure at every corner into doc/datasheet/ from one
-whole views run, and writes nothing when a corner's file is missing or garbled or the corners come
-from different runs.
-
-The plots in doc/datasheet/ and the figures below come from views run 20261224T045530Z at dabd1d0
-(transistors, lna_core extracted, other cells schematic, no induced gate noise). Each corner took
-100 to 154 s on one ngspice thread, of which the trim took about four fifths.
-
-| Corner | bias_code | match_code | Gain, 1575 MHz | NF, 1575 MHz | Worst Sdd11, 1550 to 1600 MHz |
-|---|---|---|---|---|---|
-| tt | 4 | 8 | 15.94 dB | 2.23 dB | -16.21 dB |
-| ss_cold | 6 | 7 | 15.29 dB | 1.81 dB | -17.67 dB |
-| ss_hot | 6 | 6 | 14.31 dB | 3.02 dB | -14.81 dB |
-| ff_cold | 1 | 10 | 15.96 dB | 1.56 dB | -17.76 dB |
-
-At every corner the noise figure has its minimum near 1.45 GHz, below the band, and at the ss
-corners the gain peaks there too, so the band sits on the falling side of the tank.
+`make views` writes per corner, at the codes that the trim picks on the transistors, the macro's
+4-port Touchstone file, the response, the noise figure, the noise parameters and the fitted model
+into build/views/CORNER (about six minutes a corner). `make montecarlo` runs the trim on the model
+over 10,000 dies and rewrites doc/montecarlo.rst, and `make datasheet` redraws doc/datasheet/ from
+the views and the Monte Carlo.
 
 ## Layout
 
@@ -193,18 +152,18 @@ own for what it judges. `make check` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 Outside CI, `make mismatch` runs the trim bench over 200 samples at tt and ff_cold and rewrites
 doc/mismatch.rst, `make crossings` runs each block's shortest bench at the crossings of the
 ranges and rewrites doc/crossings.rst, `make layout-plot` redraws doc/lna_core_layout.png from
-the GDS with KLayout (`$PYTHON_EXE`), `make views` writes the views of every corner into
-build/views (about two minutes a corner), and `make datasheet` redraws doc/datasheet/ from them.
+the GDS with KLayout (`$PYTHON_EXE`), and `make views`, `make montecarlo` and `make datasheet`
+are described above.
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a leaf (lna_core, lna_bias, lna_tank, lna_buffer, lna_decap) and the top level |
 | layout/ | the Magic script of lna_core and the plot script |
-| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, core; block benches; the crossings and mismatch records; the views run |
-| lofnoise/ | measurement reductions (scikit-rf), the trim, the ngspice session driver, the corner headers, the Touchstone writer and the view tables |
-| tests/ | pytest cases on circuits with known answers (tests/cases) and the planted faults (tests/faults) |
+| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, model, core; block benches; the crossings, mismatch and Monte Carlo records; the views run |
+| lofnoise/ | measurement reductions (scikit-rf), the trim and its command-line tool, the noise and match model, the ngspice session driver, the netlist reader, the corner headers, the Touchstone writer and the view tables |
+| tests/ | pytest cases on circuits with known answers (tests/cases), the planted faults (tests/faults) and the known misses (tests/misses.rst) |
 | signoff/ | the configurations, the locked limits' copies and the pending list |
-| doc/ | design review, design notes, crossings and mismatch records, layout plot, datasheet plots and their script |
+| doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
 empty HOME took 38 minutes for `make check`, nearly all of it the lna configuration's spec check,

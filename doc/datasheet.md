@@ -46,11 +46,47 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 
 ## Results
 
-RESULTS_TABLE
+Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
+20 samples. Each row names its run.
+
+| Row | Limit | Worst | Where | Kind | Run |
+|---|---|---|---|---|---|
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.31 dB | ss_hot | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.55 dB | ss_hot | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 3.02 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -14.8 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 5 | ff_cold | extracted | CI |
+| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.18 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | +2.95% | tt | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | -4.75% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
+| Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
+| Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
+| Finger gate resistance | at most 5 ohm | 0.45 ohm | | extracted netlist | CI |
+| Transient gain after enable | at least 12 dB | 15.68 dB | tt | extracted | CI |
+| Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
+| Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model | CI |
+| IIP3 (stretch) | at least -10 dBm | -5.04 dBm | tt | schematic | trim of the first cut |
+| Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
 
 ## Noise parameters
 
-NOISE_TABLE
+At 1575 MHz, differential at the gate pads, at the codes that the trim picks on the transistors
+(model, from views run 20261224T050945Z at a140735, `make views`, lna_core extracted):
+
+| Corner | bc | mc | Fmin | Rn | Yopt | Zopt | NF, model | NF, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 8 | 1.70 dB | 118 ohm | 1.474 - j5.034 mS | 53.6 + j183.0 ohm | 2.20 dB | 2.23 dB |
+| ss_cold | 6 | 7 | 1.40 dB | 87 ohm | 1.575 - j5.063 mS | 56.0 + j180.1 ohm | 1.81 dB | 1.81 dB |
+| ss_hot | 6 | 6 | 2.40 dB | 186 ohm | 1.380 - j4.932 mS | 52.6 + j188.0 ohm | 2.99 dB | 3.02 dB |
+| ff_cold | 1 | 10 | 1.16 dB | 73 ohm | 1.518 - j5.030 mS | 55.0 + j182.2 ohm | 1.54 dB | 1.56 dB |
+
+The model's noise figure is taken through the board's own input network from the 100 ohm source.
+The transistors' figure is the views run's .noise at the same codes. Neither holds induced gate
+noise.
 
 ![Noise parameters](datasheet/noise_parameters.png)
 
@@ -63,7 +99,12 @@ the gate bond wire) the model reads within 0.031 dB of the transistors' noise fi
 
 The model also gives an estimate of the induced gate noise (delta = 2 gamma, c = 0.395j, Narrowband
 CMOS RF Low-Noise Amplifiers, "Power-Constrained Noise Optimization"), printed by the model bench as
-nf_gate_noise_estimate_db. ESTIMATE_TEXT
+nf_gate_noise_estimate_db. At the codes of the model's own trim it reads 2.52 dB at tt,
+2.06 dB at ss_cold, 3.41 dB at ss_hot and 1.82 dB at ff_cold (model bench, in the model run of
+`make montecarlo`), 0.22 to 0.42 dB above the model's figure without it. It takes the drain noise
+of the input devices from .noise, alpha from an operating point held at 1 at most, and adds the
+gate noise in the form of the power-constrained analysis, with the correlation term on the side
+that adds noise. It is an estimate, and no row is judged on it.
 
 ## Frequency response
 
@@ -73,7 +114,21 @@ nf_gate_noise_estimate_db. ESTIMATE_TEXT
 
 ![Noise figure](datasheet/noise_figure.png)
 
-VIEWS_TEXT
+The plots come from views run 20261224T050945Z at a140735 (`make views`, transistors, lna_core
+extracted, other cells schematic, at the trimmed codes). The views of each corner are generated
+into build/views/CORNER and are what a board designer imports:
+
+| File | Contents |
+|---|---|
+| lofnoise_lna.s4p | 4-port S-parameters, 50 ohm per port, 0.1 to 6 GHz, ports 1 and 2 at the gate pads (pad and finger gate resistance inside), 3 and 4 at rf_out_p and rf_out_n, with the source bond wires, supply bond wires, load inductors and iref mirror in place |
+| response.txt | gain from the gate pads to the mixer gates, and Sdd11 at the board's 50 ohm ports, 1.2 to 2.0 GHz |
+| noise_figure.txt | noise figure from .noise, no induced gate noise, 1.2 to 2.0 GHz |
+| noise_parameters.txt | Fmin, Rn and Yopt at the pads at 1575 MHz, and the model's noise figure through the board |
+| model.json | the fitted noise and match model, which predicts the match for any package |
+| codes.txt | bias_code and match_code |
+
+The noise figure is lowest near 1.45 GHz at every corner, below the band, and at the ss corners the
+gain peaks there too, so the band sits on the falling side of the load tank.
 
 ## Trim
 
@@ -102,11 +157,26 @@ asks for, and a table of sense readings:
 ![Match frequency against code](datasheet/match_frequency.png)
 
 The input resonance moves by about 1.6% a code. With every bond wire 20% long or short, the model
-predicts the transistors' resonance within MATCH_ERROR at three codes (model bench, match_error_max_mhz).
+predicts the transistors' resonance within 6.4 to 10.5 MHz at mc 3, 8 and 13 over the four corners (model
+bench, match_error_max_mhz, model run of `make montecarlo`). The plot is the model at each corner.
 
 ## Monte Carlo
 
-MONTECARLO_TEXT
+The trim runs on the model over 10,000 dies (`make montecarlo`, seed 1575, doc/montecarlo.rst),
+which spread over the four corners, Lg within 5%, bond wires within 20%, iref within 15% of 100 uA,
+the MIM spread and the kit's mismatch of MS, MB and the DAC groups. Every figure here is a model
+figure, and the run took 10.3 s of processor time.
+
+| Limit | Yield |
+|---|---|
+| S11 at most -10 dB | 100.00% |
+| Noise figure at most 3.5 dB, no induced gate noise | 99.99% |
+| Bias current within 5% | 99.27% |
+| The trim accepts the die | 99.85% |
+
+Before trim the resonance at mc 8 lies within 158 MHz of 1575 MHz (sigma 54 MHz). After trim its
+sigma is 8.0 MHz and its worst 25 MHz. The 15 dies that the trim rejects all land on mc 15, and 3
+accepted dies trim to bc 7. The bias yield is set by the 7% step of the DAC and the 1.1% offset of the sense replica.
 
 ![Match frequency error](datasheet/montecarlo_error.png)
 

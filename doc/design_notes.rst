@@ -307,3 +307,8 @@ Measurement
   off during settling, the function bench times its start by the pair current entering 2% of
   its final value, 1.46 us after en at tt (extracted), in place of the tone gain entering
   0.5 dB. The extracted runs take 9 to 10 minutes at tt and ss_cold.
+- **Function record refused at ss_cold.** There the pair current starts to rise about 0.5 us after
+  en and still moved 1.25% over the 200 ns before the tone, so the function post found no final
+  value and gave no gain (clean-clone CI run). The settle reading now takes the final value over
+  the last 50 ns before the tone, where it moves 0.3%. The gain 2 us after en is 14.62 dB at
+  ss_cold from the same record.

@@ -445,7 +445,7 @@ def test_function_figures_of_a_known_start():
 
 def test_function_refuses_a_pair_current_still_moving():
     with pytest.raises(ValueError, match="still moves"):
-        function_post.figures(function_record(tau=1e-6))
+        function_post.figures(function_record(tau=3e-6))
 
 
 def test_function_refuses_a_record_short_of_the_window():

@@ -26,7 +26,10 @@ otherwise schematic macro.
 
 The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
 parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
-are the same run.
+come from the same runs. CI below is the clean-clone CI run of bc97f5e (`make check` with an empty HOME, 2174 s), worst
+case over tt, ss_cold, ss_hot and ff_cold after trim, mismatch rows over 20 fixed seeds. The IIP3
+bench does not finish within its 10 minutes with the extracted core, so CI leaves that stretch row
+unmeasured; the specification sets it on the schematic.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
@@ -42,20 +45,21 @@ are the same run.
 | Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
 | Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
-| Finger gate resistance | at most 5 ohm | 0.45 ohm | | extracted netlist | CI |
-| Transient gain after enable | at least 12 dB | 15.68 dB | tt | extracted | CI |
+| Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
+| Transient gain 2 us after enable | at least 12 dB | 13.55 dB | ss_hot | extracted | CI |
 | Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
 | Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model | CI |
-| IIP3 (stretch) | at least -10 dBm | -5.04 dBm | tt | schematic | trim of the first cut |
+| Core noise figure, lna_core alone (lna_core configuration) | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -4.86 dBm | tt | schematic | iip3 bench, `signoff sim --schematic` at 49273bd |
 | Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
 
 Both configurations are judged by `signoff`. lna_core ends SIGNOFF PASS (DRC, LVS, extraction, the
 core bench and the layout fault). The lna configuration is of kind models, so signoff labels its
-rows "on the schematic", but the core in every one of its benches is the extraction. lna ends
-SIGNOFF OPEN only on the rows of signoff/pending, which CI prints. Only SIGNOFF PASS is signed
-off.
+rows "on the schematic", but the core in every one of its benches is the extraction. lna also
+ended SIGNOFF PASS in that run, with both planted circuit faults caught, and signoff/pending is
+empty. Only SIGNOFF PASS is signed off; the noise-figure stretch row (3.0 dB) is missed at ss_hot
+by 0.02 dB and gates nothing.
 
 The bias rows over 20 samples hold with a statistical margin. 200 samples at tt and at ff_cold
 (`make mismatch`, schematic core, doc/mismatch.rst) put one die at each corner beyond 5% (-6.27%
@@ -166,5 +170,5 @@ are described above.
 | doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
-empty HOME took 38 minutes for `make check`, nearly all of it the lna configuration's spec check,
-whose transient benches ran to their time limits (the CI aim is 30 minutes).
+empty HOME took 2174 s (36 minutes) for `make check`, nearly all of it the lna configuration's spec
+check; the IIP3 transient runs to its 10-minute limit (the CI aim is 30 minutes).

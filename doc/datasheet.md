@@ -44,10 +44,22 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 | Load inductors | 10 nH, Q 10 |
 | Load | mixer input stage, 1 pF coupling into an nfet pair |
 
+## Start-up
+
+Raise en after the supply, or tie it to vdd. After en rises the gates settle through their bias
+resistors against the board's DC blocks, and the pair current enters 2% of its final value 1.34 to
+1.65 us later (function bench, settle_ns, extracted, CI). The gain rows are read 2 us after en.
+With en, the codes and the supply ramping together from 0 V in 10 us, the pair current settles by
+the end of the ramp and the gain 2 us later is at least 14.60 dB (powerup bench, extracted, CI).
+
 ## Results
 
 Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
-20 samples. Each row names its run.
+20 samples. CI is the clean-clone CI run of bc97f5e (`make check` from .ci/run with an empty HOME, 2174 s), which ended SIGNOFF
+PASS for both configurations; its figures come from spec/table.md of each. The bias trim accepted
+every sample at every corner. The IIP3 bench did not finish within its 10 minutes with the
+extracted core in CI, so that stretch row was not measured there, and the specification sets it on
+the schematic.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
@@ -63,13 +75,13 @@ Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed 
 | Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
 | Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
-| Finger gate resistance | at most 5 ohm | 0.45 ohm | | extracted netlist | CI |
-| Transient gain after enable | at least 12 dB | 15.68 dB | tt | extracted | CI |
+| Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
+| Transient gain 2 us after enable | at least 12 dB | 13.55 dB | ss_hot | extracted | CI |
 | Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
 | Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model | CI |
-| IIP3 (stretch) | at least -10 dBm | -5.04 dBm | tt | schematic | trim of the first cut |
+| Core noise figure, lna_core alone (lna_core configuration) | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -4.86 dBm | tt | schematic | iip3 bench, `signoff sim --schematic` at 49273bd |
 | Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
 
 ## Noise parameters

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
+from lofnoise.ngspice import SimulationError, environment, read_wrdata  # noqa: E402
 from lofnoise.wave import constant_column, settled_current, tone_gain_db  # noqa: E402
 
 TONE_HZ = 1575e6
@@ -36,9 +36,7 @@ def figures(wave):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise SimulationError("SIGNOFF_DIR is not set, so the transient record can't be found")
+    run_dir = environment("SIGNOFF_DIR")
     values = figures(read_wrdata(os.path.join(run_dir, "function_wave.txt"), list(COLUMNS)))
     print(f"gain_db = {values['gain_db']:.4f}")
     print(f"settle_ns = {values['settle_ns']:.1f}")

@@ -13,6 +13,9 @@ from lofnoise.netlist import NetlistError, device_fingers  # noqa: E402
 from lofnoise.ngspice import Session, SimulationError, environment  # noqa: E402
 from lofnoise.trim import BIAS_START_CODE, TrimError, trim_bias, trim_match  # noqa: E402
 
+# the trim bench beside this script, whose Bench drives the same deck
+import trim  # noqa: E402
+
 F0 = rf.CENTRE
 TOP = "lofnoise_lna"
 INPUT_CASES = ((0, 1.0), (1, 1.0), (2, 1.0), (4, 1.0), (8, 1.0), (15, 1.0), (8, 0.8), (8, 1.2))  # code, bond scale
@@ -52,60 +55,42 @@ xreplica dr gr 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.29 as=0.29 pd=2.58 ps
 """
 
 
-class Bench:
+class Bench(trim.Bench):
     def __init__(self, session, vdd, fingers):
-        self.session = session
-        self.vdd = vdd
+        super().__init__(session, vdd)
         self.fingers = fingers
 
-    def set(self, **parameters):
-        self.session.alter(**{name: f"{value:.6g}" for name, value in parameters.items()})
-
-    def scalar(self, expression):
-        self.session.command(f"let lofnoise_value = {expression}")
-        return self.session.value("lofnoise_value")
-
     # DC
-
-    def read_isense(self, code):
-        self.set(bc=code, vsense=self.vdd)
-        self.session.command("op")
-        return -self.session.value("i(vsense)")
-
-    def pair_in_use(self):
-        self.set(vsense=0)
-        self.session.command("op")
-        return self.session.value("i(ls_p)") + self.session.value("i(ls_n)")
 
     def input_device(self):
         """gm, Cgs and Vgs of the input pair's p side, summed over its fingers."""
         self.set(vsense=0)
         self.session.command("op")
         names = self.fingers[("lna_core", "xm1p")]
-        gm = sum(self.scalar(f"@{name}[gm]") for name in names)
-        cgs = -sum(self.scalar(f"@{name}[cgs]") for name in names)
-        vgs = self.scalar(f"@{names[0]}[vgs]")
-        vds = self.scalar(f"@{names[0]}[vds]")
+        gm = sum(self.session.expression_value(f"@{name}[gm]") for name in names)
+        cgs = -sum(self.session.expression_value(f"@{name}[cgs]") for name in names)
+        vgs = self.session.expression_value(f"@{names[0]}[vgs]")
+        vds = self.session.expression_value(f"@{names[0]}[vds]")
         return gm, cgs, vgs, vds
 
     def alpha(self, vgs, vds):
         """gm at the pair's own drain voltage over the channel conductance at zero drain voltage."""
         self.set(vgs_replica=vgs, vds_replica=vds)
         self.session.command("op")
-        gm = self.scalar("@m.xreplica.msky130_fd_pr__nfet_01v8[gm]")
+        gm = self.session.expression_value("@m.xreplica.msky130_fd_pr__nfet_01v8[gm]")
         self.set(vds_replica=REPLICA_VDS)
         self.session.command("op")
-        gds = self.scalar("@m.xreplica.msky130_fd_pr__nfet_01v8[gds]")
+        gds = self.session.expression_value("@m.xreplica.msky130_fd_pr__nfet_01v8[gds]")
         return gm / gds
 
     def network(self):
-        values = {name: self.scalar(f"@{element}[{parameter}]") for name, element, parameter in (
+        values = {name: self.session.expression_value(f"@{element}[{parameter}]") for name, element, parameter in (
             ("r_source", "vport_p", "z0"), ("c_block", "cblk_p", "capacitance"), ("l_gate", "lg_p", "inductance"),
             ("r_gate", "rlg_p", "resistance"), ("l_bond", "lbw_p", "inductance"), ("r_bond", "rbw_p", "resistance"))}
         return SourceNetwork(**values)
 
     def die_side(self):
-        return {name: self.scalar(f"@{element}[{parameter}]") for name, element, parameter in (
+        return {name: self.session.expression_value(f"@{element}[{parameter}]") for name, element, parameter in (
             ("r_gate", "rg_p", "resistance"), ("l_source", "ls_p", "inductance"),
             ("r_source_loss", "rls_p", "resistance"), ("c_pad", "cpad_p", "capacitance"),
             ("c_source_pad", "csrc_p", "capacitance"))}
@@ -125,27 +110,10 @@ class Bench:
 
     def noise_at_f0(self):
         """Output noise density at the mixer gates, and each element's share, V/sqrt(Hz)."""
-        before = set(self.session.plots())
-        self.session.command(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
-        created = [plot for plot in self.session.plots() if plot not in before]
-        if len(created) != 1:
-            raise SimulationError(f"the noise run made plots {created}, expected one")
-        self.session.command(f"setplot {created[0]}")
-        values = {}
-        for line in self.session.command("print all"):
-            name, equals, value = line.partition("=")
-            if equals:
-                values[name.strip()] = float(value.split(",")[0])
-        if "onoise_spectrum" not in values:
-            raise SimulationError("the noise run gave no onoise_spectrum")
-        return values
+        return self.session.noise_summary(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
 
     def sweep_match(self, code, bond_scale=1.0):
-        self.set(mc=code, vsense=0, bond_scale=bond_scale, zport=50, lg_scale=1)
-        self.session.run("sp lin 161 1.2g 2.0g")
-        vectors = self.session.vectors(["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
-        network = rf.network_from_sp(vectors)
-        return network.f, rf.sdd11(network)
+        return super().sweep_match(code, bond_scale=bond_scale, zport=50, lg_scale=1)
 
 
 def element_noise(values, element):
@@ -167,14 +135,13 @@ def fingers_noise(values, fingers):
 
 def fit_bias(bench):
     isense = bench.read_isense(BIAS_START_CODE)
-    pair = bench.pair_in_use()
+    pair = bench.read_pair_in_use(BIAS_START_CODE)
     gm_low = bench.input_device()[0]
-    bench.set(bc=BIAS_START_CODE + 1)
-    pair_high = bench.pair_in_use()
+    pair_high = bench.read_pair_in_use(BIAS_START_CODE + 1)
     gm_high = bench.input_device()[0]
     exponent = np.log(gm_high / gm_low) / np.log(pair_high / pair)
-    dac_gm_over_id = abs(bench.scalar("@m.xdut.xbias.xmp.msky130_fd_pr__pfet_01v8[gm]")
-                         / bench.scalar("@m.xdut.xbias.xmp.msky130_fd_pr__pfet_01v8[id]"))
+    dac_gm_over_id = abs(bench.session.expression_value("@m.xdut.xbias.xmp.msky130_fd_pr__pfet_01v8[gm]")
+                         / bench.session.expression_value("@m.xdut.xbias.xmp.msky130_fd_pr__pfet_01v8[id]"))
     bench.set(bc=BIAS_START_CODE)
     return BiasModel(isense_start=isense, pair_over_isense=pair / isense, gm_exponent=float(exponent),
                      pair_gm_over_id=2 * gm_low / pair, dac_gm_over_id=dac_gm_over_id)

@@ -62,8 +62,8 @@ class Bench:
         self.session.command("op")
         return self.session.value("i(ls_p)") + self.session.value("i(ls_n)")
 
-    def sweep_match(self, code):
-        self.set(mc=code, vsense=0)
+    def sweep_match(self, code, **parameters):
+        self.set(mc=code, vsense=0, **parameters)
         self.session.run(SWEEP)
         vectors = self.session.vectors(["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
         network = rf.network_from_sp(vectors)
@@ -114,23 +114,9 @@ def figures_at_codes(bench, iref):
 
 
 def noise_at_f0(session):
-    # With a summary point the run makes one spectral plot, which also holds every device's share;
-    # Session.noise expects the two plots of a run without one.
-    before = set(session.plots())
-    session.command(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
-    created = [plot for plot in session.plots() if plot not in before]
-    if len(created) != 1:
-        raise SimulationError(f"the noise run made plots {created}, expected one")
-    session.command(f"setplot {created[0]}")
-    values = {}
-    for line in session.command("print all"):
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if name == "onoise_spectrum" or (name.startswith("onoise.") and name.count(".") > 0):
-            values[name] = float(value.split(",")[0])
-    if "onoise_spectrum" not in values:
-        raise SimulationError("the noise run gave no onoise_spectrum")
-    return values
+    values = session.noise_summary(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
+    return {name: value for name, value in values.items()
+            if name == "onoise_spectrum" or name.startswith("onoise.")}
 
 
 def largest_contributors(contributions, total, count=5):

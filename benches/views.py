@@ -164,9 +164,7 @@ def keep_transcript(session, folder):
 
 
 def device_value(session, device, parameter):
-    # print names its line after the expression, which the value reader can't take when it starts with @
-    session.command(f"let device_value = @{device}[{parameter}]")
-    return session.value("device_value")
+    return session.expression_value(f"@{device}[{parameter}]")
 
 
 def board_series(session, frequency):

@@ -338,6 +338,28 @@ class Session:
             raise SimulationError(f"{analysis!r} created plots {created}, expected two")
         return self.vectors(names, plot=created[0])
 
+    def noise_summary(self, analysis, timeout=None):
+        """Every printed value of a noise analysis run with a summary point: onoise_spectrum and
+        each element's share, in V/sqrt(Hz).
+
+        With a summary point the run makes one spectral plot, which also holds every device's
+        share; noise() expects the two plots of a run without one.
+        """
+        before = set(self.plots())
+        self.command(analysis, timeout=timeout)
+        created = [plot for plot in self.plots() if plot not in before]
+        if len(created) != 1:
+            raise SimulationError(f"the noise run made plots {created}, expected one")
+        self.command(f"setplot {created[0]}")
+        values = {}
+        for line in self.command("print all"):
+            name, equals, value = line.partition("=")
+            if equals:
+                values[name.strip()] = float(value.split(",")[0])
+        if "onoise_spectrum" not in values:
+            raise SimulationError("the noise run gave no onoise_spectrum")
+        return values
+
     def plots(self):
         output = [line for line in self.command("echo $plots") if line.strip()]
         if len(output) != 1:
@@ -372,6 +394,12 @@ class Session:
         if len(values) != 1:
             raise SimulationError(f"print {expression} gave {len(values)} values")
         return next(iter(values.values()))
+
+    def expression_value(self, expression):
+        """One real scalar of any expression; print names its line after the expression, which
+        value() can't read when it starts with @, so it goes through a vector."""
+        self.command(f"let lofnoise_value = {expression}")
+        return self.value("lofnoise_value")
 
     def close(self):
         if self._process.poll() is None:

@@ -118,6 +118,14 @@ def test_session_reports_errors(cases, tmp_path):
         assert session.value("v(a)") == pytest.approx(1.0)
 
 
+def test_session_reads_a_device_parameter(cases, tmp_path):
+    with Session(cases / "session_resistor.sp", tmp_path) as session:
+        session.alter(rval="3k")
+        session.run("op")
+        assert session.expression_value("@r1[resistance]") == pytest.approx(3e3)
+        assert session.expression_value("2 * v(a)") == pytest.approx(2.0)
+
+
 def test_session_sees_ngspice_exit(cases, tmp_path):
     session = Session(cases / "session_resistor.sp", tmp_path)
     with pytest.raises(SimulationError, match="exited"):
@@ -184,6 +192,15 @@ def test_session_noise_reads_the_spectra(cases, tmp_path):
     assert first["frequency"] == pytest.approx([1.55e9, 1.575e9, 1.6e9])
     assert first["inoise_spectrum"] == pytest.approx(np.full(3, 2.525e-9), rel=1e-3)
     assert np.all(second["inoise_spectrum"] > 1.05 * first["inoise_spectrum"])
+
+
+def test_noise_summary_holds_every_share(cases, tmp_path):
+    with Session(cases / "noise_pad.sp", tmp_path) as session:
+        values = session.noise_summary("noise v(bp,bn) vin lin 1 1.575e9 1.575e9 1")
+    shares = [value for name, value in values.items()
+              if name.startswith("onoise_r") and name.count("_") == 1]
+    assert len(shares) == 8
+    assert sum(share**2 for share in shares) == pytest.approx(values["onoise_spectrum"] ** 2, rel=1e-6)
 
 
 def test_session_vectors_with_the_scale_asked_for(cases, tmp_path):

@@ -265,7 +265,7 @@ Model
   1.72 GHz, where the codes resonate with the board network, takes mc 8 at both bond-wire
   extremes as well, and carries one effective series inductance in the gate path. The largest
   error over three codes and both extremes fell to 6.4 to 10.5 MHz at the four corners, about
-  0.4 of a code step.
+  0.4 of a code step (model bench in the model run of ``make montecarlo``, extracted).
 - **Model noise figure equal to the transistors' by construction.** Noise parameters fitted at the
   trimmed code reproduce that code's noise figure exactly, so model_nf read 0.0000 dB and tested
   only the source network. They are now fitted at mc 2, 7 and 13 and interpolated, so the row
@@ -273,11 +273,11 @@ Model
   bench, extracted; 0 at ss_cold, whose code is 7).
 - **Bias codes clamped in a fifth of the Monte Carlo dies.** Scaling each corner's own iref (88,
   100 and 117 uA) by a further +-15% counted the reference's spread twice and put 22% of 500 dies
-  at bc 0 or 7. iref is now drawn within +-15% of 100 uA whatever the corner, and 3 of 10,000 dies
-  land on bc 7.
+  at bc 0 or 7 (a 500-die run of benches/montecarlo.py, model). iref is now drawn within +-15% of
+  100 uA whatever the corner, and 3 of 10,000 dies land on bc 7 (``make montecarlo``, model).
 - **gm over g_d0 above 1.** The input devices sit in moderate inversion, where drain-induced
   barrier lowering makes gm at their own Vds exceed the channel conductance at 1 mV (1.07 to 1.27
-  over the corners). The induced-gate-noise estimate holds alpha at its long-channel bound of 1.
+  over the corners, model bench, extracted). The induced-gate-noise estimate holds alpha at its long-channel bound of 1.
 
 Measurement
 -----------

@@ -168,7 +168,7 @@ asks for, and a table of sense readings:
 
 ![Match frequency against code](datasheet/match_frequency.png)
 
-The input resonance moves by about 1.6% a code. With every bond wire 20% long or short, the model
+The input resonance moves by about 1.6% a code (model). With every bond wire 20% long or short, the model
 predicts the transistors' resonance within 6.4 to 10.5 MHz at mc 3, 8 and 13 over the four corners (model
 bench, match_error_max_mhz, model run of `make montecarlo`). The plot is the model at each corner.
 

@@ -1,5 +1,10 @@
 .include board_network.spice
 
+* CORE WIRING
+* The sign-off extraction of lna_core is C only, so its gate and source wiring resistance per side
+* is carried here as lumped elements.
+.param rg_wiring=1.5 rs_wiring=1.5
+
 * DUT
 xdut in_p in_n src_p src_n ld_p ld_n rf_out_p rf_out_n iref isense en
 + mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss lofnoise_lna

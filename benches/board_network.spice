@@ -26,11 +26,13 @@
 .param bcb0={floor(bc/1)-2*floor(bc/2)} bcb1={floor(bc/2)-2*floor(bc/4)} bcb2={floor(bc/4)-2*floor(bc/8)}
 
 * SUPPLY
+* lsupply is each of the vdd and vss bond wires
+.param lsupply=0.5n
 vsupply vdd_board 0 {vdd}
-lvdd vdd_board vdd_bw 0.5n
-rvdd vdd_bw vdd {6.283*f0*0.5n/qbond}
-lvss vss vss_bw 0.5n
-rvss vss_bw 0 {6.283*f0*0.5n/qbond}
+lvdd vdd_board vdd_bw {lsupply}
+rvdd vdd_bw vdd {6.283*f0*lsupply/qbond}
+lvss vss vss_bw {lsupply}
+rvss vss_bw 0 {6.283*f0*lsupply/qbond}
 cpad_vdd vdd vss {cpad}
 
 * INPUT NETWORK, P SIDE
@@ -40,8 +42,10 @@ rlg_p lgr_p bw_p {6.283*f0*lg/qlg}
 lbw_p bw_p bwr_p {lbond}
 rbw_p bwr_p pad_p {6.283*f0*lbond/qbond}
 cpad_p pad_p vss {cpad}
-* finger gate resistance, since the kit sets rgatemod = 0; the gate bench checks it against the netlist
-rg_p pad_p in_p {rg_finger}
+* finger gate resistance, since the kit sets rgatemod = 0 (the gate bench checks it against the
+* netlist), in series with the gate wiring that a C-only extraction leaves out; rg_wiring and
+* rs_wiring are set by the file that includes this one
+rg_p pad_p in_p {rg_finger + rg_wiring}
 
 * INPUT NETWORK, N SIDE
 cblk_n port_n lg_n 22p
@@ -50,14 +54,16 @@ rlg_n lgr_n bw_n {6.283*f0*lg/qlg}
 lbw_n bw_n bwr_n {lbond}
 rbw_n bwr_n pad_n {6.283*f0*lbond/qbond}
 cpad_n pad_n vss {cpad}
-rg_n pad_n in_n {rg_finger}
+rg_n pad_n in_n {rg_finger + rg_wiring}
 
 * SOURCE DEGENERATION BOND WIRES
-csrc_p src_p vss {cpad_src}
-csrc_n src_n vss {cpad_src}
-ls_p src_p lsr_p {ls}
+rsw_p src_p srcpad_p {rs_wiring}
+rsw_n src_n srcpad_n {rs_wiring}
+csrc_p srcpad_p vss {cpad_src}
+csrc_n srcpad_n vss {cpad_src}
+ls_p srcpad_p lsr_p {ls}
 rls_p lsr_p 0 {6.283*f0*ls/qbond}
-ls_n src_n lsr_n {ls}
+ls_n srcpad_n lsr_n {ls}
 rls_n lsr_n 0 {6.283*f0*ls/qbond}
 
 * LOAD INDUCTORS

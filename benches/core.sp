@@ -2,6 +2,10 @@ core: lna_core alone with its input network, load tank and a fixed load, noise f
 .include benches/board_network.spice
 .include spice/lna_tank.spice
 
+* CORE WIRING
+* none here, since the core's own extraction carries its wiring resistance
+.param rg_wiring=0 rs_wiring=0
+
 * SOURCE PORTS
 * noiseless, in place of the 50 ohm source resistors, driven in antiphase as the differential source
 vport_p port_p 0 dc 0 ac 0.5 portnum 1 z0 50

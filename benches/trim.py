@@ -14,6 +14,7 @@ from lofnoise.trim import BIAS_DAC_LAW, BIAS_NOMINAL, TrimError, trim_bias, trim
 F0 = rf.CENTRE
 SWEEP = "sp lin 161 1.2g 2.0g"
 BAND_AC = "ac lin 51 1.55g 1.60g"
+CENTRE_AC = f"ac lin 1 {F0:.6g} {F0:.6g}"
 POWER_TRAN = "tran 1n 1u"
 SETTLED_FROM = 0.9e-6
 # Lg +-5% and every bond wire +-20%, the two ends that move the input resonance furthest
@@ -128,6 +129,39 @@ def largest_contributors(contributions, total, count=5):
     return [(name.removeprefix("onoise."), 100 * value**2 / total**2) for name, value in ranked]
 
 
+def trim_codes(bench):
+    bias = trim_bias(bench.read_isense)
+    bench.set(bc=bias.code, vsense=0)
+    return bias, trim_match(bench.sweep_match)
+
+
+def sample_figures(bench, bias, match):
+    """Imbalance at 1575 MHz and the pair current in use, at the trimmed codes."""
+    bench.set(mc=match.code, bc=bias.code, vsense=0)
+    bench.session.run(CENTRE_AC)
+    ac = bench.session.vectors(["v(mg_p)", "v(mg_n)"])
+    pair = bench.read_pair_in_use(bias.code)
+    return {
+        "imbalance_db": rf.imbalance_db(ac["v(mg_p)"][0], ac["v(mg_n)"][0]),
+        "pair_ma": 1e3 * pair,
+        "bias_error_pct": 100 * (pair - BIAS_NOMINAL) / BIAS_NOMINAL,
+    }
+
+
+def print_trim(bias, match):
+    print(f"bias_code = {bias.code}")
+    print(f"match_code = {match.code}")
+    print(f"isense_ma = {1e3 * bias.current:.4f}")
+    print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
+    print(f"s11_db = {match.s11_db:.3f}")
+    print(f"code_margin = {match.margin}")
+    print(f"bias_accepted = {int(bias.accepted)}")
+    print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
+    for reason in (bias.reason, match.reason):
+        if reason:
+            print(f"trim rejects the die: {reason}")
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -138,11 +172,20 @@ def main():
     deck = run_dir / "trim.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
 
+    # a mismatch sample feeds only the imbalance and bias rows
+    if os.environ.get("SIGNOFF_SEED"):
+        with Session(deck, run_dir, kit=True) as session:
+            bench = Bench(session, vdd)
+            bias, match = trim_codes(bench)
+            figures = sample_figures(bench, bias, match)
+        print_trim(bias, match)
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+        return
+
     with Session(deck, run_dir, kit=True) as session:
         bench = Bench(session, vdd)
-        bias = trim_bias(bench.read_isense)
-        bench.set(bc=bias.code, vsense=0)
-        match = trim_match(bench.sweep_match)
+        bias, match = trim_codes(bench)
 
         extreme_margins = {}
         for name, values in EXTREMES.items():
@@ -157,23 +200,13 @@ def main():
             100 * (bench.read_pair_in_use(code) / bench.read_isense(code) - 1) for code in range(len(BIAS_DAC_LAW))
         ]
 
-    print(f"bias_code = {bias.code}")
-    print(f"match_code = {match.code}")
-    print(f"isense_ma = {1e3 * bias.current:.4f}")
-    print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
-    print(f"s11_db = {match.s11_db:.3f}")
-    print(f"code_margin = {match.margin}")
+    print_trim(bias, match)
     print(f"code_margin_extremes = {min(extreme_margins.values())}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"sense_offset_pct = {100 * (figures['pair_ma'] * 1e-3 / bias.current - 1):.4f}")
     print(f"sense_offset_min_pct = {min(sense_offsets):.4f}")
     print(f"sense_offset_max_pct = {max(sense_offsets):.4f}")
-    print(f"bias_accepted = {int(bias.accepted)}")
-    print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
-    for reason in (bias.reason, match.reason):
-        if reason:
-            print(f"trim rejects the die: {reason}")
     print("noise contributors at 1575 MHz (share of output noise power, no induced gate noise):")
     for name, share in largest_contributors(contributions, total):
         print(f"  {name}: {share:.1f} %")

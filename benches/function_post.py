@@ -11,8 +11,8 @@ from lofnoise.wave import constant_column, settled_current, tone_gain_db  # noqa
 
 TONE_HZ = 1575e6
 WINDOW_AFTER_EN_S = 2.0e-6
-WINDOW_PERIODS = 150
-TONE_LEAD_S = 50e-9  # tone on before the window, many tank time constants
+WINDOW_PERIODS = 32
+TONE_LEAD_S = 15e-9  # least lead of the tone before the window, several tank time constants
 QUIET_S = 50e-9  # before the tone
 SETTLE_PCT = 2.0
 DRIFT_PCT = 1.0

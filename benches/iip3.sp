@@ -1,11 +1,11 @@
-iip3: two tones at 1570 and 1580 MHz into the differential input, mc 8, bc 3
+iip3: two tones at 1560 and 1580 MHz into the differential input, mc 8, bc 3
 .include benches/board.spice
 .include spice/lofnoise_lna.spice
 
 * TWO-TONE SOURCE
 * ptone is the available power of each tone from the 100 ohm differential source, so its
 * open-circuit amplitude is sqrt(8 R P).
-.param ptone=-50 f1=1570e6 f2=1580e6
+.param ptone=-50 f1=1560e6 f2=1580e6
 .param atone={sqrt(8*100*1e-3*pow(10, ptone/10))}
 vtone1 vin tone_mid dc 0 ac 1 sin(0 {atone} {f1})
 vtone2 tone_mid 0 dc 0 sin(0 {atone} {f2})
@@ -30,20 +30,21 @@ set wr_singlescale
 
 * SMALL-SIGNAL GAIN
 * at both tones and both third-order products
-ac lin 4 1560e6 1590e6
+ac lin 4 1540e6 1600e6
 let gain = v(mg_p, mg_n)/v(vin)
 wrdata iip3_gain.dat gain
 
 * TWO TONES
-* en is high from the start, so the operating point is settled. The first 200 ns let the input
-* and tank networks ring out, and the last 200 ns are two whole periods of the 10 MHz spacing.
-* The two levels sit below the partial IM3 cancellation near -30 dBm, and 10 dB apart let the
-* post check the 1:1 and 3:1 slopes before it trusts an intercept.
+* en is high from the start, so the operating point is settled. The tones and both products sit
+* on a 20 MHz grid, so two whole periods of the spacing take 100 ns; the 50 ns before them let
+* the input and tank networks ring out. The two levels sit below the partial IM3 cancellation
+* near -30 dBm, and 10 dB apart let the post check the 1:1 and 3:1 slopes before it trusts an
+* intercept.
 foreach level -50 -40
   alterparam ptone=$level
   reset
   save v(mg_p) v(mg_n)
-  tran 4p 400n 200n 4p
+  tran 4p 150n 50n 4p
   let raw_points = length(time)
   set raw_points = "$&raw_points"
   linearize v(mg_p) v(mg_n)

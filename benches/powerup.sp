@@ -39,7 +39,7 @@ foreach source vsupply vref_supply vmc0 vmc1 vmc2 vmc3 vbc0 vbc1 vbc2
 end
 
 save v(vdd) v(vdd_ref) v(iref) i(viref) i(ls_p) i(ls_n) v(mg_p) v(mg_n) v(pad_p) v(pad_n)
-tran 2n 12.17u
+tran 2n 12.045u
 let vout = v(mg_p) - v(mg_n)
 let vpin = v(pad_p) - v(pad_n)
 let pair = i(ls_p) + i(ls_n)

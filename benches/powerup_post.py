@@ -12,8 +12,8 @@ TONE_HZ = 1575e6
 FINAL_WINDOW_S = 0.5e-6  # before the tone starts
 FINAL_DRIFT_PCT = 0.5
 SETTLE_PCT = 2.0
-WINDOW_DELAY_S = 70e-9  # about 35 time constants of the load tank
-WINDOW_PERIODS = 150
+WINDOW_DELAY_S = 20e-9  # about ten time constants of the load tank
+WINDOW_PERIODS = 32
 COLUMNS = ("vout", "vpin", "pair", "iref_pin", "vdd_pin", "vdd_tester", "iref_v", "ramp_end_s", "tone_start_s")
 
 

@@ -383,7 +383,7 @@ def test_powerup_refuses_a_pair_current_still_moving():
 
 def test_powerup_refuses_a_short_record():
     with pytest.raises(SimulationError, match="before the gain window"):
-        powerup_post.figures(powerup_record(stop=1.75e-6), 100e-6)
+        powerup_post.figures(powerup_record(stop=1.63e-6), 100e-6)
 
 
 def test_powerup_refuses_a_record_that_never_left_its_band():
@@ -414,10 +414,10 @@ def test_powerup_refuses_missing_and_garbled_records(tmp_path, monkeypatch):
 function_post = load("function_post")
 
 EN_S = 20e-9
-FUNCTION_TONE_S = 1.95e-6
+FUNCTION_TONE_S = 2.0e-6
 
 
-def function_record(gain=5.0, tau=200e-9, stop=2.12e-6):
+def function_record(gain=5.0, tau=200e-9, stop=2.045e-6):
     time = np.arange(0, stop, 20e-12)
     pair = np.where(time > EN_S, 4e-3 * (1 - np.exp(-(time - EN_S) / tau)), 0.0)
     tone = np.where(time >= FUNCTION_TONE_S, np.sin(2 * np.pi * function_post.TONE_HZ * time), 0.0)
@@ -450,12 +450,12 @@ def test_function_refuses_a_pair_current_still_moving():
 
 def test_function_refuses_a_record_short_of_the_window():
     with pytest.raises(ValueError, match="outside the waveform"):
-        function_post.figures(function_record(stop=2.05e-6))
+        function_post.figures(function_record(stop=2.03e-6))
 
 
 def test_function_refuses_a_tone_that_starts_late():
     record = function_record()
-    record["tone_start_s"] = np.full(record["time"].size, 2.0e-6)
+    record["tone_start_s"] = np.full(record["time"].size, 2.01e-6)
     with pytest.raises(ValueError, match="before the gain window"):
         function_post.figures(record)
 

@@ -18,7 +18,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure stands in signoff/pending.
-signoff: venv
+signoff: venv layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -30,9 +30,10 @@ signoff: venv
 	echo "KNOWN MISSES (tests/misses.rst)"; cat tests/misses.rst; \
 	exit $$status
 
-run: venv
-	signoff sim signoff/lna.toml trim --corner tt
-	signoff sim signoff/lna.toml function --corner tt
+# One nominal die at tt: both codes from the trim, then its gain, flatness, noise figure, S11,
+# imbalance, pair current and power. The mismatch samples are left to CI and make mismatch.
+run: venv layout
+	signoff sim signoff/lna.toml trim --corner tt --samples 0
 
 # LAYOUT
 # Magic draws lna_core with the kit's device procedures; signoff extracts it and every bench of
@@ -59,7 +60,7 @@ JOBS ?= 2
 MISMATCH_SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt ff_cold
 
-mismatch: venv
+mismatch: venv layout
 	@mkdir -p build
 	@for corner in $(MISMATCH_CORNERS); do \
 		signoff sim signoff/lna.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
@@ -69,7 +70,7 @@ mismatch: venv
 	$(PY) benches/mismatch_record.py $(addprefix build/mismatch/,$(MISMATCH_CORNERS))
 
 crossings: venv layout
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna.toml lna_core
 	$(PY) benches/crossings.py
 
 # The Monte Carlo fits the model at the four corners with the model bench (lna_core extracted),
@@ -90,10 +91,10 @@ montecarlo: venv layout
 VIEWS_CORNERS ?=
 
 views: venv layout
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna.toml lna_core
 	$(PY) benches/views.py $(addprefix --corner ,$(VIEWS_CORNERS))
 
-datasheet: venv
+datasheet: venv views montecarlo
 	$(PY) doc/plots.py
 
 clean:

@@ -94,7 +94,7 @@ def cells_netlist():
     """The drawn core as extracted, the other leaves as schematics."""
     if not EXTRACTED_CORE.is_file():
         raise SimulationError(f"{EXTRACTED_CORE.relative_to(ROOT)} is missing; run make layout and "
-                              "signoff extract signoff/lna_core.toml lna_core first")
+                              "signoff extract signoff/lna.toml lna_core first")
     parts = [EXTRACTED_CORE.read_text()]
     parts += [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS if cell != "lna_core"]
     return "\n".join(parts) + "\n"

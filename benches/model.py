@@ -92,7 +92,8 @@ class Bench(trim.Bench):
     def die_side(self):
         return {name: self.session.expression_value(f"@{element}[{parameter}]") for name, element, parameter in (
             ("r_gate", "rg_p", "resistance"), ("l_source", "ls_p", "inductance"),
-            ("r_source_loss", "rls_p", "resistance"), ("c_pad", "cpad_p", "capacitance"),
+            ("r_source_loss", "rls_p", "resistance"), ("r_source_wiring", "rsw_p", "resistance"),
+            ("c_pad", "cpad_p", "capacitance"),
             ("c_source_pad", "csrc_p", "capacitance"))}
 
     # AC AND NOISE
@@ -154,7 +155,9 @@ def fit_input(bench):
         freq, impedances[(code, bond_scale)] = bench.pad_impedance(INPUT_SWEEP)
     bench.set(bond_scale=1)
     side = bench.die_side()
-    known = {"r_gate": side["r_gate"], "l_source": side["l_source"], "r_source_loss": side["r_source_loss"], **SNUBBER}
+    # the source wiring sits in series with the bond wire's loss, ahead of the source pad
+    known = {"r_gate": side["r_gate"], "l_source": side["l_source"],
+             "r_source_loss": side["r_source_loss"] + side["r_source_wiring"], **SNUBBER}
     gm = bench.input_device()[0]
     start = {"c_pad": side["c_pad"] + 100e-15, "c_zero": 0.7e-12, "c_bits": (34e-15, 68e-15, 136e-15, 272e-15),
              "gm": gm, "c_source": side["c_source_pad"] + 50e-15, "l_series": 0.1e-9}

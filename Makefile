@@ -18,11 +18,16 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure stands in signoff/pending.
+# The configurations run side by side, and each log is printed whole once both have ended.
 signoff: venv layout
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+		signoff run $$config > build/$$name.signoff.log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/$$name.signoff.log; \
 		verdict=$$(tail -n 1 build/$$name.signoff.log); \
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \

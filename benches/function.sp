@@ -19,7 +19,7 @@ rsrc_n bal_n port_n 50 temp=16.85
 * 0.003 dB from the 170 ns record that came before it (extracted core, tt).
 .param mc=8 bc=3 en0=0 ten=20n ttone=2.0u
 .csparam en_s={ten} tone_s={ttone}
-.options trtol=0.1
+.options trtol=0.1 klu
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ rsrc_n bal_n port_n 50
 * the step. At the default trtol of 7 that is about 9 points a period, which reads the gain 0.1 dB
 * low against a 20 ps ceiling, and trtol 1 still 0.2 dB low at ss_cold. trtol 0.1 brings it within
 * 0.02 dB (tt and ss_cold, schematic).
-.options trtol=0.1
+.options trtol=0.1 klu
 
 .control
 set num_threads=1

@@ -312,3 +312,26 @@ Measurement
   value and gave no gain (clean-clone CI run). The settle reading now takes the final value over
   the last 50 ns before the tone, where it moves 0.3%. The gain 2 us after en is 14.62 dB at
   ss_cold from the same record.
+- **IIP3 bench unfinished on the extracted core.** Two tones 10 MHz apart needed 100 ns a
+  period of the spacing and 200 ns of settling at a 4 ps step, 200,000 steps for the two
+  levels, so the run passed its 10 minutes with 1102 extracted fingers. The tones now sit at
+  1560 and 1600 MHz on a 40 MHz grid, read over two periods of the spacing (50 ns) after 25 ns,
+  with reltol 1e-5 and the 4 ps ceiling kept. On the schematic at tt the short record reads
+  -4.562 dBm and a 400 ns record of the same tones -4.561 dBm. An 8 ps ceiling was tried first
+  and the solver cut its steps, which the post refuses. With KLU the extracted run at tt takes
+  about 6 minutes (``signoff sim signoff/lna.toml iip3 --corner tt``, -3.79 dBm).
+- **CI over its time.** A clean-clone ``make check`` took 1994 to 2174 s. Three changes bring
+  it down:
+
+  * Every trim sample ran the whole bench (both extreme re-trims, the noise figure, a 1 us
+    transient and the sense offset at all eight codes), 110 s each, for rows that read only the
+    imbalance and the pair current. A sample now trims both codes and reads those two, in
+    22 s.
+  * The function and power-up tones now start 20 ns (ten tank time constants) before a window
+    of 32 periods, and KLU solves the transients. The function gain at tt moved 0.003 dB
+    against the 170 ns record (extracted core), and the power-up gain 0.004 dB at ss_cold. The
+    runs take about 70 and 115 s in place of 270 and 365 s.
+  * The core bench of the lna_core configuration trims through a session and sweeps three or
+    four codes, where the deck swept all sixteen with an ac and a noise run each. That lets
+    the configuration simulate the core's resistance extraction (about 25,000 resistors) at
+    about 70 s a corner.

@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot views datasheet
+.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot views datasheet resistance
 
 check: test layout signoff
 
@@ -50,6 +50,13 @@ build/gds/lna_core.gds: layout/lna_core.tcl
 # doc/lna_core_layout.png is generated from the drawn GDS and committed
 layout-plot: build/gds/lna_core.gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/plot.py $< doc/lna_core_layout.png
+
+# WIRING RESISTANCE
+# Outside CI. Magic's resistance extraction of the drawn core gives the path table, and the whole
+# macro with the core extracted with resistance compares isense in trim with the pair in use at
+# tt, ss_cold and ff_cold. Both go into doc/resistance.rst.
+resistance: venv layout
+	$(PY) layout/resistance.py
 
 # RECORDS OUTSIDE CI
 # The mismatch run takes the trim bench over 200 fixed-seed samples at tt and at the corner whose

@@ -32,6 +32,7 @@ set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
 set yM2     11.3
 set yMS     -14.7
+set pair_bar 0.8      ;# pair gate bars reach this far past the fingers, over two contact rows
 set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
 
 drc off
@@ -85,6 +86,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Net name without a port, so that a plain extraction names the net as the schematic does.
+proc tag {name layer x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $name c $layer
+}
+
 # PIECES
 # A row of nfet pieces of 2 um fingers. Each element is {kind nf}; xc is filled in.
 proc row_place {elements} {
@@ -111,13 +118,15 @@ proc stripe_x {nf xc k} {
 # over the gate heads, and via1 from each stripe to the lower or upper m2 strap.
 # The kit alternates the gate heads at L 0.15, so the poly bars give each finger a
 # contact at both ends.
-proc piece {nf xc yc low_parity {bars {}} {split 0}} {
+proc piece {nf xc yc low_parity {bars {}} {split 0} {bar_out 0.39}} {
     global hw pitch finger_w
     set cover {}
-    if {$split} {
+    if {$split ne "0"} {
         # m1 only on the half of each stripe that its strap needs, so that source and drain
         # m1 do not face each other along the finger (kit sources are the odd stripes)
         set cover [expr {$low_parity ? {viasrc +45 viadrn -45} : {viasrc -45 viadrn +45}}]
+        # the pair's sources take m1 over the whole stripe, so no current runs along the li
+        if {$split eq "source"} { set cover {viasrc 100 viadrn -45} }
     }
     set cell [nfet_cell $finger_w $nf $cover]
     place $cell $xc $yc [expr {$xc > 0 ? "h" : "0"}]
@@ -125,13 +134,32 @@ proc piece {nf xc yc low_parity {bars {}} {split 0}} {
     set xn [expr {$xc + $nf * $pitch / 2.0}]
     set f0 [expr {$x0 + $pitch / 2.0 - 0.165}]
     set fn [expr {$xn - $pitch / 2.0 + 0.165}]
+    set rows [expr {$bar_out > 0.6 ? 2 : 1}]
     foreach side {1 -1} {
-        rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44)}]
+        rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
     }
-    if {$bars eq {}} { set bars [list [expr {$x0 - 0.9}] [expr {$xn + 0.9}]] }
+    if {$bars eq {}} { set bars [list [expr {$x0 - 1.0}] [expr {$xn + 1.0}]] }
     foreach side {1 -1} {
         rect m1 [lindex $bars 0] [expr {$yc + $side * ($hw + 0.16)}] \
-            [lindex $bars 1] [expr {$yc + $side * ($hw + 0.39)}]
+            [lindex $bars 1] [expr {$yc + $side * ($hw + $bar_out)}]
+    }
+
+    # The kit contacts each finger at one end only, alternating. Every finger gets a contact at
+    # both ends, the pair two rows of them, under one li bar a side.
+    foreach side {1 -1} {
+        rect li [expr {$x0 + 0.07}] [expr {$yc + $side * ($hw + 0.19)}] \
+            [expr {$xn - 0.07}] [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$x0 + ($k + 0.5) * $pitch}]
+        foreach side {1 -1} {
+            for {set r 0} {$r < $rows} {incr r} {
+                set ya [expr {$yc + $side * ($hw + 0.19 + 0.36 * $r)}]
+                set yb [expr {$yc + $side * ($hw + 0.36 + 0.36 * $r)}]
+                rect pc [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yb
+                rect mcon [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yb
+            }
+        }
     }
     if {$low_parity < 0} { return [list $x0 $xn] }
     for {set k 0} {$k <= $nf} {incr k} {
@@ -150,10 +178,10 @@ proc piece {nf xc yc low_parity {bars {}} {split 0}} {
 }
 
 # Side straps close the m1 bars into a ring around the piece.
-proc gate_ring {x0 xn yc} {
+proc gate_ring {x0 xn yc {bar_out 0.39}} {
     global hw
-    rect m1 [expr {$x0 - 0.9}] [expr {$yc - $hw - 0.39}] [expr {$x0 - 0.54}] [expr {$yc + $hw + 0.39}]
-    rect m1 [expr {$xn + 0.54}] [expr {$yc - $hw - 0.39}] [expr {$xn + 0.9}] [expr {$yc + $hw + 0.39}]
+    rect m1 [expr {$x0 - 1.0}] [expr {$yc - $hw - $bar_out}] [expr {$x0 - 0.42}] [expr {$yc + $hw + $bar_out}]
+    rect m1 [expr {$xn + 0.42}] [expr {$yc - $hw - $bar_out}] [expr {$xn + 1.0}] [expr {$yc + $hw + $bar_out}]
 }
 
 # Dummies have gate, source and drain in one m1 block.
@@ -263,6 +291,28 @@ proc twist {layer bridge near far width space via p_left p_right n_left n_right}
     return $c
 }
 
+# The same twist on two adjacent metals, joined by via arrays along every segment.
+proc twist_pair {upper lower bridge near far width space via p_left p_right n_left n_right} {
+    twist $upper $bridge $near $far $width $space $via $p_left $p_right $n_left $n_right
+    twist $lower $bridge $near $far $width $space $via $p_left $p_right $n_left $n_right
+    set a [expr {$width / 2.0}]
+    set b [expr {$a + $space}]
+    set l [string index $lower end]; set u [string index $upper end]
+    set lo [expr {min([lindex $near 0], [lindex $far 0])}]
+    set hi [expr {max([lindex $near 1], [lindex $far 1])}]
+    stack $p_left [lindex $near 0] $a [lindex $near 1] $l $u
+    stack -$a $lo $a $hi $l $u
+    stack -$a [lindex $far 0] $p_right [lindex $far 1] $l $u
+    stack $n_left [lindex $far 0] -$b [lindex $far 1] $l $u
+    stack $b [lindex $near 0] $n_right [lindex $near 1] $l $u
+}
+
+# Span of a piece that keeps clear of the crossing on the axis.
+proc clear_of {x0 xn keep} {
+    if {$xn <= 0} { return [list $x0 [expr {min($xn, -$keep)}]] }
+    return [list [expr {max($x0, $keep)}] $xn]
+}
+
 # Track that a piece of the pair row drops to.
 proc track_of {side xc near far} {
     if {($side eq "p") == ($xc < 0)} { return $near }
@@ -283,8 +333,8 @@ proc spread {x0 xn width count keep} {
 }
 
 # PAIR ROWS
-set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.3}]
-set g_keep [expr {$g_width / 2.0 + 2.0 + 0.6 + 0.3}]
+set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.5}]
+set g_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
 set d_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
 set pair_ends {}
 foreach e $pair_row {
@@ -295,12 +345,13 @@ foreach e $pair_row {
         lappend pair_ends [list $x0 $xn]
         continue
     }
-    lassign [piece $nf $xc $yM1 1 {} 1] x0 xn
-    gate_ring $x0 $xn $yM1
+    lassign [piece $nf $xc $yM1 1 {} source $pair_bar] x0 xn
+    gate_ring $x0 $xn $yM1 $pair_bar
 
     # x: M1 drain strap to M2 source strap, in stripes so the gate tracks above see little of it
     set track [track_of $kind $xc $x_near $x_far]
-    foreach span [spread $x0 $xn 1.2 5 0] {
+    set x_spans [spread $x0 $xn 1.2 5 0]
+    foreach span $x_spans {
         rect m2 [lindex $span 0] [expr {$yM1 + $hw - 0.2}] [lindex $span 1] [expr {$yM2 - $hw + 0.2}]
         if {$track eq $x_near} {
             stack [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $track 1] 2 3
@@ -310,23 +361,30 @@ foreach e $pair_row {
         stack [expr {$x0 + 0.3}] [lindex $track 0] [expr {$xn - 0.3}] [lindex $track 1] 2 3
     }
 
-    # s: source plate down to its track, under the other side's track in stripes only
+    # s: source plate down to its track, under the other side's track in stripes only, and a
+    # via array along the whole piece on the track
     set track [track_of $kind $xc $s_near $s_far]
     set full [expr {$track eq $s_near ? [lindex $track 0] : [lindex $s_near 1]}]
     rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] $full
-    foreach span [spread $x0 $xn 1.5 4 $s_keep] {
-        if {$track eq $s_far} { rect m2 [lindex $span 0] [lindex $track 0] [lindex $span 1] $full }
-        stack [lindex $span 0] [expr {[lindex $track 0] + 0.3}] \
-            [lindex $span 1] [expr {[lindex $track 1] - 0.3}] 2 5
+    lassign [clear_of [expr {$x0 - 0.18}] [expr {$xn + 0.18}] $s_keep] xa xb
+    if {$track eq $s_far} {
+        foreach span [spread $x0 $xn 1.5 4 $s_keep] {
+            rect m2 [lindex $span 0] [lindex $track 0] [lindex $span 1] $full
+        }
+        rect m2 $xa [lindex $track 0] $xb [lindex $track 1]
     }
+    stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 2 5
 
-    # g: both side straps up to the gate track
+    # g: risers between the x stripes, from the top gate bar up to the gate track
     set track [track_of $kind $xc $g_near $g_far]
-    set yt [mid $track]
-    foreach {xs out} [list [expr {$x0 - 0.72}] -1 [expr {$xn + 0.72}] 1] {
-        if {abs($xs) < $g_keep} { continue }
-        rect m1 [expr {$xs - 0.18}] [expr {$yM1 + $hw + 0.39}] [expr {$xs + 0.18}] [expr {$yt + 0.3}]
-        stack [expr {$xs - $out * 0.2}] [expr {$yt - 0.3}] [expr {$xs + $out * 0.4}] [expr {$yt + 0.3}] 1 4
+    set bar [list [expr {$yM1 + $hw + 0.16}] [expr {$yM1 + $hw + $pair_bar}]]
+    foreach left [lrange $x_spans 0 end-1] right [lrange $x_spans 1 end] {
+        set xr [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+        set xa [expr {$xr - 0.5}]; set xb [expr {$xr + 0.5}]
+        if {min(abs($xa), abs($xb)) < $g_keep} { continue }
+        stack $xa [lindex $bar 0] $xb [lindex $bar 1] 1 3
+        rect m3 $xa [lindex $bar 0] $xb [expr {[lindex $track 1] - 0.2}]
+        stack $xa [expr {[lindex $track 0] + 0.2}] $xb [expr {[lindex $track 1] - 0.2}] 3 4
     }
 }
 set pair_left  [lindex $pair_ends 0]
@@ -392,10 +450,10 @@ foreach e $replica_row {
     lassign [piece $nf $xc $yMS 1 $bars] x0 xn
     piece $nf $xc $yMSC 0 $msc_bars
 
-    # vss: upper strap of MS and MB up to the vss bus, and down onto the tap strip
+    # vss: upper strap of MS and MB up into the vss plate, and down onto the tap strip
     rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
     rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
-    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+    stack $x0 [expr {$yMS + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
 
     # msd, mbd: MS drain to MSC source
     rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
@@ -419,7 +477,19 @@ foreach e $replica_row {
 gate_ring $rep_x0 $rep_xn $yMS
 rect m3 [expr {$rep_x0 + 0.3}] [lindex $msd_line 0] [expr {$rep_xn - 0.3}] [lindex $msd_line 1]
 rect m3 [tcl::mathfunc::min {*}$mb_x] [lindex $mbd_line 0] [tcl::mathfunc::max {*}$mb_x] [lindex $mbd_line 1]
+tag msd m3 [expr {$rep_x0 + 0.6}] [mid $msd_line]
+tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
 gate_ring $rep_x0 $rep_xn $yMSC
+
+# VSS PLATE
+# MS and MB return to the vss pin through m3 to m5 plates over their own rows, not through the
+# ring, because a drop under MB or MS moves the pair current against isense.
+set plate_x [list [expr {$rep_x0 - 0.18}] [expr {$rep_xn + 0.18}]]
+rect m3 [lindex $plate_x 0] [expr {$yMS + 0.2}] [lindex $plate_x 1] [lindex $vss_bus 1]
+rect m4 [lindex $plate_x 0] [expr {[lindex $isense_bus 1] + 0.4}] [lindex $plate_x 1] [lindex $vss_bus 1]
+set vss_top [expr {[lindex $s_far 0] - 1.6}]
+set vss_bottom [expr {[lindex $isense_bus 1] + 1.7}]
+stack [lindex $plate_x 0] $vss_bottom [lindex $plate_x 1] $vss_top 4 5
 
 # BIAS RISERS AND RING
 # Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
@@ -502,6 +572,8 @@ foreach e $real {
 set p_min [tcl::mathfunc::min {*}$p_x]; set p_max [tcl::mathfunc::max {*}$p_x]
 set n_min [tcl::mathfunc::min {*}$n_x]; set n_max [tcl::mathfunc::max {*}$n_x]
 twist m3 m4 $x_near $x_far 0.6 0.9 0.52 $p_min $p_max $n_min $n_max
+tag x_p m3 [expr {$p_min + 0.3}] [mid $x_near]
+tag x_n m3 [expr {$n_max - 0.3}] [mid $x_near]
 twist m4 m5 $d_near $d_far $g_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
 
 # SIDE GEOMETRY
@@ -576,8 +648,8 @@ set bias_cap_y [expr {[lindex $bias_line 0] - 0.43 - $bias_cap_side / 2.0 - 0.2}
 set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
 
 # TRACKS TO THE SIDES
-twist m5 m4 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
-twist m4 m3 $g_near $g_far $g_width 2.0 0.6 -$g_end $p_max $n_min $g_end
+twist_pair m5 m4 m3 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
+twist_pair m5 m4 m3 $g_near $g_far $g_width 2.0 1.6 -$g_end $p_max $n_min $g_end
 
 # SIDE ARRAYS
 proc X {d} { return [expr {$::sgn * $d}] }
@@ -840,7 +912,7 @@ foreach k {0 1 2 3} {
     pin mc$k m3 [expr {-$edge_d + 0.2}] $y [expr {-$edge_d + 2.2}] [expr {$y + 0.5}]
 }
 pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
-pin vss m1 [lindex $vss_x 0] $bottom_y [lindex $vss_x 1] [expr {$bottom_y + 1.6}]
+pin vss m5 -1.0 [expr {$vss_bottom + 0.5}] 1.0 [expr {$vss_top - 0.5}]
 foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
     stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
     rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]

@@ -32,7 +32,7 @@ set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
 set yM2     11.3
 set yMS     -14.7
-set pair_bar 0.8      ;# pair gate bars reach this far past the fingers, over two contact rows
+set pair_bar 1.17     ;# pair gate bars reach this far past the fingers, over three contact rows
 set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
 
 drc off
@@ -134,7 +134,7 @@ proc piece {nf xc yc low_parity {bars {}} {split 0} {bar_out 0.39}} {
     set xn [expr {$xc + $nf * $pitch / 2.0}]
     set f0 [expr {$x0 + $pitch / 2.0 - 0.165}]
     set fn [expr {$xn - $pitch / 2.0 + 0.165}]
-    set rows [expr {$bar_out > 0.6 ? 2 : 1}]
+    set rows [expr {max(1, int(floor(($bar_out - 0.44) / 0.36 + 1e-6)) + 1)}]
     foreach side {1 -1} {
         rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
     }
@@ -145,7 +145,7 @@ proc piece {nf xc yc low_parity {bars {}} {split 0} {bar_out 0.39}} {
     }
 
     # The kit contacts each finger at one end only, alternating. Every finger gets a contact at
-    # both ends, the pair two rows of them, under one li bar a side.
+    # both ends, the pair three rows of them, under one li bar a side.
     foreach side {1 -1} {
         rect li [expr {$x0 + 0.07}] [expr {$yc + $side * ($hw + 0.19)}] \
             [expr {$xn - 0.07}] [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
@@ -255,9 +255,11 @@ set s_width 3.0
 set s_near [list [expr {$yM1 - $hw - 3.89}] [expr {$yM1 - $hw - 0.89}]]
 set s_far  [list [expr {$yM1 - $hw - 9.89}] [expr {$yM1 - $hw - 6.89}]]
 set vss_bus [list [expr {$yM1 - $hw - 11.99}] [expr {$yM1 - $hw - 10.49}]]
-set g_width 2.5
-set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 3.29}]]
-set g_far  [list [expr {$yM1 + $hw + 5.29}] [expr {$yM1 + $hw + 7.79}]]
+set g_width 2.7
+set g_space 1.6
+set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 0.79 + $g_width}]]
+set g_far  [list [expr {$yM1 + $hw + 0.79 + $g_width + $g_space}] [expr {$yM1 + $hw + 0.79 + 2 * $g_width + $g_space}]]
+set d_width 2.5
 # x_p and x_n tie the columns' cascode nodes into one net per side
 set x_near [list [expr {$yM2 - 2.1}] [expr {$yM2 - 1.5}]]
 set x_far  [list [expr {$yM2 - 0.9}] [expr {$yM2 - 0.3}]]
@@ -334,8 +336,8 @@ proc spread {x0 xn width count keep} {
 
 # PAIR ROWS
 set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.5}]
-set g_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
-set d_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
+set g_keep [expr {$g_width / 2.0 + $g_space + 1.6 + 0.3}]
+set d_keep [expr {$d_width / 2.0 + 2.0 + 1.6 + 0.3}]
 set pair_ends {}
 foreach e $pair_row {
     lassign $e kind nf xc
@@ -380,7 +382,7 @@ foreach e $pair_row {
     set bar [list [expr {$yM1 + $hw + 0.16}] [expr {$yM1 + $hw + $pair_bar}]]
     foreach left [lrange $x_spans 0 end-1] right [lrange $x_spans 1 end] {
         set xr [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
-        set xa [expr {$xr - 0.5}]; set xb [expr {$xr + 0.5}]
+        set xa [expr {$xr - 0.8}]; set xb [expr {$xr + 0.8}]
         if {min(abs($xa), abs($xb)) < $g_keep} { continue }
         stack $xa [lindex $bar 0] $xb [lindex $bar 1] 1 3
         rect m3 $xa [lindex $bar 0] $xb [expr {[lindex $track 1] - 0.2}]
@@ -574,7 +576,7 @@ set n_min [tcl::mathfunc::min {*}$n_x]; set n_max [tcl::mathfunc::max {*}$n_x]
 twist m3 m4 $x_near $x_far 0.6 0.9 0.52 $p_min $p_max $n_min $n_max
 tag x_p m3 [expr {$p_min + 0.3}] [mid $x_near]
 tag x_n m3 [expr {$n_max - 0.3}] [mid $x_near]
-twist m4 m5 $d_near $d_far $g_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
+twist m4 m5 $d_near $d_far $d_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
 
 # SIDE GEOMETRY
 # Distances d from the axis; the p side is drawn at x = -d, the n side at x = +d.
@@ -649,7 +651,7 @@ set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
 
 # TRACKS TO THE SIDES
 twist_pair m5 m4 m3 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
-twist_pair m5 m4 m3 $g_near $g_far $g_width 2.0 1.6 -$g_end $p_max $n_min $g_end
+twist_pair m5 m4 m3 $g_near $g_far $g_width $g_space 1.6 -$g_end $p_max $n_min $g_end
 
 # SIDE ARRAYS
 proc X {d} { return [expr {$::sgn * $d}] }

@@ -31,7 +31,7 @@ set gap     2.6       ;# stripe to stripe between pieces
 set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
 set yM2     11.3
-set yMS     -14.7
+set yMS     -4.6      ;# MS and MB directly below the pair, across the tap strip
 set pair_bar 1.17     ;# pair gate bars reach this far past the fingers, over three contact rows
 set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
 
@@ -250,11 +250,15 @@ set pair_row    [row_place $pair_row]
 set replica_row [row_place $replica_row]
 
 # CHANNELS
-# Two tracks per channel: near is next to the row that feeds it.
+# Two tracks per channel: near is next to the row that feeds it. The pair's sources climb to m5
+# in the strip between the pair and MS, cross the replica rows on m5, and a piece bound for the
+# far track drops to m3 at the jump to pass under the near track.
+set src_strip [list [expr {$yM1 - $hw - 1.4}] [expr {$yM1 - 0.3}]]
+set vss_bus   [list [expr {$yMSC - $hw - 0.42}] [expr {$yM1 - $hw - 1.85}]]
+set src_jump  [list [expr {$yMSC - $hw - 2.52}] [expr {$yMSC - $hw - 0.92}]]
 set s_width 3.0
-set s_near [list [expr {$yM1 - $hw - 3.89}] [expr {$yM1 - $hw - 0.89}]]
-set s_far  [list [expr {$yM1 - $hw - 9.89}] [expr {$yM1 - $hw - 6.89}]]
-set vss_bus [list [expr {$yM1 - $hw - 11.99}] [expr {$yM1 - $hw - 10.49}]]
+set s_near [list [expr {[lindex $src_jump 0] - 1.6 - $s_width}] [expr {[lindex $src_jump 0] - 1.6}]]
+set s_far  [list [expr {[lindex $s_near 0] - 1.6 - $s_width}] [expr {[lindex $s_near 0] - 1.6}]]
 set g_width 2.7
 set g_space 1.6
 set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 0.79 + $g_width}]]
@@ -265,9 +269,9 @@ set x_near [list [expr {$yM2 - 2.1}] [expr {$yM2 - 1.5}]]
 set x_far  [list [expr {$yM2 - 0.9}] [expr {$yM2 - 0.3}]]
 set d_near [list [expr {$yM2 + $hw + 0.79}] [expr {$yM2 + $hw + 3.29}]]
 set d_far  [list [expr {$yM2 + $hw + 5.29}] [expr {$yM2 + $hw + 7.79}]]
-set isense_bus [list [expr {$yMSC - $hw - 2.39}] [expr {$yMSC - $hw - 0.89}]]
-set ibias_bus  [list [expr {$yMSC - $hw - 4.39}] [expr {$yMSC - $hw - 2.89}]]
-set icas_bus   [list [expr {$yMSC - $hw - 6.39}] [expr {$yMSC - $hw - 4.89}]]
+set isense_bus [list [expr {[lindex $s_far 0] - 3.1}] [expr {[lindex $s_far 0] - 1.6}]]
+set ibias_bus  [list [expr {[lindex $isense_bus 0] - 2.0}] [expr {[lindex $isense_bus 0] - 0.5}]]
+set icas_bus   [list [expr {[lindex $ibias_bus 0] - 2.0}] [expr {[lindex $ibias_bus 0] - 0.5}]]
 
 proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
 
@@ -336,6 +340,7 @@ proc spread {x0 xn width count keep} {
 
 # PAIR ROWS
 set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.5}]
+set src_axis [expr {$s_width / 2.0 + 1.6}]    ;# m5 clear of the crossing's jog and the vss pin
 set g_keep [expr {$g_width / 2.0 + $g_space + 1.6 + 0.3}]
 set d_keep [expr {$d_width / 2.0 + 2.0 + 1.6 + 0.3}]
 set pair_ends {}
@@ -363,19 +368,25 @@ foreach e $pair_row {
         stack [expr {$x0 + 0.3}] [lindex $track 0] [expr {$xn - 0.3}] [lindex $track 1] 2 3
     }
 
-    # s: source plate down to its track, under the other side's track in stripes only, and a
-    # via array along the whole piece on the track
+    # s: source strap down into the strip, up to m5, m5 over the replica rows to the track; for
+    # the far track, m3 under the other side's track in stripes only
     set track [track_of $kind $xc $s_near $s_far]
-    set full [expr {$track eq $s_near ? [lindex $track 0] : [lindex $s_near 1]}]
-    rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] $full
-    lassign [clear_of [expr {$x0 - 0.18}] [expr {$xn + 0.18}] $s_keep] xa xb
-    if {$track eq $s_far} {
+    rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] [lindex $src_strip 0]
+    lassign [clear_of [expr {$x0 + 0.12}] [expr {$xn - 0.12}] $src_axis] xa xb
+    stack $xa [lindex $src_strip 0] $xb [lindex $src_strip 1] 2 5
+    if {$track eq $s_near} {
+        rect m5 $xa [lindex $track 1] $xb [lindex $src_strip 1]
+        lassign [clear_of $xa $xb $s_keep] xa xb
+        stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 4 5
+    } else {
+        rect m5 $xa [lindex $src_jump 0] $xb [lindex $src_strip 1]
+        stack $xa [lindex $src_jump 0] $xb [lindex $src_jump 1] 3 5
         foreach span [spread $x0 $xn 1.5 4 $s_keep] {
-            rect m2 [lindex $span 0] [lindex $track 0] [lindex $span 1] $full
+            rect m3 [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $src_jump 0]
         }
-        rect m2 $xa [lindex $track 0] $xb [lindex $track 1]
+        lassign [clear_of $xa $xb $s_keep] xa xb
+        stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 3 5
     }
-    stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 2 5
 
     # g: risers between the x stripes, from the top gate bar up to the gate track
     set track [track_of $kind $xc $g_near $g_far]
@@ -436,8 +447,8 @@ foreach e $replica_row {
         # inner dummy above MCR, tied up to the vss bus
         lassign [dummy $nf $xc $yMS] x0 xn
         rect via1 [expr {$x0 - 0.1}] [expr {$yMS + 0.2}] [expr {$xn + 0.1}] [expr {$yMS + $hw}]
-        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
-        stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
 
         # MCR: drain on the icas gate bar above, source down to rcas
         lassign [piece $nf $xc $yMSC 1 $msc_bars] x0 xn
@@ -452,10 +463,10 @@ foreach e $replica_row {
     lassign [piece $nf $xc $yMS 1 $bars] x0 xn
     piece $nf $xc $yMSC 0 $msc_bars
 
-    # vss: upper strap of MS and MB up into the vss plate, and down onto the tap strip
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
+    # vss: upper strap of MS and MB up into the vss plates and onto the tap strip
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
     rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
-    stack $x0 [expr {$yMS + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+    stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
 
     # msd, mbd: MS drain to MSC source
     rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
@@ -469,9 +480,10 @@ foreach e $replica_row {
     }
 
     # isense from MSC, ibias from MBC
+    # in stripes, since they cross the source tracks
     set bus [expr {$kind eq "ms" ? $isense_bus : $ibias_bus}]
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMSC - 0.15}] [expr {$xn + 0.18}] [lindex $bus 0]
     foreach span [spread $x0 $xn 1.0 [expr {max(2, $nf / 6)}] 0] {
+        rect m2 [lindex $span 0] [lindex $bus 0] [lindex $span 1] [expr {$yMSC - 0.15}]
         stack [lindex $span 0] [expr {[lindex $bus 0] + 0.2}] \
             [lindex $span 1] [expr {[lindex $bus 1] - 0.2}] 2 4
     }
@@ -484,14 +496,11 @@ tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
 gate_ring $rep_x0 $rep_xn $yMSC
 
 # VSS PLATE
-# MS and MB return to the vss pin through m3 to m5 plates over their own rows, not through the
-# ring, because a drop under MB or MS moves the pair current against isense.
-set plate_x [list [expr {$rep_x0 - 0.18}] [expr {$rep_xn + 0.18}]]
-rect m3 [lindex $plate_x 0] [expr {$yMS + 0.2}] [lindex $plate_x 1] [lindex $vss_bus 1]
-rect m4 [lindex $plate_x 0] [expr {[lindex $isense_bus 1] + 0.4}] [lindex $plate_x 1] [lindex $vss_bus 1]
-set vss_top [expr {[lindex $s_far 0] - 1.6}]
-set vss_bottom [expr {[lindex $isense_bus 1] + 1.7}]
-stack [lindex $plate_x 0] $vss_bottom [lindex $plate_x 1] $vss_top 4 5
+# MS and MB return to the vss pin on the axis through m3 and m4 plates over their own rows, not
+# through the ring, because a drop under MB or MS moves the pair current against isense.
+rect m3 [expr {$rep_x0 - 0.18}] [expr {$yMS + 0.2}] [expr {$rep_xn + 0.18}] [lindex $vss_bus 1]
+set vss_pin [list [expr {[lindex $vss_bus 0] + 0.5}] [expr {[lindex $vss_bus 1] - 0.5}]]
+stack -0.8 [lindex $vss_pin 0] 0.8 [lindex $vss_pin 1] 4 5
 
 # BIAS RISERS AND RING
 # Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
@@ -557,7 +566,6 @@ foreach sign {-1 1} {
     stack [expr {$sign * ($ring_x - 0.3)}] [expr {[lindex $vss_bus 0] + 0.1}] \
         [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $vss_bus 1] - 0.1}] 1 4
 }
-rect m3 [expr {-$row_end - 0.2}] [lindex $vss_bus 0] [expr {$row_end + 0.2}] [lindex $vss_bus 1]
 rect m4 -$ring_x [lindex $vss_bus 0] $ring_x [lindex $vss_bus 1]
 rect m4 [lindex $rc_x 1] [lindex $icas_bus 0] -[lindex $rc_x 1] [lindex $icas_bus 1]
 rect m4 [lindex $rb_x 1] [lindex $ibias_bus 0] -[lindex $rb_x 1] [lindex $ibias_bus 1]
@@ -584,7 +592,7 @@ set sw_hw       [expr {$sw_finger / 2.0}]
 set yc_sw       -4.8
 set sw_ring_in  [expr {$ring_x + 2.8}]
 set s_stack     [list [expr {$sw_ring_in + 0.6}] [expr {$sw_ring_in + 2.2}]]
-set s_strap     [list [expr {[lindex $s_near 0] + 0.49}] [expr {[lindex $s_near 1] - 0.51}]]
+set s_strap     [list [expr {$yM1 - $hw - 3.4}] [expr {$yM1 - $hw - 1.4}]]
 set sw_order    {3 2 1 0}
 set sw_d        {}
 set d [expr {$sw_ring_in + 3.4}]
@@ -914,7 +922,7 @@ foreach k {0 1 2 3} {
     pin mc$k m3 [expr {-$edge_d + 0.2}] $y [expr {-$edge_d + 2.2}] [expr {$y + 0.5}]
 }
 pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
-pin vss m5 -1.0 [expr {$vss_bottom + 0.5}] 1.0 [expr {$vss_top - 0.5}]
+pin vss m5 -0.8 [lindex $vss_pin 0] 0.8 [lindex $vss_pin 1]
 foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
     stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
     rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]

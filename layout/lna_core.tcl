@@ -435,6 +435,7 @@ set replica_ends {}
 set msd_line [list [expr {$yMS - $hw + 0.22}] [expr {$yMS - 0.22}]]
 set mbd_line [list [expr {$yMSC + 0.22}] [expr {$yMSC + $hw - 0.22}]]
 set mb_x {}
+array set vss_groups {left {} mid {} right {}}
 foreach e $replica_row {
     lassign $e kind nf xc
     if {$kind eq "dummy"} {
@@ -448,7 +449,8 @@ foreach e $replica_row {
         lassign [dummy $nf $xc $yMS] x0 xn
         rect via1 [expr {$x0 - 0.1}] [expr {$yMS + 0.2}] [expr {$xn + 0.1}] [expr {$yMS + $hw}]
         rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
-        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        lappend vss_groups(mid) $x0 $xn
 
         # MCR: drain on the icas gate bar above, source down to rcas
         lassign [piece $nf $xc $yMSC 1 $msc_bars] x0 xn
@@ -463,10 +465,16 @@ foreach e $replica_row {
     lassign [piece $nf $xc $yMS 1 $bars] x0 xn
     piece $nf $xc $yMSC 0 $msc_bars
 
-    # vss: upper strap of MS and MB up into the vss plates and onto the tap strip
+    # vss: MS up into the m4 plate and onto the tap strip, MB into its own m3 plate only
     rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
-    rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
-    stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
+    if {$kind eq "ms"} {
+        rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
+        lappend vss_groups([expr {$xc < 0 ? "left" : "right"}]) $x0 $xn
+    } else {
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        lappend vss_groups(mid) $x0 $xn
+    }
 
     # msd, mbd: MS drain to MSC source
     rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
@@ -496,11 +504,30 @@ tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
 gate_ring $rep_x0 $rep_xn $yMSC
 
 # VSS PLATE
-# MS and MB return to the vss pin on the axis through m3 and m4 plates over their own rows, not
-# through the ring, because a drop under MB or MS moves the pair current against isense.
-rect m3 [expr {$rep_x0 - 0.18}] [expr {$yMS + 0.2}] [expr {$rep_xn + 0.18}] [lindex $vss_bus 1]
-set vss_pin [list [expr {[lindex $vss_bus 0] + 0.5}] [expr {[lindex $vss_bus 1] - 0.5}]]
-stack -0.8 [lindex $vss_pin 0] 0.8 [lindex $vss_pin 1] 4 5
+# MS and MB return to the vss pin on the axis over their own rows, not through the ring. MB and
+# the inner dummy have an m3 plate and an m4 island of their own, MS the m4 plates, and the two
+# meet only in the pin's via stack, because MS's trim current flowing under MB would drop ibias
+# in use and the pair would read low against isense. MS carries both halves' current in trim,
+# so its own return is kept near half a side's source wiring and the two drops cancel; a
+# change to either moves the sense (make resistance).
+foreach group {left mid right} {
+    set xs $vss_groups($group)
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMS + 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
+}
+set ms_band [list [lindex $vss_bus 0] [expr {$yMS - 1.4}]]
+foreach group {left right} {
+    set xs $vss_groups($group)
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [lindex $vss_bus 0] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
+}
+set xs $vss_groups(mid)
+set mid_plate [list [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]]
+stack [lindex $mid_plate 0] [expr {$yMS + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1] 3 4
+rect m4 [lindex $mid_plate 0] [expr {[lindex $ms_band 1] + 0.4}] [lindex $mid_plate 1] [lindex $vss_bus 1]
+set vss_pin [list [expr {[lindex $s_near 1] + 1.6}] [lindex $vss_bus 1]]
+stack -1.5 [expr {[lindex $ms_band 1] + 0.4}] 1.5 [lindex $vss_bus 1] 4 5
+stack -1.5 [lindex $vss_pin 0] 1.5 [lindex $ms_band 1] 4 5
 
 # BIAS RISERS AND RING
 # Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
@@ -564,9 +591,9 @@ foreach sign {-1 1} {
 
     # vss bus onto the ring
     stack [expr {$sign * ($ring_x - 0.3)}] [expr {[lindex $vss_bus 0] + 0.1}] \
-        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $vss_bus 1] - 0.1}] 1 4
+        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $ms_band 1] - 0.1}] 1 4
 }
-rect m4 -$ring_x [lindex $vss_bus 0] $ring_x [lindex $vss_bus 1]
+rect m4 -$ring_x [lindex $ms_band 0] $ring_x [lindex $ms_band 1]
 rect m4 [lindex $rc_x 1] [lindex $icas_bus 0] -[lindex $rc_x 1] [lindex $icas_bus 1]
 rect m4 [lindex $rb_x 1] [lindex $ibias_bus 0] -[lindex $rb_x 1] [lindex $ibias_bus 1]
 rect m4 [expr {$rep_x0 - 0.18}] [lindex $isense_bus 0] [expr {$rep_xn + 0.18}] [lindex $isense_bus 1]
@@ -922,7 +949,7 @@ foreach k {0 1 2 3} {
     pin mc$k m3 [expr {-$edge_d + 0.2}] $y [expr {-$edge_d + 2.2}] [expr {$y + 0.5}]
 }
 pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
-pin vss m5 -0.8 [lindex $vss_pin 0] 0.8 [lindex $vss_pin 1]
+pin vss m5 -1.5 [lindex $vss_pin 0] 1.5 [lindex $vss_pin 1]
 foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
     stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
     rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]

@@ -248,7 +248,7 @@ def path_table(netlist, sheet):
 
 # SENSE AGAINST THE PAIR
 
-def sense_run(core, work, corner_names):
+def sense_run(core, work, corner_names, codes=SENSE_CODES):
     combined = kit_root()
     corners = {corner.name: corner for corner in locked_corners(LIMITS)}
     cells = "\n".join([core.read_text()] + [(ROOT / "spice" / f"{cell}.spice").read_text()
@@ -271,7 +271,7 @@ def sense_run(core, work, corner_names):
             bench = trim.Bench(session, corner.vdd)
             # the core's own wiring is in the netlist, so the lumped wiring of the bench goes
             bench.set(rg_wiring=0, rs_wiring=0)
-            for code in SENSE_CODES:
+            for code in codes:
                 isense = bench.read_isense(code)
                 pair = bench.read_pair_in_use(code)
                 results.append((name, code, isense, pair))
@@ -362,6 +362,7 @@ def record(paths, sense, sheet):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wiring resistance of the drawn lna_core and its effect on the sense")
     parser.add_argument("--paths-only", action="store_true", help="print the path table and record nothing")
+    parser.add_argument("--check", metavar="CORNER", help="the sense run at one corner and bc 3 only; records nothing")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -374,6 +375,9 @@ def main(argv=None):
     if args.paths_only:
         return 0
 
+    if args.check:
+        sense_run(extract_rc(WORK), WORK, (args.check,), codes=(3,))
+        return 0
     sense = sense_run(extract_rc(WORK), WORK, SENSE_CORNERS)
     worst = record(paths, sense, sheet)
     print(f"resistance: recorded in {RECORD.relative_to(ROOT)}, largest sense offset {worst:.3f}%")

@@ -515,7 +515,7 @@ foreach group {left mid right} {
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMS + 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
 }
-set ms_band [list [lindex $vss_bus 0] [expr {$yMS - 1.4}]]
+set ms_band [list [lindex $vss_bus 0] [expr {$yMS - 2.0}]]
 foreach group {left right} {
     set xs $vss_groups($group)
     rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [lindex $vss_bus 0] \

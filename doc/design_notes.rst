@@ -80,6 +80,45 @@ Layout
   noise figure: ss_hot reads 3.02 dB against 2.52 dB with the schematic core.
 - **MBC narrowed to MB's width.** The replica row draws MB and MBC with one finger count, see
   Bias.
+- **MS and MB returned through the guard ring (review G1).** The sign-off extraction is C only,
+  so no bench saw the wiring resistance. ``make resistance`` on the drawing of 2e076a7 (with net
+  labels added) put MB's sources 12.57 ohm and MS's 11.19 ohm from the vss pin, through the
+  ring's 0.6 um metal 1 and one strap, and with the core extracted with resistance the pair in
+  use read 7.5 to 8.8% above isense in trim at tt, ss_cold and ff_cold (bc 0, 3 and 7). MS and
+  MB now sit directly below the pair across the tap strip (4.6 um centre to centre, was 14.7 um)
+  and return to a vss pin on m5 on the axis through plates over their own rows. With one plate
+  shared by both (b970839) the pair read 1.0 to 1.9% low at tt, because MS's trim current
+  flowing under MB lifted ibias in trim only. MB now has an m3 plate and m4 island of its own,
+  MS the m4 plates, and they meet only in the pin's via stack. MS carries both halves' current
+  in trim, so its own return must stay near half a side's source wiring. With a single via4
+  under the pin it was 0.97 ohm and the pair read 1.56% high (tt, bc 3,
+  ``layout/resistance.py --check tt``), and at 0.73 ohm the pair read -0.61% at ff_cold, bc 7
+  (61a466f). At 0.75 ohm the pair reads +0.33 to -0.33% against isense over the three corners
+  and bc 0, 3 and 7 (doc/resistance.rst, 592450f). The spread over the codes comes from MS's
+  fixed two-finger allowance for the bond-wire drop, which grows with the current. MB's path
+  reads 1.83 ohm, most of it in its own 32 source stripes (see below), and carries no current
+  but MB's.
+- **Gate and source access (review G2).** On the drawing of 2e076a7 the gate pins reached the
+  fingers through 5.22 and 5.40 ohm of wiring (5.72 and 5.91 ohm with the finger poly), and the
+  source pins through 1.66 and 1.75 ohm, against the 0.45 ohm that the benches carried. Every
+  pair finger is now contacted at both ends in three rows under one li bar (the kit contacts
+  one end, alternating), the 0.36 um metal 1 side straps with single via stacks gave way to
+  1.6 um m3 risers with via arrays between the drain stripes, and the gate and source tracks
+  are doubled on m4 and m5 with via4 arrays along them. The source stripes are contacted over
+  their whole length. The gate paths now read 1.02 and 1.07 ohm of wiring (1.48 and 1.55 ohm
+  with the finger poly) and the source paths 1.33 and 1.40 ohm (doc/resistance.rst). Magic
+  lumps each source stripe's diffusion and contacts at about 45 ohm, about half of each source
+  figure, and MS's and MB's stripes carry the same per-stripe share.
+- **Wiring capacitance of the redraw.** The C-only extraction (``signoff extract
+  signoff/lna_core.toml lna_core``) gives each gate net about 210 fF (131 and 135 fF on the
+  drawing of 2e076a7), each source net about 255 fF (was 130 fF), 37 and 39 fF from each gate
+  to its cascode node (was 18 and 20 fF) and 31 fF between the gates (was 9 fF), from the
+  taller gate bars, the risers and the doubled tracks. The trim bench at tt (``signoff sim
+  signoff/lna.toml trim --corner tt --samples 0``, extracted core, rg_wiring and rs_wiring at
+  1.5 ohm, Lg 9.8 nH) picks mc 4 (was 8) with a margin of 4, and reads S11 -11.5 dB, 26.3 ohm
+  at the pad, NF 2.32 dB and gain 15.10 dB, so Lg is due for a retune. Each gate's coupling to
+  both cascode nodes is 43.0 fF on the p side against 47.2 fF on the n side, as unequal as
+  before (23.3 against 26.7 fF).
 
 Load tank
 ---------

@@ -31,7 +31,8 @@ set gap     2.6       ;# stripe to stripe between pieces
 set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
 set yM2     11.3
-set yMS     -14.7
+set yMS     -4.6      ;# MS and MB directly below the pair, across the tap strip
+set pair_bar 1.17     ;# pair gate bars reach this far past the fingers, over three contact rows
 set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
 
 drc off
@@ -85,6 +86,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Net name without a port, so that a plain extraction names the net as the schematic does.
+proc tag {name layer x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $name c $layer
+}
+
 # PIECES
 # A row of nfet pieces of 2 um fingers. Each element is {kind nf}; xc is filled in.
 proc row_place {elements} {
@@ -111,13 +118,15 @@ proc stripe_x {nf xc k} {
 # over the gate heads, and via1 from each stripe to the lower or upper m2 strap.
 # The kit alternates the gate heads at L 0.15, so the poly bars give each finger a
 # contact at both ends.
-proc piece {nf xc yc low_parity {bars {}} {split 0}} {
+proc piece {nf xc yc low_parity {bars {}} {split 0} {bar_out 0.39}} {
     global hw pitch finger_w
     set cover {}
-    if {$split} {
+    if {$split ne "0"} {
         # m1 only on the half of each stripe that its strap needs, so that source and drain
         # m1 do not face each other along the finger (kit sources are the odd stripes)
         set cover [expr {$low_parity ? {viasrc +45 viadrn -45} : {viasrc -45 viadrn +45}}]
+        # the pair's sources take m1 over the whole stripe, so no current runs along the li
+        if {$split eq "source"} { set cover {viasrc 100 viadrn -45} }
     }
     set cell [nfet_cell $finger_w $nf $cover]
     place $cell $xc $yc [expr {$xc > 0 ? "h" : "0"}]
@@ -125,13 +134,32 @@ proc piece {nf xc yc low_parity {bars {}} {split 0}} {
     set xn [expr {$xc + $nf * $pitch / 2.0}]
     set f0 [expr {$x0 + $pitch / 2.0 - 0.165}]
     set fn [expr {$xn - $pitch / 2.0 + 0.165}]
+    set rows [expr {max(1, int(floor(($bar_out - 0.44) / 0.36 + 1e-6)) + 1)}]
     foreach side {1 -1} {
-        rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44)}]
+        rect poly $f0 [expr {$yc + $side * ($hw + 0.11)}] $fn [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
     }
-    if {$bars eq {}} { set bars [list [expr {$x0 - 0.9}] [expr {$xn + 0.9}]] }
+    if {$bars eq {}} { set bars [list [expr {$x0 - 1.0}] [expr {$xn + 1.0}]] }
     foreach side {1 -1} {
         rect m1 [lindex $bars 0] [expr {$yc + $side * ($hw + 0.16)}] \
-            [lindex $bars 1] [expr {$yc + $side * ($hw + 0.39)}]
+            [lindex $bars 1] [expr {$yc + $side * ($hw + $bar_out)}]
+    }
+
+    # The kit contacts each finger at one end only, alternating. Every finger gets a contact at
+    # both ends, the pair three rows of them, under one li bar a side.
+    foreach side {1 -1} {
+        rect li [expr {$x0 + 0.07}] [expr {$yc + $side * ($hw + 0.19)}] \
+            [expr {$xn - 0.07}] [expr {$yc + $side * ($hw + 0.44 + 0.36 * ($rows - 1))}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$x0 + ($k + 0.5) * $pitch}]
+        foreach side {1 -1} {
+            for {set r 0} {$r < $rows} {incr r} {
+                set ya [expr {$yc + $side * ($hw + 0.19 + 0.36 * $r)}]
+                set yb [expr {$yc + $side * ($hw + 0.36 + 0.36 * $r)}]
+                rect pc [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yb
+                rect mcon [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yb
+            }
+        }
     }
     if {$low_parity < 0} { return [list $x0 $xn] }
     for {set k 0} {$k <= $nf} {incr k} {
@@ -150,10 +178,10 @@ proc piece {nf xc yc low_parity {bars {}} {split 0}} {
 }
 
 # Side straps close the m1 bars into a ring around the piece.
-proc gate_ring {x0 xn yc} {
+proc gate_ring {x0 xn yc {bar_out 0.39}} {
     global hw
-    rect m1 [expr {$x0 - 0.9}] [expr {$yc - $hw - 0.39}] [expr {$x0 - 0.54}] [expr {$yc + $hw + 0.39}]
-    rect m1 [expr {$xn + 0.54}] [expr {$yc - $hw - 0.39}] [expr {$xn + 0.9}] [expr {$yc + $hw + 0.39}]
+    rect m1 [expr {$x0 - 1.0}] [expr {$yc - $hw - $bar_out}] [expr {$x0 - 0.42}] [expr {$yc + $hw + $bar_out}]
+    rect m1 [expr {$xn + 0.42}] [expr {$yc - $hw - $bar_out}] [expr {$xn + 1.0}] [expr {$yc + $hw + $bar_out}]
 }
 
 # Dummies have gate, source and drain in one m1 block.
@@ -222,22 +250,28 @@ set pair_row    [row_place $pair_row]
 set replica_row [row_place $replica_row]
 
 # CHANNELS
-# Two tracks per channel: near is next to the row that feeds it.
+# Two tracks per channel: near is next to the row that feeds it. The pair's sources climb to m5
+# in the strip between the pair and MS, cross the replica rows on m5, and a piece bound for the
+# far track drops to m3 at the jump to pass under the near track.
+set src_strip [list [expr {$yM1 - $hw - 1.4}] [expr {$yM1 - 0.3}]]
+set vss_bus   [list [expr {$yMSC - $hw - 0.42}] [expr {$yM1 - $hw - 1.85}]]
+set src_jump  [list [expr {$yMSC - $hw - 2.52}] [expr {$yMSC - $hw - 0.92}]]
 set s_width 3.0
-set s_near [list [expr {$yM1 - $hw - 3.89}] [expr {$yM1 - $hw - 0.89}]]
-set s_far  [list [expr {$yM1 - $hw - 9.89}] [expr {$yM1 - $hw - 6.89}]]
-set vss_bus [list [expr {$yM1 - $hw - 11.99}] [expr {$yM1 - $hw - 10.49}]]
-set g_width 2.5
-set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 3.29}]]
-set g_far  [list [expr {$yM1 + $hw + 5.29}] [expr {$yM1 + $hw + 7.79}]]
+set s_near [list [expr {[lindex $src_jump 0] - 1.6 - $s_width}] [expr {[lindex $src_jump 0] - 1.6}]]
+set s_far  [list [expr {[lindex $s_near 0] - 1.6 - $s_width}] [expr {[lindex $s_near 0] - 1.6}]]
+set g_width 2.7
+set g_space 1.6
+set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 0.79 + $g_width}]]
+set g_far  [list [expr {$yM1 + $hw + 0.79 + $g_width + $g_space}] [expr {$yM1 + $hw + 0.79 + 2 * $g_width + $g_space}]]
+set d_width 2.5
 # x_p and x_n tie the columns' cascode nodes into one net per side
 set x_near [list [expr {$yM2 - 2.1}] [expr {$yM2 - 1.5}]]
 set x_far  [list [expr {$yM2 - 0.9}] [expr {$yM2 - 0.3}]]
 set d_near [list [expr {$yM2 + $hw + 0.79}] [expr {$yM2 + $hw + 3.29}]]
 set d_far  [list [expr {$yM2 + $hw + 5.29}] [expr {$yM2 + $hw + 7.79}]]
-set isense_bus [list [expr {$yMSC - $hw - 2.39}] [expr {$yMSC - $hw - 0.89}]]
-set ibias_bus  [list [expr {$yMSC - $hw - 4.39}] [expr {$yMSC - $hw - 2.89}]]
-set icas_bus   [list [expr {$yMSC - $hw - 6.39}] [expr {$yMSC - $hw - 4.89}]]
+set isense_bus [list [expr {[lindex $s_far 0] - 3.1}] [expr {[lindex $s_far 0] - 1.6}]]
+set ibias_bus  [list [expr {[lindex $isense_bus 0] - 2.0}] [expr {[lindex $isense_bus 0] - 0.5}]]
+set icas_bus   [list [expr {[lindex $ibias_bus 0] - 2.0}] [expr {[lindex $ibias_bus 0] - 0.5}]]
 
 proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
 
@@ -263,6 +297,28 @@ proc twist {layer bridge near far width space via p_left p_right n_left n_right}
     return $c
 }
 
+# The same twist on two adjacent metals, joined by via arrays along every segment.
+proc twist_pair {upper lower bridge near far width space via p_left p_right n_left n_right} {
+    twist $upper $bridge $near $far $width $space $via $p_left $p_right $n_left $n_right
+    twist $lower $bridge $near $far $width $space $via $p_left $p_right $n_left $n_right
+    set a [expr {$width / 2.0}]
+    set b [expr {$a + $space}]
+    set l [string index $lower end]; set u [string index $upper end]
+    set lo [expr {min([lindex $near 0], [lindex $far 0])}]
+    set hi [expr {max([lindex $near 1], [lindex $far 1])}]
+    stack $p_left [lindex $near 0] $a [lindex $near 1] $l $u
+    stack -$a $lo $a $hi $l $u
+    stack -$a [lindex $far 0] $p_right [lindex $far 1] $l $u
+    stack $n_left [lindex $far 0] -$b [lindex $far 1] $l $u
+    stack $b [lindex $near 0] $n_right [lindex $near 1] $l $u
+}
+
+# Span of a piece that keeps clear of the crossing on the axis.
+proc clear_of {x0 xn keep} {
+    if {$xn <= 0} { return [list $x0 [expr {min($xn, -$keep)}]] }
+    return [list [expr {max($x0, $keep)}] $xn]
+}
+
 # Track that a piece of the pair row drops to.
 proc track_of {side xc near far} {
     if {($side eq "p") == ($xc < 0)} { return $near }
@@ -283,9 +339,10 @@ proc spread {x0 xn width count keep} {
 }
 
 # PAIR ROWS
-set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.3}]
-set g_keep [expr {$g_width / 2.0 + 2.0 + 0.6 + 0.3}]
-set d_keep [expr {$g_width / 2.0 + 2.0 + 1.6 + 0.3}]
+set s_keep [expr {$s_width / 2.0 + 3.0 + 1.6 + 0.5}]
+set src_axis [expr {$s_width / 2.0 + 1.6}]    ;# m5 clear of the crossing's jog and the vss pin
+set g_keep [expr {$g_width / 2.0 + $g_space + 1.6 + 0.3}]
+set d_keep [expr {$d_width / 2.0 + 2.0 + 1.6 + 0.3}]
 set pair_ends {}
 foreach e $pair_row {
     lassign $e kind nf xc
@@ -295,12 +352,13 @@ foreach e $pair_row {
         lappend pair_ends [list $x0 $xn]
         continue
     }
-    lassign [piece $nf $xc $yM1 1 {} 1] x0 xn
-    gate_ring $x0 $xn $yM1
+    lassign [piece $nf $xc $yM1 1 {} source $pair_bar] x0 xn
+    gate_ring $x0 $xn $yM1 $pair_bar
 
     # x: M1 drain strap to M2 source strap, in stripes so the gate tracks above see little of it
     set track [track_of $kind $xc $x_near $x_far]
-    foreach span [spread $x0 $xn 1.2 5 0] {
+    set x_spans [spread $x0 $xn 1.2 5 0]
+    foreach span $x_spans {
         rect m2 [lindex $span 0] [expr {$yM1 + $hw - 0.2}] [lindex $span 1] [expr {$yM2 - $hw + 0.2}]
         if {$track eq $x_near} {
             stack [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $track 1] 2 3
@@ -310,23 +368,36 @@ foreach e $pair_row {
         stack [expr {$x0 + 0.3}] [lindex $track 0] [expr {$xn - 0.3}] [lindex $track 1] 2 3
     }
 
-    # s: source plate down to its track, under the other side's track in stripes only
+    # s: source strap down into the strip, up to m5, m5 over the replica rows to the track; for
+    # the far track, m3 under the other side's track in stripes only
     set track [track_of $kind $xc $s_near $s_far]
-    set full [expr {$track eq $s_near ? [lindex $track 0] : [lindex $s_near 1]}]
-    rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] $full
-    foreach span [spread $x0 $xn 1.5 4 $s_keep] {
-        if {$track eq $s_far} { rect m2 [lindex $span 0] [lindex $track 0] [lindex $span 1] $full }
-        stack [lindex $span 0] [expr {[lindex $track 0] + 0.3}] \
-            [lindex $span 1] [expr {[lindex $track 1] - 0.3}] 2 5
+    rect m2 [expr {$x0 - 0.18}] [expr {$yM1 - 0.15}] [expr {$xn + 0.18}] [lindex $src_strip 0]
+    lassign [clear_of [expr {$x0 + 0.12}] [expr {$xn - 0.12}] $src_axis] xa xb
+    stack $xa [lindex $src_strip 0] $xb [lindex $src_strip 1] 2 5
+    if {$track eq $s_near} {
+        rect m5 $xa [lindex $track 1] $xb [lindex $src_strip 1]
+        lassign [clear_of $xa $xb $s_keep] xa xb
+        stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 4 5
+    } else {
+        rect m5 $xa [lindex $src_jump 0] $xb [lindex $src_strip 1]
+        stack $xa [lindex $src_jump 0] $xb [lindex $src_jump 1] 3 5
+        foreach span [spread $x0 $xn 1.5 4 $s_keep] {
+            rect m3 [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $src_jump 0]
+        }
+        lassign [clear_of $xa $xb $s_keep] xa xb
+        stack $xa [expr {[lindex $track 0] + 0.3}] $xb [expr {[lindex $track 1] - 0.3}] 3 5
     }
 
-    # g: both side straps up to the gate track
+    # g: risers between the x stripes, from the top gate bar up to the gate track
     set track [track_of $kind $xc $g_near $g_far]
-    set yt [mid $track]
-    foreach {xs out} [list [expr {$x0 - 0.72}] -1 [expr {$xn + 0.72}] 1] {
-        if {abs($xs) < $g_keep} { continue }
-        rect m1 [expr {$xs - 0.18}] [expr {$yM1 + $hw + 0.39}] [expr {$xs + 0.18}] [expr {$yt + 0.3}]
-        stack [expr {$xs - $out * 0.2}] [expr {$yt - 0.3}] [expr {$xs + $out * 0.4}] [expr {$yt + 0.3}] 1 4
+    set bar [list [expr {$yM1 + $hw + 0.16}] [expr {$yM1 + $hw + $pair_bar}]]
+    foreach left [lrange $x_spans 0 end-1] right [lrange $x_spans 1 end] {
+        set xr [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+        set xa [expr {$xr - 0.8}]; set xb [expr {$xr + 0.8}]
+        if {min(abs($xa), abs($xb)) < $g_keep} { continue }
+        stack $xa [lindex $bar 0] $xb [lindex $bar 1] 1 3
+        rect m3 $xa [lindex $bar 0] $xb [expr {[lindex $track 1] - 0.2}]
+        stack $xa [expr {[lindex $track 0] + 0.2}] $xb [expr {[lindex $track 1] - 0.2}] 3 4
     }
 }
 set pair_left  [lindex $pair_ends 0]
@@ -364,6 +435,7 @@ set replica_ends {}
 set msd_line [list [expr {$yMS - $hw + 0.22}] [expr {$yMS - 0.22}]]
 set mbd_line [list [expr {$yMSC + 0.22}] [expr {$yMSC + $hw - 0.22}]]
 set mb_x {}
+array set vss_groups {left {} mid {} right {}}
 foreach e $replica_row {
     lassign $e kind nf xc
     if {$kind eq "dummy"} {
@@ -376,8 +448,9 @@ foreach e $replica_row {
         # inner dummy above MCR, tied up to the vss bus
         lassign [dummy $nf $xc $yMS] x0 xn
         rect via1 [expr {$x0 - 0.1}] [expr {$yMS + 0.2}] [expr {$xn + 0.1}] [expr {$yMS + $hw}]
-        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
-        stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        lappend vss_groups(mid) $x0 $xn
 
         # MCR: drain on the icas gate bar above, source down to rcas
         lassign [piece $nf $xc $yMSC 1 $msc_bars] x0 xn
@@ -392,10 +465,16 @@ foreach e $replica_row {
     lassign [piece $nf $xc $yMS 1 $bars] x0 xn
     piece $nf $xc $yMSC 0 $msc_bars
 
-    # vss: upper strap of MS and MB up to the vss bus, and down onto the tap strip
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [lindex $vss_bus 1]
-    rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
-    stack $x0 [expr {[lindex $vss_bus 0] + 0.2}] $xn [expr {[lindex $vss_bus 1] - 0.2}] 2 4
+    # vss: MS up into the m4 plate and onto the tap strip, MB into its own m3 plate only
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
+    if {$kind eq "ms"} {
+        rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
+        lappend vss_groups([expr {$xc < 0 ? "left" : "right"}]) $x0 $xn
+    } else {
+        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        lappend vss_groups(mid) $x0 $xn
+    }
 
     # msd, mbd: MS drain to MSC source
     rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
@@ -409,9 +488,10 @@ foreach e $replica_row {
     }
 
     # isense from MSC, ibias from MBC
+    # in stripes, since they cross the source tracks
     set bus [expr {$kind eq "ms" ? $isense_bus : $ibias_bus}]
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMSC - 0.15}] [expr {$xn + 0.18}] [lindex $bus 0]
     foreach span [spread $x0 $xn 1.0 [expr {max(2, $nf / 6)}] 0] {
+        rect m2 [lindex $span 0] [lindex $bus 0] [lindex $span 1] [expr {$yMSC - 0.15}]
         stack [lindex $span 0] [expr {[lindex $bus 0] + 0.2}] \
             [lindex $span 1] [expr {[lindex $bus 1] - 0.2}] 2 4
     }
@@ -419,7 +499,35 @@ foreach e $replica_row {
 gate_ring $rep_x0 $rep_xn $yMS
 rect m3 [expr {$rep_x0 + 0.3}] [lindex $msd_line 0] [expr {$rep_xn - 0.3}] [lindex $msd_line 1]
 rect m3 [tcl::mathfunc::min {*}$mb_x] [lindex $mbd_line 0] [tcl::mathfunc::max {*}$mb_x] [lindex $mbd_line 1]
+tag msd m3 [expr {$rep_x0 + 0.6}] [mid $msd_line]
+tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
 gate_ring $rep_x0 $rep_xn $yMSC
+
+# VSS PLATE
+# MS and MB return to the vss pin on the axis over their own rows, not through the ring. MB and
+# the inner dummy have an m3 plate and an m4 island of their own, MS the m4 plates, and the two
+# meet only in the pin's via stack, because MS's trim current flowing under MB would drop ibias
+# in use and the pair would read low against isense. MS carries both halves' current in trim,
+# so its own return is kept near half a side's source wiring and the two drops cancel; a
+# change to either moves the sense (make resistance).
+foreach group {left mid right} {
+    set xs $vss_groups($group)
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMS + 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
+}
+set ms_band [list [lindex $vss_bus 0] [expr {$yMS - 2.0}]]
+foreach group {left right} {
+    set xs $vss_groups($group)
+    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [lindex $vss_bus 0] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
+}
+set xs $vss_groups(mid)
+set mid_plate [list [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]]
+stack [lindex $mid_plate 0] [expr {$yMS + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1] 3 4
+rect m4 [lindex $mid_plate 0] [expr {[lindex $ms_band 1] + 0.4}] [lindex $mid_plate 1] [lindex $vss_bus 1]
+set vss_pin [list [expr {[lindex $s_near 1] + 1.6}] [lindex $vss_bus 1]]
+stack -1.5 [expr {[lindex $ms_band 1] + 0.4}] 1.5 [lindex $vss_bus 1] 4 5
+stack -1.5 [lindex $vss_pin 0] 1.5 [lindex $ms_band 1] 4 5
 
 # BIAS RISERS AND RING
 # Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
@@ -483,10 +591,9 @@ foreach sign {-1 1} {
 
     # vss bus onto the ring
     stack [expr {$sign * ($ring_x - 0.3)}] [expr {[lindex $vss_bus 0] + 0.1}] \
-        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $vss_bus 1] - 0.1}] 1 4
+        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $ms_band 1] - 0.1}] 1 4
 }
-rect m3 [expr {-$row_end - 0.2}] [lindex $vss_bus 0] [expr {$row_end + 0.2}] [lindex $vss_bus 1]
-rect m4 -$ring_x [lindex $vss_bus 0] $ring_x [lindex $vss_bus 1]
+rect m4 -$ring_x [lindex $ms_band 0] $ring_x [lindex $ms_band 1]
 rect m4 [lindex $rc_x 1] [lindex $icas_bus 0] -[lindex $rc_x 1] [lindex $icas_bus 1]
 rect m4 [lindex $rb_x 1] [lindex $ibias_bus 0] -[lindex $rb_x 1] [lindex $ibias_bus 1]
 rect m4 [expr {$rep_x0 - 0.18}] [lindex $isense_bus 0] [expr {$rep_xn + 0.18}] [lindex $isense_bus 1]
@@ -502,7 +609,9 @@ foreach e $real {
 set p_min [tcl::mathfunc::min {*}$p_x]; set p_max [tcl::mathfunc::max {*}$p_x]
 set n_min [tcl::mathfunc::min {*}$n_x]; set n_max [tcl::mathfunc::max {*}$n_x]
 twist m3 m4 $x_near $x_far 0.6 0.9 0.52 $p_min $p_max $n_min $n_max
-twist m4 m5 $d_near $d_far $g_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
+tag x_p m3 [expr {$p_min + 0.3}] [mid $x_near]
+tag x_n m3 [expr {$n_max - 0.3}] [mid $x_near]
+twist m4 m5 $d_near $d_far $d_width 2.0 1.6 [expr {$p_min - 1.0}] $p_max $n_min [expr {$n_max + 1.0}]
 
 # SIDE GEOMETRY
 # Distances d from the axis; the p side is drawn at x = -d, the n side at x = +d.
@@ -510,7 +619,7 @@ set sw_hw       [expr {$sw_finger / 2.0}]
 set yc_sw       -4.8
 set sw_ring_in  [expr {$ring_x + 2.8}]
 set s_stack     [list [expr {$sw_ring_in + 0.6}] [expr {$sw_ring_in + 2.2}]]
-set s_strap     [list [expr {[lindex $s_near 0] + 0.49}] [expr {[lindex $s_near 1] - 0.51}]]
+set s_strap     [list [expr {$yM1 - $hw - 3.4}] [expr {$yM1 - $hw - 1.4}]]
 set sw_order    {3 2 1 0}
 set sw_d        {}
 set d [expr {$sw_ring_in + 3.4}]
@@ -576,8 +685,8 @@ set bias_cap_y [expr {[lindex $bias_line 0] - 0.43 - $bias_cap_side / 2.0 - 0.2}
 set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
 
 # TRACKS TO THE SIDES
-twist m5 m4 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
-twist m4 m3 $g_near $g_far $g_width 2.0 0.6 -$g_end $p_max $n_min $g_end
+twist_pair m5 m4 m3 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
+twist_pair m5 m4 m3 $g_near $g_far $g_width $g_space 1.6 -$g_end $p_max $n_min $g_end
 
 # SIDE ARRAYS
 proc X {d} { return [expr {$::sgn * $d}] }
@@ -840,7 +949,7 @@ foreach k {0 1 2 3} {
     pin mc$k m3 [expr {-$edge_d + 0.2}] $y [expr {-$edge_d + 2.2}] [expr {$y + 0.5}]
 }
 pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
-pin vss m1 [lindex $vss_x 0] $bottom_y [lindex $vss_x 1] [expr {$bottom_y + 1.6}]
+pin vss m5 -1.5 [lindex $vss_pin 0] 1.5 [lindex $vss_pin 1]
 foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
     stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
     rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]

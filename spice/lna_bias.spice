@@ -79,7 +79,7 @@ xpc icas pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=152 nf=19 ad=44.08 as=44.08
 * TAIL REFERENCE
 * The buffer tails are 16 copies of xmv, so each carries 8 iref.
 xpv vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=152 nf=19 ad=44.08 as=44.08 pd=315.02 ps=315.02   ; 9.5 units, iref/2
-xmv vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmv vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=3 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcv0 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcv1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

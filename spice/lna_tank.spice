@@ -2,14 +2,16 @@
 
 * DE-Q RESISTORS
 * 540 ohm across the Q 10 Ld (990 ohm parallel) gives about 350 ohm and a tank Q near 3.5,
-* so a 7% shift of the tank centre costs under 0.5 dB in band and needs no trim
-xrp d_p vdd vss sky130_fd_pr__res_high_po w=2 l=2.1
-xrn d_n vdd vss sky130_fd_pr__res_high_po w=2 l=2.1
+* so a 7% shift of the tank centre costs under 0.5 dB in band and needs no trim. 2.85 um is one
+* of the widths that the kit draws.
+xrp d_p vdd vss sky130_fd_pr__res_high_po w=2.85 l=3.48
+xrn d_n vdd vss sky130_fd_pr__res_high_po w=2.85 l=3.48
 
 * CENTRING CAPACITORS
-* Ld of 10 nH needs about 1.02 pF at 1575 MHz; the drain itself brings about 0.27 pF
-xcp d_p vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcn d_n vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The MIM (0.66 pF at tt) and about 0.3 pF of drain put the tank centre near 1550 MHz at the ss
+* corners, 1620 MHz at tt and 1700 MHz at ff_cold, so the corners straddle the band
+xcp d_p vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcn d_n vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * WIRE LOADS
 cw_d_p d_p vss 8f

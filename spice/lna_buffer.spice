@@ -1,9 +1,9 @@
 .subckt lna_buffer d_p d_n out_p out_n vbn vdd vss
 
 * FOLLOWERS
-* The tail and follower noise at the drain goes as 1/gm of the follower, so the followers are wide
-* for their 0.8 mA. Body effect still holds the gain near 0.84. The 80 um add about 30 fF to each
-* drain, which the centring capacitors in lna_tank allow for.
+* Referred to the drain, the tail and follower noise falls with the follower's gm, so the followers
+* are wide for their 0.8 mA. Body effect still holds the gain near 0.86. At 80 um each drain sees
+* about 52 fF (15 fF at 20 um), which the centring capacitors in lna_tank allow for.
 xfp vdd d_p out_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   ; 2 um fingers
 xfn vdd d_n out_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   ; 2 um fingers
 

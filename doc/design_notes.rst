@@ -91,6 +91,76 @@ Load tank
   inductor in parallel.
 - lna_tank has a vss port beside d_p, d_n and vdd, because the res_high_po body terminal is
   the substrate.
+- **Tank centred below the band at the ss corners (design review G6).** With 20 um centring
+  MIMs (0.81 pF at tt) the tank peaked near 1460 MHz at the ss corners, 1530 MHz at tt and
+  1610 MHz at ff_cold, so the ss corners worked on its falling side. With the 1.5 ohm gate and
+  source wiring allowance in the bench, the trim bench read 13.73 dB of gain and 0.55 dB of
+  flatness at ss_hot (extracted core). The centring MIMs are now 18 um square (0.66 pF at tt),
+  which also takes up the 36 fF that the wider followers add to each drain (see Buffer). The
+  tank then peaks near 1550 MHz at the ss corners, 1620 MHz at tt and 1700 MHz at ff_cold (.ac of
+  the trim bench's deck at the trimmed codes, extracted core), so the band lies between the
+  corners. ss_hot now reads 15.70 dB and 0.22 dB, and the lowest gain is 14.94 dB at ff_cold
+  (table under Buffer).
+- **De-Q resistor at a width the kit does not draw.** It was 2 um wide. It is now 2.85 by
+  3.48 um, which keeps the 540 ohm at tt (626 ohm at ss_hot and 454 ohm at ff_cold, against
+  625 and 458 ohm before, operating points).
+
+Buffer
+------
+
+- **Tails and followers a fifth of the output noise (design review G5).** The trim bench's
+  contributors gave each tail 5.0% and each follower 4.5% of the output noise at tt, and 7.0%
+  and 6.1% at ss_hot, where the noise figure read 3.26 dB against the 3.0 dB of the
+  specification's stretch row (extracted core, wiring allowance in the bench). Referred to the
+  drain, a tail's noise power goes as its own gm over the square of the follower's gm, and the
+  follower's own as one over its gm, so we changed both:
+
+  * The tails and the tail reference xmv went from L 1 um to 3 um with the same 5 um fingers,
+    so the mirror ratio holds. At ss_hot the tail gm falls from 4.37 to 2.30 mS at the same
+    0.69 mA. The tails keep 368 mV of Vds over Vdsat at ss_cold (headroom bench). With the old
+    followers and tank, L 2 um gave 3.16 dB and L 4 um 3.08 dB at ss_hot, but 4 um left the tails only
+    87 mV at ss_hot.
+  * The followers went from 20 to 80 um (40 fingers of 2 um). At ss_hot their gm rises from 5.2
+    to 8.9 mS and their Vgs falls by 0.12 V, which the tails get back as Vds. 120 um bought only
+    0.03 dB more at ss_hot.
+  * A follower with its body tied to its source, in an isolated p-well, gained about 1 dB but
+    left the drain-referred noise where it was (3.29 dB against 3.26 dB at ss_hot, old tank), so
+    the followers stay on the substrate.
+
+  With the old tank the buffer change alone gave 2.90 dB at ss_hot but only 13.52 dB of gain
+  and 0.59 dB of flatness, because of the added drain capacitance, which the re-centred tank
+  recovers. These single-change figures come from ngspice runs of the trim bench's deck at the
+  trimmed codes (mc 6, bc 6). With both changes, the trim bench (``signoff sim signoff/lna.toml
+  trim --corner C --samples 0``, extracted core, 1.5 ohm wiring allowance) moves the figures
+  from those of the design at 2e076a7 as follows:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Noise figure
+       - Gain at 1575 MHz
+       - Flatness
+     * - tt
+       - 2.44 to 2.18 dB
+       - 15.35 to 15.78 dB
+       - 0.25 to 0.24 dB
+     * - ss_cold
+       - 2.00 to 1.72 dB
+       - 14.71 to 16.48 dB
+       - 0.54 to 0.21 dB
+     * - ss_hot
+       - 3.26 to 2.78 dB
+       - 13.73 to 15.70 dB
+       - 0.55 to 0.22 dB
+     * - ff_cold
+       - 1.78 to 1.60 dB
+       - 15.39 to 14.94 dB
+       - 0.16 to 0.32 dB
+
+  At tt each follower now gives 2.3% of the output noise and each tail 0.9%. The power at tt is
+  12.30 mW (12.31 mW before), and the least headroom at ss_cold stays 121.5 mV, set by MN in
+  lna_bias (headroom bench, ``--samples 0``).
 
 Bias
 ----

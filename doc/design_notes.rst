@@ -99,7 +99,7 @@ Load tank
   which also takes up the 36 fF that the wider followers add to each drain (see Buffer). The
   tank then peaks near 1550 MHz at the ss corners, 1620 MHz at tt and 1700 MHz at ff_cold (.ac of
   the trim bench's deck at the trimmed codes, extracted core), so the band lies between the
-  corners. ss_hot now reads 15.70 dB and 0.22 dB, and the lowest gain is 14.94 dB at ff_cold
+  corners. ss_hot now reads 15.63 dB and 0.22 dB, and the lowest gain is 14.89 dB at ff_cold
   (table under Buffer).
 - **De-Q resistor at a width the kit does not draw.** It was 2 um wide. It is now 2.85 by
   3.48 um, which keeps the 540 ohm at tt (626 ohm at ss_hot and 454 ohm at ff_cold, against
@@ -118,8 +118,8 @@ Buffer
   * The tails and the tail reference xmv went from L 1 um to 3 um with the same 5 um fingers,
     so the mirror ratio holds. At ss_hot the tail gm falls from 4.37 to 2.30 mS at the same
     0.69 mA. The tails keep 368 mV of Vds over Vdsat at ss_cold (headroom bench). With the old
-    followers and tank, L 2 um gave 3.16 dB and L 4 um 3.08 dB at ss_hot, but 4 um left the tails only
-    87 mV at ss_hot.
+    followers and tank, L 2 um gave 3.16 dB and L 4 um 3.08 dB at ss_hot, but 4 um left the
+    tails only 87 mV at ss_hot.
   * The followers went from 20 to 80 um (40 fingers of 2 um). At ss_hot their gm rises from 5.2
     to 8.9 mS and their Vgs falls by 0.12 V, which the tails get back as Vds. 120 um bought only
     0.03 dB more at ss_hot.
@@ -128,39 +128,52 @@ Buffer
     the followers stay on the substrate.
 
   With the old tank the buffer change alone gave 2.90 dB at ss_hot but only 13.52 dB of gain
-  and 0.59 dB of flatness, because of the added drain capacitance, which the re-centred tank
-  recovers. These single-change figures come from ngspice runs of the trim bench's deck at the
-  trimmed codes (mc 6, bc 6). With both changes, the trim bench (``signoff sim signoff/lna.toml
-  trim --corner C --samples 0``, extracted core, 1.5 ohm wiring allowance) moves the figures
-  from those of the design at 2e076a7 as follows:
+  and 0.59 dB of flatness, because the followers add 36 fF to each drain (buffer_ac bench, tt),
+  which the re-centred tank takes up. These single-change figures come from ngspice runs of the
+  trim bench's deck at the trimmed codes (mc 6, bc 6, extracted core).
+- **Common-mode margin lost to the wide followers.** A wide follower into the capacitive mixer
+  load couples the output back to the drain more strongly. With the 80 um followers the least
+  common-mode mu above 1 GHz fell from 1.20 to 1.02 at ff_cold (near 2 GHz), and the
+  differential one from 1.27 to 1.18, over every code and source pad of the stability bench's
+  records (extracted core). The row figure, set by the DC block at 50 MHz, hardly moved (1.0109
+  to 1.0105). Each follower now reaches its output through two of the shortest 5.73 um
+  res_high_po in parallel, 43 ohm at tt, which carry no DC. The stability bench at ff_cold then
+  reads 1.21 (common mode) and 1.27 (differential) above 1 GHz and a row figure of 1.0109, as
+  before. The resistors take 2.4% of the output noise at tt and about 0.05 dB of noise figure at
+  ss_hot. Three in parallel (29 ohm) left the common mode at 1.17 (stability deck at mc 0 and
+  100 fF source pads).
 
-  .. list-table::
-     :header-rows: 1
+With these changes the trim bench (``signoff sim signoff/lna.toml trim --corner C --samples 0``,
+extracted core, 1.5 ohm wiring allowance) moves the figures from those of the design at 2e076a7
+as follows:
 
-     * - Corner
-       - Noise figure
-       - Gain at 1575 MHz
-       - Flatness
-     * - tt
-       - 2.44 to 2.18 dB
-       - 15.35 to 15.78 dB
-       - 0.25 to 0.24 dB
-     * - ss_cold
-       - 2.00 to 1.72 dB
-       - 14.71 to 16.48 dB
-       - 0.54 to 0.21 dB
-     * - ss_hot
-       - 3.26 to 2.78 dB
-       - 13.73 to 15.70 dB
-       - 0.55 to 0.22 dB
-     * - ff_cold
-       - 1.78 to 1.60 dB
-       - 15.39 to 14.94 dB
-       - 0.16 to 0.32 dB
+.. list-table::
+   :header-rows: 1
 
-  At tt each follower now gives 2.3% of the output noise and each tail 0.9%. The power at tt is
-  12.30 mW (12.31 mW before), and the least headroom at ss_cold stays 121.5 mV, set by MN in
-  lna_bias (headroom bench, ``--samples 0``).
+   * - Corner
+     - Noise figure
+     - Gain at 1575 MHz
+     - Flatness
+   * - tt
+     - 2.44 to 2.22 dB
+     - 15.35 to 15.73 dB
+     - 0.25 to 0.24 dB
+   * - ss_cold
+     - 2.00 to 1.75 dB
+     - 14.71 to 16.42 dB
+     - 0.54 to 0.21 dB
+   * - ss_hot
+     - 3.26 to 2.83 dB
+     - 13.73 to 15.63 dB
+     - 0.55 to 0.22 dB
+   * - ff_cold
+     - 1.78 to 1.64 dB
+     - 15.39 to 14.89 dB
+     - 0.16 to 0.32 dB
+
+At tt each follower now gives 2.2% of the output noise and each tail 0.9%. The power at tt is
+12.30 mW (12.31 mW before), and the least headroom at ss_cold stays 121.5 mV, set by MN in
+lna_bias (headroom bench, ``--samples 0``).
 
 Bias
 ----

@@ -57,8 +57,13 @@ cpad_n pad_n vss {cpad}
 rg_n pad_n in_n {rg_finger + rg_wiring}
 
 * SOURCE DEGENERATION BOND WIRES
+* At DC the pair's source wiring is balanced by MS's own return to vss, which the C-only
+* extraction leaves out as well, so the source wiring is bypassed below a few MHz. The pair in use
+* against isense in trim is shown on the resistance extraction (doc/resistance.rst).
 rsw_p src_p srcpad_p {rs_wiring}
+lsw_p src_p srcpad_p 1u
 rsw_n src_n srcpad_n {rs_wiring}
+lsw_n src_n srcpad_n 1u
 csrc_p srcpad_p vss {cpad_src}
 csrc_n srcpad_n vss {cpad_src}
 ls_p srcpad_p lsr_p {ls}

@@ -117,7 +117,7 @@ def figures_at_codes(bench, iref):
 def noise_at_f0(session):
     values = session.noise_summary(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
     return {name: value for name, value in values.items()
-            if name == "onoise_spectrum" or name.startswith("onoise.")}
+            if name.startswith(("onoise.", "onoise_"))}
 
 
 def largest_contributors(contributions, total, count=5):
@@ -126,7 +126,8 @@ def largest_contributors(contributions, total, count=5):
                if not name.rsplit(".", 1)[-1] in ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg",
                                                    "rbpb", "rbpd", "rbps", "rbdb", "rbsb")}
     ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
-    return [(name.removeprefix("onoise."), 100 * value**2 / total**2) for name, value in ranked]
+    # devices print as onoise.NAME, resistors as onoise_NAME
+    return [(name[len("onoise") + 1:], 100 * value**2 / total**2) for name, value in ranked]
 
 
 def trim_codes(bench):

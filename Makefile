@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/lna.toml signoff/lna_core.toml
 
-.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot views datasheet
+.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot views datasheet stability-sweep
 
 check: test layout signoff
 
@@ -81,6 +81,17 @@ montecarlo: venv layout
 	signoff sim signoff/lna.toml model --samples 0 -j 4 --out build/montecarlo/models > build/montecarlo.models.log 2>&1 \
 		|| { tail -n 5 build/montecarlo.models.log; exit 1; }
 	$(PY) benches/montecarlo.py $(foreach corner,$(MODEL_CORNERS),build/montecarlo/models/spec/model/$(corner)/model.json)
+
+# STABILITY SWEEP
+# The stability bench over supply bond wires of 0.4, 0.8 and 1.2 nH each and Lg at Q 20, 40 and 80,
+# at every corner, at mc 0, mc 15 and the trimmed code, with 100 and 250 fF source pads; it rewrites
+# doc/stability.rst. STABILITY_SWEEP_FLAGS=--schematic-source-damping gives the extracted core the
+# schematic's source damping MIMs while the drawn core lacks them.
+STABILITY_SWEEP_FLAGS ?=
+
+stability-sweep: venv layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PY) benches/stability_sweep.py -j $(JOBS) $(STABILITY_SWEEP_FLAGS)
 
 # DATASHEET VIEWS
 # The views run trims each corner of signoff/lna.limits.toml on the transistors and writes its

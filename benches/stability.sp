@@ -1,4 +1,4 @@
-stability: four-port S-parameters for mu, every match code, source pads 100 to 250 fF
+stability: four-port S-parameters for mu, every match code, source pads 100 to 250 fF, longest supply wires, Lg at Q 80
 .include benches/board.spice
 .include spice/lofnoise_lna.spice
 
@@ -18,6 +18,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* EDGE OF THE BOARD RANGE
+* The longest supply bond wires, the best gate inductor and the least core wiring resistance that
+* the stability sweep (make stability-sweep) covers. Each is the hardest case for its own mode.
+alterparam lsupply = 1.2n
+alterparam qlg = 80
+alterparam rg_wiring = 0.5
+alterparam rs_wiring = 0.5
+
 * SOURCE PAD AND MATCH CODE SWEEP
 * Each record carries the source pad capacitance and the match code that the circuit holds, as
 * constant columns, so the post can check them against the file name.
@@ -31,7 +39,13 @@ foreach pad 100 150 200 250
     let cpad_src_ff = 0*real(frequency) + 1e15*@csrc_p[capacitance]
     let cpad_src_n_ff = 0*real(frequency) + 1e15*@csrc_n[capacitance]
     let mc_code = 0*real(frequency) + (@vmc0[dc] + 2*@vmc1[dc] + 4*@vmc2[dc] + 8*@vmc3[dc])/@vsupply[dc]
-    wrdata stability_pad{$pad}_mc{$code}.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4 cpad_src_ff cpad_src_n_ff mc_code
+    let lvdd_nh = 0*real(frequency) + 1e9*@lvdd[inductance]
+    let lvss_nh = 0*real(frequency) + 1e9*@lvss[inductance]
+    let lg_p_nh = 0*real(frequency) + 1e9*@lg_p[inductance]
+    let rlg_p_ohm = 0*real(frequency) + @rlg_p[resistance]
+    let lg_n_nh = 0*real(frequency) + 1e9*@lg_n[inductance]
+    let rlg_n_ohm = 0*real(frequency) + @rlg_n[resistance]
+    wrdata stability_pad{$pad}_mc{$code}.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4 cpad_src_ff cpad_src_n_ff mc_code lvdd_nh lvss_nh lg_p_nh rlg_p_ohm lg_n_nh rlg_n_ohm
   end
 end
 

@@ -7,13 +7,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
-from lofnoise.rf import Z0, differential_and_common, network_from_sp, renormalized, stability_figures  # noqa: E402
+from lofnoise.rf import (CENTRE, Z0, delta_values, differential_and_common, mu_values,  # noqa: E402
+                         network_from_sp, renormalized, rollett_k, stability_figures)
 
 # as run by benches/stability.sp
 CODES = tuple(range(16))
 SOURCE_PADS_FF = (100, 150, 200, 250)
 PORT_Z0 = np.array([50.0, 50.0, 10e3, 10e3])
 SWEEP = (50e6, 10e9)
+SUPPLY_WIRE_NH = 1.2        # each of the vdd and vss bond wires
+LG_Q = 80                   # at 1575 MHz, as benches/board.spice sets the loss
+# Below about 0.5 GHz mu follows the 22 pF DC block, which reflects almost fully at 50 MHz, so the
+# margin of the circuit is read above it.
+MARGIN_FLOOR_HZ = 0.5e9
 MODES = {"dd": "differential", "cc": "common"}
 
 
@@ -37,7 +43,7 @@ def constant(vectors, name, path):
     return float(values[0])
 
 
-def load_network(path, pad, code):
+def load_network(path, pad, code, supply_nh=SUPPLY_WIRE_NH, lg_q=LG_Q):
     """The record's 4-port with every port referred to 50 ohm, after checking what it was run at."""
     vectors = read_wrdata(path)
     for name in ("cpad_src_ff", "cpad_src_n_ff"):
@@ -47,6 +53,18 @@ def load_network(path, pad, code):
     held = constant(vectors, "mc_code", path)
     if abs(held - code) > 1e-6:
         raise SimulationError(f"{path.name} was run at match code {held:.6g}, not {code}")
+    for name in ("lvdd_nh", "lvss_nh"):
+        held = constant(vectors, name, path)
+        if abs(held - supply_nh) > 1e-6 * supply_nh:
+            raise SimulationError(f"{path.name} was run with {name} at {held:.6g} nH, not {supply_nh:g} nH")
+    for side in ("p", "n"):
+        inductance = constant(vectors, f"lg_{side}_nh", path) * 1e-9
+        resistance = constant(vectors, f"rlg_{side}_ohm", path)
+        if resistance <= 0:
+            raise SimulationError(f"{path.name}: rlg_{side}_ohm is {resistance:.6g}, not a loss")
+        held = 2 * np.pi * CENTRE * inductance / resistance
+        if abs(held - lg_q) > 1e-4 * lg_q:
+            raise SimulationError(f"{path.name} was run with Lg ({side}) at Q {held:.6g}, not {lg_q:g}")
 
     network = network_from_sp(vectors, z0=PORT_Z0)
     if network.nports != 4:
@@ -59,25 +77,46 @@ def load_network(path, pad, code):
     return renormalized(network, Z0)
 
 
+def least_above(network, floor_hz=MARGIN_FLOOR_HZ):
+    """Least mu above floor_hz, its frequency, and K and |Delta| there."""
+    above = network.f > floor_hz
+    if not np.any(above):
+        raise SimulationError(f"the sweep holds no point above {floor_hz / 1e9:g} GHz")
+    mu = np.where(above, mu_values(network), np.inf)
+    at = int(np.argmin(mu))
+    return {
+        "mu": float(mu[at]),
+        "mu_hz": float(network.f[at]),
+        "k_at_mu": float(rollett_k(network)[at]),
+        "delta_at_mu": float(delta_values(network)[at]),
+    }
+
+
 def case_figures(network):
-    differential, common = differential_and_common(network)
-    return {"dd": stability_figures(differential), "cc": stability_figures(common)}
+    figures = {}
+    for mode, two_port in zip(MODES, differential_and_common(network)):
+        figures[mode] = stability_figures(two_port)
+        figures[mode]["above"] = least_above(two_port)
+    return figures
 
 
-def least_case(results):
-    """Key of the case with the least mu; the first such case on a tie."""
+def least_case(results, above=False):
+    """Key of the case with the least mu (above the floor with above=True); the first such case on a tie."""
     if not results:
         raise SimulationError("no stability case was read")
+    if above:
+        return min(results, key=lambda key: results[key]["above"]["mu"])
     return min(results, key=lambda key: results[key]["mu"])
 
 
 def table(results):
     columns = ("mu", "mu_hz", "k_at_mu", "delta_at_mu", "k_min", "k_min_hz", "delta_max", "delta_max_hz",
                "s11_max", "s11_max_hz", "s22_max", "s22_max_hz")
-    heading = [name.replace("_hz", "_ghz") for name in columns]
+    heading = [name.replace("_hz", "_ghz") for name in columns] + ["mu_above_500mhz", "mu_above_500mhz_ghz"]
     lines = ["  ".join(["mode", "mc", "cpad_src_ff"] + heading)]
     for (mode, pad, code), figures in sorted(results.items()):
         values = [figures[name] / 1e9 if name.endswith("_hz") else figures[name] for name in columns]
+        values += [figures["above"]["mu"], figures["above"]["mu_hz"] / 1e9]
         lines.append("  ".join([mode, f"{code:2d}", f"{pad:3d}"] + [f"{value:.5g}" for value in values]))
     return lines
 
@@ -100,11 +139,12 @@ def main():
     for mode in MODES:
         cases = {key: value for key, value in results.items() if key[0] == mode}
         print(f"mu_{mode}_min = {results[least_case(cases)]['mu']:.6g}")
+        print(f"mu_{mode}_min_above_500mhz = {results[least_case(cases, above=True)]['above']['mu']:.6g}")
         print(f"k_{mode}_min = {min(value['k_min'] for value in cases.values()):.6g}")
         print(f"delta_{mode}_max = {max(value['delta_max'] for value in cases.values()):.6g}")
         print(f"s11_{mode}_max = {max(value['s11_max'] for value in cases.values()):.6g}")
     unstable = sum(1 for value in results.values() if value["mu"] < 1)
-    print(f"cases with mu below 1: {unstable} of {len(results)}")
+    print(f"cases with mu below 1: {unstable} of {len(results)}, at {SUPPLY_WIRE_NH:g} nH supply wires and Lg Q {LG_Q:g}")
 
     worst = least_case(results)
     mode, pad, code = worst
@@ -118,7 +158,24 @@ def main():
     print(f"mu_min_ghz = {figures['mu_hz'] / 1e9:.6g}")
     print(f"k_at_mu_min = {figures['k_at_mu']:.6g}")
     print(f"delta_at_mu_min = {figures['delta_at_mu']:.6g}")
+
+    worst = least_case(results, above=True)
+    mode, pad, code = worst
+    above = results[worst]["above"]
+    print(
+        f"least mu above {MARGIN_FLOOR_HZ / 1e9:g} GHz in the {MODES[mode]} mode at mc {code}, "
+        f"source pads {pad} fF, {above['mu_hz'] / 1e9:.4g} GHz"
+    )
+    print(f"mu_min_above_500mhz_mc = {code}")
+    print(f"mu_min_above_500mhz_cpad_src_ff = {pad}")
+    print(f"mu_min_above_500mhz_ghz = {above['mu_hz'] / 1e9:.6g}")
+    print(f"k_at_mu_min_above_500mhz = {above['k_at_mu']:.6g}")
+    print(f"delta_at_mu_min_above_500mhz = {above['delta_at_mu']:.6g}")
+    print(f"mu_min_above_500mhz = {above['mu']:.6g}")
+    print(f"supply_wire_nh = {SUPPLY_WIRE_NH:g}")
+    print(f"lg_q = {LG_Q:g}")
     print(f"mu_min = {figures['mu']:.6g}")
+
 
 if __name__ == "__main__":
     try:

@@ -97,11 +97,12 @@ xrpu3n pu3_n b3_n vss sky130_fd_pr__res_high_po w=0.35 l=84
 * looks capacitive, and gm turns that into negative resistance at the gate. A series RC to vss
 * damps the node from about 4 GHz up while it costs about 0.15 dB in band. Without it the die reads
 * -3.4 ohm per side at 5.2 GHz with 250 fF source pads, which the board's 3 ohm of Lg and bond loss
-* does not cover.
+* does not cover. The MIM went from 0.3 to 0.45 pF so the die holds with Lg at Q 80 and 0.5 ohm of
+* core wiring (ff_cold), for 0.03 dB of NF at ss_hot; a lower resistor damps less.
 xrsnp s_p sn_p vss sky130_fd_pr__res_high_po w=5.73 l=0.84   ; 120 ohm
-xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1      ; 0.3 pF
+xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8      ; 0.45 pF
 xrsnn s_n sn_n vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 
 * GATE BIAS
 * 10 kohm against the 22 pF board DC block settles in about 0.2 us and costs about 0.09 dB

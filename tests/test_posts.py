@@ -195,20 +195,27 @@ def four_port(reflection=0.0, forward=0.5, reverse=0.5, output=0.0):
     return s
 
 
-def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=False):
+def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=False, board=None, drop=None):
     """A wrdata record as benches/stability.sp writes it, the S-matrix referred to the bench's ports."""
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
     network = skrf.Network(frequency=frequency, s=np.broadcast_to(s, (freq.size, 4, 4)).copy(), z0=50.0)
     network.renormalize(np.tile(stability_post.PORT_Z0, (freq.size, 1)))
+    # Lg of 9.8 nH with the loss that benches/board.spice gives it at the bench's Q
+    lg_ohm = 2 * np.pi * 1575e6 * 9.8e-9 / stability_post.LG_Q
+    columns = {"cpad_src_ff": pad, "cpad_src_n_ff": pad if pad_n is None else pad_n, "mc_code": code,
+               "lvdd_nh": stability_post.SUPPLY_WIRE_NH, "lvss_nh": stability_post.SUPPLY_WIRE_NH,
+               "lg_p_nh": 9.8, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.8, "rlg_n_ohm": lg_ohm}
+    columns.update(board or {})
+    columns.pop(drop, None)
     names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
-    header = ["frequency"] + [name for name in names for _ in range(2)] + ["cpad_src_ff", "cpad_src_n_ff", "mc_code"]
+    header = ["frequency"] + [name for name in names for _ in range(2)] + list(columns)
     lines = [" ".join(header)]
     for index, value in enumerate(freq):
         fields = [value]
         for i in range(4):
             for j in range(4):
                 fields += [network.s[index, i, j].real, network.s[index, i, j].imag]
-        fields += [pad, pad if pad_n is None else pad_n, code]
+        fields += list(columns.values())
         lines.append(" ".join(f"{field:.12e}" for field in fields))
     if garble:
         lines[2] = lines[2].replace("e", "x", 1)
@@ -233,6 +240,11 @@ def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatc
     assert values["mu_cc_min"] == pytest.approx(4.0)
     assert values["k_dd_min"] == pytest.approx(2.125)
     assert values["delta_cc_max"] == pytest.approx(0.25)
+    assert values["mu_min_above_500mhz"] == pytest.approx(4.0)
+    assert values["mu_min_above_500mhz_ghz"] == pytest.approx(1.0)
+    assert values["k_at_mu_min_above_500mhz"] == pytest.approx(2.125)
+    assert values["supply_wire_nh"] == 1.2
+    assert values["lg_q"] == 80
 
 
 def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatch, capsys):
@@ -247,6 +259,8 @@ def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatc
         assert values["mu_min"] < 0
         assert values["mu_min_mc"] == code
         assert values["mu_min_cpad_src_ff"] == pad
+        assert values["mu_min_above_500mhz_mc"] == code
+        assert values["mu_min_above_500mhz_cpad_src_ff"] == pad
         assert values["s11_dd_max"] == pytest.approx(1.2)
 
 
@@ -289,6 +303,79 @@ def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, cod
     write_record(path, four_port(), pad, code, pad_n=pad_n, freq=freq)
     with pytest.raises(SimulationError, match=message):
         stability_post.load_network(path, 200, 8)
+
+
+@pytest.mark.parametrize(
+    "board, message",
+    [
+        ({"lvdd_nh": 0.5}, "lvdd_nh at 0.5 nH"),
+        ({"lvss_nh": 0.8}, "lvss_nh at 0.8 nH"),
+        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.8e-9 / 40}, r"Lg \(p\) at Q 40"),
+        ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 9.8e-9 / 20}, r"Lg \(n\) at Q 20"),
+        ({"rlg_n_ohm": 0.0}, "not a loss"),
+    ],
+)
+def test_stability_post_refuses_a_record_off_the_board_edge(tmp_path, board, message):
+    path = tmp_path / stability_post.record_name(200, 8)
+    write_record(path, four_port(), 200, 8, board=board)
+    with pytest.raises(SimulationError, match=message):
+        stability_post.load_network(path, 200, 8)
+
+
+@pytest.mark.parametrize("column", ["lvdd_nh", "lvss_nh", "lg_p_nh", "rlg_n_ohm"])
+def test_stability_post_refuses_a_record_without_the_board_columns(tmp_path, column):
+    path = tmp_path / stability_post.record_name(100, 3)
+    write_record(path, four_port(), 100, 3, drop=column)
+    with pytest.raises(SimulationError, match=f"no {column} column"):
+        stability_post.load_network(path, 100, 3)
+
+
+def test_stability_post_takes_the_sweep_values_when_asked(tmp_path):
+    path = tmp_path / stability_post.record_name(250, 15)
+    lg_ohm = 2 * np.pi * 1575e6 * 9.8e-9 / 20
+    write_record(path, four_port(), 250, 15, board={"lvdd_nh": 0.4, "lvss_nh": 0.4, "rlg_p_ohm": lg_ohm,
+                                                    "rlg_n_ohm": lg_ohm})
+    assert stability_post.load_network(path, 250, 15, supply_nh=0.4, lg_q=20).nports == 4
+    with pytest.raises(SimulationError, match="lvdd_nh"):
+        stability_post.load_network(path, 250, 15)
+
+
+def sweep_network(gains):
+    """A 2-port attenuator at 50 ohm whose forward and reverse gains follow gains, one per frequency."""
+    freq = np.array([50e6, 0.6e9, 1e9, 10e9])
+    s = np.zeros((freq.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = gains
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50.0)
+
+
+def test_least_mu_above_the_floor_of_a_known_network():
+    # matched, S21 = S12 = g: mu = 1/g^2, K = (1 + g^4)/(2 g^2), |Delta| = g^2
+    figures = stability_post.least_above(sweep_network([0.9, 0.5, 0.7, 0.6]))
+    assert figures["mu"] == pytest.approx(1 / 0.49)
+    assert figures["mu_hz"] == pytest.approx(1e9)
+    assert figures["k_at_mu"] == pytest.approx((1 + 0.7 ** 4) / (2 * 0.49))
+    assert figures["delta_at_mu"] == pytest.approx(0.49)
+
+
+def test_least_mu_above_the_floor_in_both_orders():
+    assert stability_post.least_above(sweep_network([0.9, 0.5, 0.7, 0.6]))["mu_hz"] == pytest.approx(1e9)
+    assert stability_post.least_above(sweep_network([0.9, 0.5, 0.6, 0.7]))["mu_hz"] == pytest.approx(10e9)
+    # below the floor the 50 MHz point is the least and is left out
+    assert stability_post.least_above(sweep_network([0.95, 0.5, 0.6, 0.7]))["mu"] == pytest.approx(1 / 0.49)
+
+
+def test_least_mu_above_the_floor_needs_a_point_above_it():
+    network = sweep_network([0.9, 0.5, 0.7, 0.6])
+    with pytest.raises(SimulationError, match="no point above"):
+        stability_post.least_above(network, floor_hz=20e9)
+
+
+def test_least_case_above_the_floor_in_both_orders():
+    low = {"mu": 1.01, "above": {"mu": 1.2}}
+    high = {"mu": 0.9, "above": {"mu": 1.5}}
+    assert stability_post.least_case({("dd", 100, 0): low, ("cc", 250, 15): high}, above=True) == ("dd", 100, 0)
+    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}, above=True) == ("dd", 100, 0)
+    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}) == ("cc", 250, 15)
 
 
 def test_stability_post_refuses_nan(tmp_path):

@@ -133,7 +133,7 @@ def record(outcomes, run_id, seconds, resize_damping):
         "and vss), Lg's Q and match code set as listed, source pads of 100 and 250 fF, and 0.5 ohm of",
         "gate and source wiring per side. The trimmed code of each corner is the one that the trim bench",
         "picks on the transistors with the nominal board. Each cell gives the least mu of both modes",
-        f"above {FLOOR_GHZ:g} GHz, with the mode and frequency where it is below 1.5. Below {FLOOR_GHZ:g} GHz",
+        f"above {FLOOR_GHZ:g} GHz, with the mode and frequency where it is below 1.2. Below {FLOOR_GHZ:g} GHz",
         "mu follows the 22 pF DC block and reads about 1.01 at 50 MHz in every case.",
         "",
     ]
@@ -158,7 +158,7 @@ def record(outcomes, run_id, seconds, resize_damping):
                 for code in codes:
                     for pad in PADS_FF:
                         mode, mu, hz = least_above(cases[(supply_nh, lg_q, code, pad)])
-                        text = f"{mu:.3f}" + (f" ({mode}, {hz / 1e9:.2f} GHz)" if mu < 1.5 else "")
+                        text = f"{mu:.3f}" + (f" ({mode}, {hz / 1e9:.2f} GHz)" if mu < 1.2 else "")
                         lines.append(f"     - {text}")
                         if mu < 1:
                             failures.append(f"{corner}, {supply_nh:g} nH, Q {lg_q:g}, mc {code}, {pad} fF: "

@@ -83,8 +83,8 @@ montecarlo: venv layout
 	$(PY) benches/montecarlo.py $(foreach corner,$(MODEL_CORNERS),build/montecarlo/models/spec/model/$(corner)/model.json)
 
 # STABILITY SWEEP
-# The stability bench over supply bond wires of 0.4, 0.8 and 1.2 nH each and Lg at Q 20, 40 and 80,
-# at every corner, at mc 0, mc 15 and the trimmed code, with 100 and 250 fF source pads; it rewrites
+# The stability bench over supply bond wires of 0.4, 0.8 and 1.2 nH each and Lg at Q 20, 40, 70 and
+# 80, at every corner, at mc 0, 7, 15 and the trimmed code, with 100 and 250 fF source pads; it rewrites
 # doc/stability.rst. STABILITY_SWEEP_FLAGS=--schematic-source-damping gives the extracted core the
 # schematic's source damping MIMs while the drawn core lacks them.
 STABILITY_SWEEP_FLAGS ?=

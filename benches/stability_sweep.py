@@ -20,8 +20,8 @@ CORE_SCHEMATIC = ROOT / "spice" / "lna_core.spice"
 RECORD = ROOT / "doc" / "stability.rst"
 
 SUPPLY_WIRES_NH = (0.4, 0.8, 1.2)
-LG_QS = (20, 40, 80)
-FIXED_CODES = (0, 15)
+LG_QS = (20, 40, 70, 80)
+FIXED_CODES = (0, 7, 15)      # 7 is the weakest in the differential mode at ff_cold
 PADS_FF = (100, 250)
 FLOOR_GHZ = stability_post.MARGIN_FLOOR_HZ / 1e9
 
@@ -134,7 +134,9 @@ def record(outcomes, run_id, seconds, resize_damping):
         "gate and source wiring per side. The trimmed code of each corner is the one that the trim bench",
         "picks on the transistors with the nominal board. Each cell gives the least mu of both modes",
         f"above {FLOOR_GHZ:g} GHz, with the mode and frequency where it is below 1.2. Below {FLOOR_GHZ:g} GHz",
-        "mu follows the 22 pF DC block and reads about 1.01 at 50 MHz in every case.",
+        "mu follows the 22 pF DC block and reads about 1.01 at 50 MHz in every case. The stability",
+        f"bench in CI runs every code with four source pads at {stability_post.SUPPLY_WIRE_NH:g} nH and "
+        f"Q {stability_post.LG_Q:g}.",
         "",
     ]
     failures = []

@@ -66,6 +66,43 @@ Stability
   abs(S22) of each mode beside mu. mu then still reads about 1.01 at 50 MHz, where the 22 pF
   DC block reflects almost fully, so the margin of the differential mode is read from its
   largest abs(Sdd11) (0.9997 at 10.4 GHz, ff_cold, schematic) and from mu above 1 GHz.
+- **Common-mode mu below 1 with longer supply bond wires.** With 1.2 nH on each of the vdd
+  and vss wires (0.5 nH is nominal) the common-mode mu fell to -0.84 near 0.72 GHz at ff_cold,
+  mc 0 (stability bench network at 2e076a7 with lsupply, qlg and the core wiring set by alterparam,
+  extracted core). The damped MIMs of lna_decap resonated with the wires, and the 16 MOS gates on
+  vdd stayed undamped beside them, which is why raising the MIM resistors alone made it worse.
+  Every decap capacitor now has its own res_high_po (265 ohm under each 30 um MIM, 1.14 kohm
+  at each MOS gate), one time constant for the array, about 18 ohm in series with 27 pF. The
+  resistance is a compromise between two common-mode dips at mc 0 that move apart with it: 15 ohm
+  gave 1.044 near 1.8 GHz at ff_cold and 30 ohm gave 0.983 near 1.3 GHz at ss_hot, both at 1.2 nH
+  and Q 80. The decap does not move the trim bench's NF or gain at ss_hot (3.297 dB and
+  13.59 dB with the old and the new decap, source MIM resized in both).
+- **Differential mu below 1 with a better gate inductor.** With Lg at Q 80 and 0.5 ohm of gate
+  and source wiring per side the differential mu read -2.03 at 6.9 to 7.2 GHz at ff_cold, mc 0,
+  10 and 15 with 250 fF source pads (same network as above). Sdd11 at the board port sits just
+  above 1 there, so mu swings between about -2 and 1.9 and hides the size of the fault. The real
+  part of the differential input at the board port measures it instead: -0.76 ohm at 5.9 GHz at
+  mc 15. The die had relied on Lg's loss, 2.4 ohm a side at Q 40. The source damping
+  resistor is near its best at 120 ohm (60 ohm gave -2.5 ohm and 240 ohm -0.9 ohm), a pure
+  capacitor at the source made it worse, and a gate-to-source RC (100 ohm, 0.1 pF) worked but
+  moved the trimmed codes down by 3 and cost 0.15 dB with the kit's devices.
+  We enlarged the source damping MIM from 0.3 to 0.45 pF (14.8 um square). That gives +0.44 ohm
+  at mc 0 and 15, but the odd codes below 8 are weaker and stay just below zero at Q 80 (-0.01
+  to -0.07 ohm near 6.6 GHz at mc 3, 5 and 7, mu about -2), and reach +0.28 to +0.34 ohm at
+  Q 70. A 0.5 pF MIM holds Q 80 with +0.15 ohm, but it moves ss_hot to code 7, where the trim
+  bench reads NF 3.425 dB, so we bound Lg at Q 70 instead. With 0.45 pF the trim bench at
+  ss_hot (extracted core with the MIM resized in its netlist and the damped decap) keeps code 6
+  and reads NF 3.297 dB and gain 13.59 dB against 3.263 dB and 13.73 dB before (``signoff sim
+  signoff/lna.toml trim --corner ss_hot`` at 2e076a7). ff_cold trims one code higher (11).
+- **Stability shown over the board.** The stability bench now runs with 1.2 nH supply wires, Lg
+  at Q 70 and 0.5 ohm of gate and source wiring, the worst combination that the die holds in the
+  stability sweep (``make stability-sweep``, doc/stability.rst), and the post prints the least mu
+  above 0.5 GHz beside mu_min. Over 0.4 to 1.2 nH, Q 20 to 70, mc 0, 7, 15 and the trimmed
+  code and both source pad values, the least mu above 0.5 GHz is 1.059 (ff_cold, 1.2 nH, Q 70,
+  mc 0, 100 fF, common mode at 1.80 GHz) and 1.068 at ss_hot (1.29 GHz). At Q 80 mc 7 with
+  250 fF source pads stays below 1 at ff_cold for every supply wire (-2.00 to -2.01 near
+  6.6 GHz). These come from the sweep run at 4f84472 with the extracted core and its source
+  damping MIMs resized to the schematic's; the drawn core does not carry the larger MIM yet.
 
 Layout
 ------

@@ -98,13 +98,10 @@ montecarlo: venv layout
 # STABILITY SWEEP
 # The stability bench over supply bond wires of 0.4, 0.8 and 1.2 nH each and Lg at Q 20, 40, 70 and
 # 80, at every corner, at mc 0, 7, 15 and the trimmed code, with 100 and 250 fF source pads; it rewrites
-# doc/stability.rst. STABILITY_SWEEP_FLAGS=--schematic-source-damping gives the extracted core the
-# schematic's source damping MIMs while the drawn core lacks them.
-STABILITY_SWEEP_FLAGS ?=
-
+# doc/stability.rst.
 stability-sweep: venv layout
-	signoff extract signoff/lna_core.toml lna_core
-	$(PY) benches/stability_sweep.py -j $(JOBS) $(STABILITY_SWEEP_FLAGS)
+	signoff extract signoff/lna.toml lna_core
+	$(PY) benches/stability_sweep.py -j $(JOBS)
 
 # DATASHEET VIEWS
 # The views run trims each corner of signoff/lna.limits.toml on the transistors and writes its

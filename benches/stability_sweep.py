@@ -16,7 +16,6 @@ from views import run_name, trim_codes  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 DECK = ROOT / "benches" / "stability.sp"
-CORE_SCHEMATIC = ROOT / "spice" / "lna_core.spice"
 RECORD = ROOT / "doc" / "stability.rst"
 
 SUPPLY_WIRES_NH = (0.4, 0.8, 1.2)
@@ -45,34 +44,9 @@ def sweep_deck(supply_nh, lg_q, codes):
     return text
 
 
-# SOURCE DAMPING STAND-IN
-# Until the drawn core carries the source damping MIM of the schematic, --schematic-source-damping
-# gives the extracted core's MIMs the schematic's size, so the sweep can show the mended die.
-SCHEMATIC_MIM = re.compile(r"^xcsn([pn]) sn_\1 vss sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", re.MULTILINE)
-EXTRACTED_MIM = re.compile(r"^(X\S+ sn_([pn]) vss sky130_fd_pr__cap_mim_m3_1) l=(\S+) w=(\S+)$", re.MULTILINE)
-
-
-def schematic_source_damping(cells_path):
-    sizes = {side: (width, length) for side, width, length in SCHEMATIC_MIM.findall(CORE_SCHEMATIC.read_text())}
-    if set(sizes) != {"p", "n"}:
-        raise SimulationError(f"{CORE_SCHEMATIC.relative_to(ROOT)} lacks xcsnp or xcsnn")
-    cells = cells_path.read_text()
-    found = EXTRACTED_MIM.findall(cells)
-    if sorted(match[1] for match in found) != ["n", "p"]:
-        raise SimulationError(f"{cells_path} holds {len(found)} source damping MIMs, expected one a side")
-    if all((match[3], match[2]) == sizes[match[1]] for match in found):
-        raise SimulationError("the extracted core already has the schematic's source damping MIMs")
-
-    def resized(match):
-        width, length = sizes[match.group(2)]
-        return f"{match.group(1)} l={length} w={width}"
-
-    cells_path.write_text(EXTRACTED_MIM.sub(resized, cells))
-
-
 # RUNS
 
-def corner_cases(corner, out, combined, resize_damping, jobs):
+def corner_cases(corner, out, combined, jobs):
     """Least mu of every case at one corner: (supply, Q, code, pad) -> {mode: (mu, mu_hz, above, above_hz)}."""
     _, trimmed, _ = trim_codes(corner, out / corner.name / "trim", combined)
     codes = tuple(sorted(set(FIXED_CODES) | {trimmed}))
@@ -81,8 +55,6 @@ def corner_cases(corner, out, combined, resize_damping, jobs):
         folder = out / corner.name / f"l{supply_nh:g}n_q{lg_q:g}"
         environment = prepare(corner, folder, combined)
         cells = Path(environment["SIGNOFF_NETLIST"])
-        if resize_damping:
-            schematic_source_damping(cells)
         bench = folder / "stability.sp"
         bench.write_text(sweep_deck(supply_nh, lg_q, codes))
         deck = folder / "run.sp"
@@ -118,10 +90,8 @@ def least_above(modes):
     return mode, modes[mode][2], modes[mode][3]
 
 
-def record(outcomes, run_id, seconds, resize_damping):
-    core = ("lna_core extracted (C only), with its source damping MIMs (xcsnp, xcsnn) given the size that "
-            "spice/lna_core.spice holds, because the drawn core does not carry it yet"
-            if resize_damping else "lna_core extracted (C only)")
+def record(outcomes, run_id, seconds):
+    core = "lna_core extracted (C only)"
     lines = [
         "Stability over the board",
         "========================",
@@ -177,9 +147,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The stability bench over the supply bond wires and Lg's Q")
     parser.add_argument("--corner", action="append", choices=[corner.name for corner in corners])
     parser.add_argument("--out", default=str(ROOT / "build" / "stability_sweep"))
-    parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--schematic-source-damping", action="store_true",
-                        help="give the extracted core's source damping MIMs the schematic's size")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     chosen = [corner for corner in corners if not args.corner or corner.name in args.corner]
     out = Path(args.out).resolve()
@@ -189,12 +157,12 @@ def main(argv=None):
     outcomes = {}
     for corner in chosen:
         try:
-            outcomes[corner.name] = corner_cases(corner, out, combined, args.schematic_source_damping, args.jobs)
+            outcomes[corner.name] = corner_cases(corner, out, combined, args.jobs)
         except (SimulationError, ValueError, OSError) as error:
             outcomes[corner.name] = str(error)
         print(f"{corner.name}: {'failed, ' + outcomes[corner.name] if isinstance(outcomes[corner.name], str) else 'done'}"
               f" after {time.monotonic() - start:.0f} s", flush=True)
-    failures = record(outcomes, run_id, time.monotonic() - start, args.schematic_source_damping)
+    failures = record(outcomes, run_id, time.monotonic() - start)
     print(f"stability sweep: {len(failures)} cases below 1 or failed runs, recorded in {RECORD.relative_to(ROOT)}")
     return 1 if any("the run failed" in failure for failure in failures) else 0
 

@@ -73,11 +73,11 @@ sense replica's 1.1% offset.
 |---|---|---|
 | rf_in_p, rf_in_n | input | gates of the input devices, behind off-chip Lg (9.8 nH, Q 40) and a 1 nH bond wire |
 | src_p, src_n | analog | sources of the input devices, each to its own 2.0 nH bond wire |
-| ld_p, ld_n | analog | cascode drains, to the 10 nH load inductors |
+| ld_p, ld_n | analog | cascode drains, each to an on-die 10 nH spiral Ld (Q 10) beside the macro, outside the drawn leaves and modelled as a lumped element; never a bonded pad |
 | rf_out_p, rf_out_n | output | follower outputs into the mixer input stage |
 | iref | input | reference current, 100 uA nominal, sunk by the macro |
 | isense | output | copy of the pair current, drawn from the tester holding the pin at vdd; tied low in use, where MS still passes 7 to 23 uA |
-| en | input | 1 turns the LNA on; 0 pulls every bias line low and draws leakage only |
+| en | input | 1 turns the LNA on; 0 pulls every bias line low, and the macro then draws only leakage from vdd, while lna_bias still sinks iref through its reference diode, so the chip's reference should be stopped with en |
 | mc[3:0] | input | match code, one fixed and mc switched 34 fF units across each gate-source |
 | bc[2:0] | input | bias code, DAC fingers 299, 320, 342, 366, 392, 420, 449 and 480 at codes 0 to 7 (steps of 6.8 to 7.1%) |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |

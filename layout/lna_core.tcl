@@ -18,7 +18,7 @@ set pu_w       0.42
 set pu_l       0.5
 set rsn_w      5.73
 set rsn_l      0.84
-set csn_side   12.1
+set csn_side   14.8
 set rb_l       9
 set rcas_l     6.9
 set cbias_side 30
@@ -676,7 +676,7 @@ set rb_d     [expr {$sw_ring_in + 1.7}]
 
 set rsn_y    [expr {$sw_ring_lo - 3.7}]
 set rsn_d    [expr {$sw_ring_in + 3.4}]
-set csn_d    [expr {$ring_x + 7.6}]
+set csn_d    [expr {$ring_x + 1.55 + $csn_side / 2.0}]    ;# bottom plate 0.62 um outside the ring
 set csn_y    [expr {$rsn_y - 2.5 - 1.05 - $csn_side / 2.0 - 0.2}]
 set bias_cap_side [expr {max($cbias_side, $ccas_side)}]
 set bias_cap_d [expr {$csn_d + $csn_side / 2.0 + 0.93 + 1.45 + $bias_cap_side / 2.0 + 0.73}]

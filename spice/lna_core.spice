@@ -99,9 +99,9 @@ xrpu3n pu3_n b3_n vss sky130_fd_pr__res_high_po w=0.35 l=84
 * -3.4 ohm per side at 5.2 GHz with 250 fF source pads, which the board's 3 ohm of Lg and bond loss
 * does not cover.
 xrsnp s_p sn_p vss sky130_fd_pr__res_high_po w=5.73 l=0.84   ; 120 ohm
-xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1      ; 0.3 pF
+xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8      ; 0.3 pF
 xrsnn s_n sn_n vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 
 * GATE BIAS
 * 10 kohm against the 22 pF board DC block settles in about 0.2 us and costs about 0.09 dB

@@ -313,6 +313,29 @@ proc twist_pair {upper lower bridge near far width space via p_left p_right n_le
     stack $b [lindex $near 0] $n_right [lindex $near 1] $l $u
 }
 
+# The gate tracks run on m5 alone, since m4 lies nearer the substrate. The n net crosses under
+# the p net on m4, which lies under p only across the width of p's jog. Between the pin and the
+# other net's first piece each track takes both tracks' width and the space between them.
+proc gate_twist {near far width space via p_left p_right n_left n_right pin} {
+    set a [expr {$width / 2.0}]
+    set b [expr {$a + $space}]
+    set c [expr {$b + $via}]
+    lassign $near n0 n1
+    lassign $far f0 f1
+    rect m5 $p_left $n0 $a $n1
+    rect m5 -$a $n0 $a $f1
+    rect m5 -$a $f0 $p_right $f1
+    rect m5 $n_left $f0 -$b $f1
+    rect m5 $b $n0 $n_right $n1
+    rect m5 -$pin $n0 [expr {$n_left - $space}] $f1
+    rect m5 [expr {$p_right + $space}] $n0 $pin $f1
+    rect m4 -$c $n1 -$a $f1
+    rect m4 -$a $n1 $a $f0
+    rect m4 $a $n0 $c $f0
+    stack -$c $f0 -$b $f1 4 5
+    stack $b $n0 $c $n1 4 5
+}
+
 # Span of a piece that keeps clear of the crossing on the axis.
 proc clear_of {x0 xn keep} {
     if {$xn <= 0} { return [list $x0 [expr {min($xn, -$keep)}]] }
@@ -397,7 +420,7 @@ foreach e $pair_row {
         if {min(abs($xa), abs($xb)) < $g_keep} { continue }
         stack $xa [lindex $bar 0] $xb [lindex $bar 1] 1 3
         rect m3 $xa [lindex $bar 0] $xb [expr {[lindex $track 1] - 0.2}]
-        stack $xa [expr {[lindex $track 0] + 0.2}] $xb [expr {[lindex $track 1] - 0.2}] 3 4
+        stack $xa [expr {[lindex $track 0] + 0.2}] $xb [expr {[lindex $track 1] - 0.2}] 3 5
     }
 }
 set pair_left  [lindex $pair_ends 0]
@@ -686,7 +709,7 @@ set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
 
 # TRACKS TO THE SIDES
 twist_pair m5 m4 m3 $s_near $s_far $s_width 3.0 1.6 -[lindex $s_stack 1] $p_max $n_min [lindex $s_stack 1]
-twist_pair m5 m4 m3 $g_near $g_far $g_width $g_space 1.6 -$g_end $p_max $n_min $g_end
+gate_twist $g_near $g_far $g_width $g_space 1.6 -$g_end $p_max $n_min $g_end [expr {$sw_ring_in + 1.0}]
 
 # SIDE ARRAYS
 proc X {d} { return [expr {$::sgn * $d}] }
@@ -807,6 +830,7 @@ proc side {sign} {
     foreach c {0 1 2 3} {
         set du [expr {[lindex $col_d $c] + 0.73}]
         drect m4 [expr {$du - 0.4}] $y3 [expr {$du + 0.4}] [lo $g_near]
+        dstack [expr {$du - 0.8}] [lo $g_near] [expr {$du + 0.8}] [hi $g_near] 4 5
     }
 
     # PULL-UPS
@@ -864,6 +888,7 @@ proc side {sign} {
     set rb_hi [expr {$rs_y + $rb_l / 2.0 + 2.08}]
     dstack [expr {$rb_d - 0.3}] [expr {$rb_lo + 0.2}] [expr {$rb_d + 0.3}] [expr {$rb_lo + 0.8}] 1 4
     drect m4 [expr {$rb_d - 0.3}] [hi $g_near] [expr {$rb_d + 0.3}] [expr {$rb_lo + 0.8}]
+    dstack [expr {$sw_ring_in - 1.0}] [lo $g_near] [expr {$rb_d + 0.3}] [hi $g_near] 4 5
     dstack [expr {$rb_d - 0.3}] [expr {$rb_hi - 0.8}] [expr {$rb_d + 0.3}] [expr {$rb_hi - 0.2}] 1 3
     drect m3 [expr {$rb_d - 0.3}] [expr {$rb_hi - 0.8}] [expr {$rb_d + 0.3}] $top_exit
     drect m3 [lo $rb_x] [expr {$top_exit - 0.6}] [expr {$rb_d + 0.3}] $top_exit
@@ -939,7 +964,7 @@ rect m1 [lindex $vss_x 0] [expr {$ring_lo - 0.3}] [lindex $vss_x 1] $bottom_y
 # PINS
 foreach {side sign} {p -1 n 1} {
     set ::sgn $sign
-    pin g_$side m4 [X [expr {$sw_ring_in - 1.0}]] [lindex $g_near 0] [X [expr {$sw_ring_in + 1.0}]] [lindex $g_near 1]
+    pin g_$side m5 [X [expr {$sw_ring_in - 1.0}]] [lindex $g_near 0] [X [expr {$sw_ring_in + 1.0}]] [lindex $g_near 1]
     pin s_$side m5 [X [lindex $s_stack 0]] [lindex $s_strap 0] [X [lindex $s_stack 1]] [lindex $s_strap 1]
 }
 pin d_p m5 [expr {$p_min - 1.0}] [expr {[lindex $vdd_rail 1] - 1.6}] [expr {$p_min + 0.6}] [lindex $vdd_rail 1]

@@ -119,6 +119,56 @@ Layout
   at the pad, NF 2.32 dB and gain 15.10 dB, so Lg is due for a retune. Each gate's coupling to
   both cascode nodes is 43.0 fF on the p side against 47.2 fF on the n side, as unequal as
   before (23.3 against 26.7 fF).
+- **Gate tracks on m5 alone.** The gate tracks were doubled on m4 under m5 along their whole
+  length, and the n net crossed under the p net on a 9.1 by 7 um m3 bridge that lay under p's
+  jog and both of p's tracks beside it, over the innermost cascode-node stripes of both halves.
+  That bridge gave g_n about 2 fF more to each cascode node than g_p. The tracks now run on m5
+  alone. The n net crosses on m4, which lies under p only across p's 2.7 um jog, and the risers
+  climb from m3 to m5. Between the pin and the other net's first piece each track takes the
+  full 7 um of both tracks and their space, and the gate pins are on m5. The C-only extraction
+  (``signoff extract signoff/lna.toml lna_core``) gives:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Coupling (fF)
+       - Before, 26e36d4
+       - After, 4abc059
+     * - g_p total
+       - 209.2
+       - 185.5
+     * - g_n total
+       - 213.8
+       - 186.1
+     * - g_p to vss, g_n to vss
+       - 59.8, 59.8
+       - 57.3, 57.0
+     * - g_p to g_n
+       - 30.7
+       - 15.4
+     * - g_p to x_p and x_n
+       - 43.0
+       - 40.5
+     * - g_n to x_n and x_p
+       - 47.2
+       - 41.0
+     * - s_p total, s_n total
+       - 253.7, 259.5
+       - 253.2, 259.1
+
+  The gate paths read 0.99 and 1.06 ohm of wiring, 1.48 and 1.58 ohm with the finger poly,
+  and the source paths are unchanged (doc/resistance.rst at 4abc059). With 2.7 um m5 tracks
+  throughout and the pins still on m4 the gate paths read 2.14 and 2.26 ohm with the finger
+  poly (``layout/resistance.py --paths-only``), and with the full-width stretch 1.87 and
+  2.00 ohm, so the via4 array under an m4 pin cost about 0.4 ohm.
+- **Gate bars hold most of the rest.** Most of the gate's remaining capacitance to vss sits
+  in the pair's gate bars, whose three rows of poly contacts lie over field. A Magic
+  extraction of the drawing with two rows (``pair_bar`` 0.75) gave 169 fF per gate against
+  185 fF, but 2.04 and 2.17 ohm with the finger poly, so the three rows stay.
+- **Source damping MIM at 14.8 um.** Drawn at 14.8 um square for the schematic's 0.45 pF, the
+  csn bottom plate reached to 0.07 um of the icas riser beside the ring (Magic met3.2 and
+  met4.2, KLayout m3.3cd). csn is now placed from its own size, with its plate 0.62 um outside
+  the ring as before, and the bias decaps move out with it.
 
 Load tank
 ---------

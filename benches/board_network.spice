@@ -7,11 +7,11 @@
 .param en0={vdd} ten=1n
 .param vsense=0
 * Ls of 2.0 nH, the top of the bond-wire range, gives the most real part behind the pad; Lg of
-* 9.8 nH centres the corners' input resonances on codes 6 to 10 with the core extracted, whose
-* wiring adds about 130 fF to each gate net (40 fF of it to vss). The scales set the tolerance
+* 9.4 nH centres the corners' input resonances on codes 5 to 10 with the core extracted, whose
+* wiring adds about 186 fF to each gate net (57 fF of it to vss). The scales set the tolerance
 * extremes of Lg and of every bond wire.
 .param lg_scale=1 bond_scale=1
-.param lg={9.8n*lg_scale} ls={2.0n*bond_scale} lbond={1.0n*bond_scale} ld=10n
+.param lg={9.4n*lg_scale} ls={2.0n*bond_scale} lbond={1.0n*bond_scale} ld=10n
 .param qlg=40 qld=10 f0=1575e6
 * gold bond wires, about 0.2 ohm per nH at 1575 MHz
 .param qbond=50

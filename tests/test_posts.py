@@ -200,11 +200,11 @@ def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=Fal
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
     network = skrf.Network(frequency=frequency, s=np.broadcast_to(s, (freq.size, 4, 4)).copy(), z0=50.0)
     network.renormalize(np.tile(stability_post.PORT_Z0, (freq.size, 1)))
-    # Lg of 9.8 nH with the loss that benches/board.spice gives it at the bench's Q
-    lg_ohm = 2 * np.pi * 1575e6 * 9.8e-9 / stability_post.LG_Q
+    # Lg of 9.4 nH with the loss that benches/board.spice gives it at the bench's Q
+    lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / stability_post.LG_Q
     columns = {"cpad_src_ff": pad, "cpad_src_n_ff": pad if pad_n is None else pad_n, "mc_code": code,
                "lvdd_nh": stability_post.SUPPLY_WIRE_NH, "lvss_nh": stability_post.SUPPLY_WIRE_NH,
-               "lg_p_nh": 9.8, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.8, "rlg_n_ohm": lg_ohm}
+               "lg_p_nh": 9.4, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.4, "rlg_n_ohm": lg_ohm}
     columns.update(board or {})
     columns.pop(drop, None)
     names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]

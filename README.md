@@ -71,7 +71,7 @@ sense replica's 1.1% offset.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_in_p, rf_in_n | input | gates of the input devices, behind off-chip Lg (9.8 nH, Q 40) and a 1 nH bond wire |
+| rf_in_p, rf_in_n | input | gates of the input devices, behind off-chip Lg (9.4 nH, Q 40) and a 1 nH bond wire |
 | src_p, src_n | analog | sources of the input devices, each to its own 2.0 nH bond wire |
 | ld_p, ld_n | analog | cascode drains, each to an on-die 10 nH spiral Ld (Q 10) beside the macro, outside the drawn leaves and modelled as a lumped element; never a bonded pad |
 | rf_out_p, rf_out_n | output | follower outputs into the mixer input stage |

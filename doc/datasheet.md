@@ -37,7 +37,7 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 | Temperature | -40 to 85 C |
 | iref | 100 uA nominal, within 15% |
 | Source | 100 ohm differential |
-| Gate inductor Lg | 9.8 nH within 5%, Q 40 at 1575 MHz, behind a 22 pF DC block |
+| Gate inductor Lg | 9.4 nH within 5%, Q 40 at 1575 MHz, behind a 22 pF DC block |
 | Gate bond wires | 1.0 nH within 20% |
 | Source bond wires | 2.0 nH within 20% |
 | Pad and ESD | 250 fF on every bonded pad; the source pads are stable from 100 to 250 fF |

@@ -310,8 +310,8 @@ def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, cod
     [
         ({"lvdd_nh": 0.5}, "lvdd_nh at 0.5 nH"),
         ({"lvss_nh": 0.8}, "lvss_nh at 0.8 nH"),
-        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.8e-9 / 80}, r"Lg \(p\) at Q 80"),
-        ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 9.8e-9 / 20}, r"Lg \(n\) at Q 20"),
+        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 80}, r"Lg \(p\) at Q 80"),
+        ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 20}, r"Lg \(n\) at Q 20"),
         ({"rlg_n_ohm": 0.0}, "not a loss"),
     ],
 )
@@ -332,7 +332,7 @@ def test_stability_post_refuses_a_record_without_the_board_columns(tmp_path, col
 
 def test_stability_post_takes_the_sweep_values_when_asked(tmp_path):
     path = tmp_path / stability_post.record_name(250, 15)
-    lg_ohm = 2 * np.pi * 1575e6 * 9.8e-9 / 20
+    lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / 20
     write_record(path, four_port(), 250, 15, board={"lvdd_nh": 0.4, "lvss_nh": 0.4, "rlg_p_ohm": lg_ohm,
                                                     "rlg_n_ohm": lg_ohm})
     assert stability_post.load_network(path, 250, 15, supply_nh=0.4, lg_q=20).nports == 4

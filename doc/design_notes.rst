@@ -161,6 +161,32 @@ Layout
   throughout and the pins still on m4 the gate paths read 2.14 and 2.26 ohm with the finger
   poly (``layout/resistance.py --paths-only``), and with the full-width stretch 1.87 and
   2.00 ohm, so the via4 array under an m4 pin cost about 0.4 ohm.
+
+  With the gate tracks on m5 and the 0.45 pF source damping MIMs, the trim bench (``signoff sim
+  signoff/lna.toml trim --corner C --samples 0 -j 1``, extracted core, rg_wiring 1.107 ohm and
+  rs_wiring 1.404 ohm, at 9fe6a5d) reads:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - mc
+       - S11
+       - At the pad
+       - Noise figure
+       - Gain
+     * - tt
+       - 6
+       - -13.08 dB
+       - 29.4 ohm
+       - 2.16 dB
+       - 15.63 dB
+     * - ss_hot
+       - 4
+       - -12.11 dB
+       - 27.8 ohm
+       - 2.73 dB
+       - 15.51 dB
 - **Gate bars hold most of the rest.** Most of the gate's remaining capacitance to vss sits
   in the pair's gate bars, whose three rows of poly contacts lie over field. A Magic
   extraction of the drawing with two rows (``pair_bar`` 0.75) gave 169 fF per gate against

@@ -191,6 +191,13 @@ Layout
   in the pair's gate bars, whose three rows of poly contacts lie over field. A Magic
   extraction of the drawing with two rows (``pair_bar`` 0.75) gave 169 fF per gate against
   185 fF, but 2.04 and 2.17 ohm with the finger poly, so the three rows stay.
+- **Sense run stopped at ff_cold.** ``make resistance`` at 4abc059 ended at ff_cold, bc 0,
+  where ngspice reported "Dynamic gmin stepping failed" for the trim operating point, which
+  ``layout/resistance.py`` counts as an error, so doc/resistance.rst was not rewritten. tt and
+  ss_cold read +0.314 to -0.062% and +0.334 to -0.052% over bc 0, 3 and 7, as before. The same
+  deck with that warning tolerated converged and read +0.151% (bc 0) and -0.044% (bc 3) at
+  ff_cold. The record is due for a rerun once the operating point converges without the
+  warning.
 - **Source damping MIM at 14.8 um.** Drawn at 14.8 um square for the schematic's 0.45 pF, the
   csn bottom plate reached to 0.07 um of the icas riser beside the ring (Magic met3.2 and
   met4.2, KLayout m3.3cd). csn is now placed from its own size, with its plate 0.62 um outside

@@ -267,7 +267,9 @@ def sense_run(core, work, corner_names, codes=SENSE_CODES):
         write_spiceinit(folder, kit=True)
         deck = folder / "sense.sp"
         deck.write_text(trim.DECK.format(header=header_path, netlist=cells_path, root=ROOT))
-        with Session(deck, folder, kit=True) as session:
+        # At ff_cold the resistance network sends the first operating point through ngspice's
+        # further stepping after its dynamic gmin stepping gives up; a failure of those is still an error.
+        with Session(deck, folder, kit=True, tolerate=(r"dynamic gmin stepping failed",)) as session:
             bench = trim.Bench(session, corner.vdd)
             # the core's own wiring is in the netlist, so the lumped wiring of the bench goes
             bench.set(rg_wiring=0, rs_wiring=0)

@@ -22,6 +22,15 @@ Input match
   (186 MHz for codes 0 to 8, 134 MHz for 8 to 15 at tt), because the code adds capacitance.
   The trim predicts with 1/f^2 linear in the code (2.5% of its value per step), which holds
   within 10% over the range.
+- **Codes pulled low again by the redrawn core.** The wider gate and source wiring of the redraw
+  (doc/resistance.rst) took each gate net from about 133 to 186 fF and each source net from 130
+  to 255 fF (C-only extraction). With Lg at 9.8 nH the trim bench picked mc 4 at ss_hot and 6 at
+  tt. We swept Lg at the four corners (``signoff sim signoff/lna.toml trim --samples 0``, extracted
+  core, recorded wiring resistance in the bench): 9.0 nH gave codes 7 to 12 and 3.01 dB at ss_hot,
+  9.4 nH codes 5 to 10, S11 of -12.5 dB and 2.82 dB at ss_hot, and 9.8 nH mc 4 and 2.73 dB there
+  with S11 of -12.1 dB. A higher code adds Cex, which lowers gm Ls/Ct and costs noise figure,
+  while it raises the real part at the pad. Lg is now 9.4 nH, which keeps at least 5 codes of
+  margin and meets the 3.0 dB stretch row at every corner.
 
 Stability
 ---------

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan, each hunting one kind of failure. A second reading of the plan against the
-specification added three cases (R1 to R3). Each fault below was shown with a failing case.
+specification added three cases (R1 to R3), a reading of the first cut added F1 to F6, and a
+reading of the drawn core and the model, with a resistance extraction of the core, added G1 to
+G7 and N1. Each fault below was shown with a failing case.
 The "covered by" column names the test or run that checks it now; where a part is not built
 yet, the case stands in ``signoff/pending``.
 
@@ -152,3 +154,87 @@ yet, the case stands in ``signoff/pending``.
        iref. A power-up bench ramps the supply, en and the code pins from 0 V in 10 us.
      - ``powerup`` at ss_cold and ff_cold (gain after the ramp); the bench prints the pair
        current's settling and the highest iref pin voltage.
+   * - G1
+     - MB's and MS's sources reached the vss pin through the guard ring's 0.6 um metal 1 and
+       one strap, 12.6 and 11.2 ohm, which the C-only extraction leaves out. With that in the
+       netlist the pair in use ran 7.8 to 8.4% above the isense read in trim at tt.
+     - bias row missed on silicon
+     - MS and MB moved directly below the pair, across its tap strip, and returned to a vss
+       pin on m5 on the axis through plates over their own rows. MB returns through 1.83 ohm
+       and MS through 0.75 ohm, most of it Magic's lumped diffusion stripes, and MS's return
+       is held near half of one side's source wiring, since in trim it carries both halves'
+       current. The plan's 0.3 ohm aim is not met, see signoff/pending.
+     - ``make resistance`` (doc/resistance.rst): the whole macro on the resistance-extracted
+       core at tt, ss_cold and ff_cold, pair in use against isense in trim at bc 0, 3 and 7,
+       within 0.34%. The lna_core configuration simulates the resistance extraction.
+   * - G2
+     - Gate pin to fingers was 5.95 and 6.22 ohm and source pin to the M1 sources 1.72 and
+       1.87 ohm, while the benches carried only the 0.45 ohm of finger poly. With both at
+       ss_hot, NF read 3.548 dB.
+     - NF row missed on silicon
+     - Three contact rows at each end of every pair finger, m3 risers with via arrays, gate
+       tracks on m5 and doubled source tracks on m4 and m5. Gate access is 1.48 and 1.58 ohm
+       with the finger poly, source access 1.33 and 1.40 ohm. The benches carry the larger
+       side of each as lumped elements (benches/board.spice), the source part bypassed at DC
+       where MS's return balances it.
+     - Every NF and gain row of the lna configuration with those elements; core_nf on the
+       resistance extraction (lna_core configuration); doc/resistance.rst.
+   * - G3
+     - With single 1.0 nH supply bond wires the common-mode mu was -0.22 at 0.79 GHz (ff_cold,
+       mc 0), and with Lg at Q 80 the differential mu was -2.04 at 7.4 to 7.7 GHz (ff_cold,
+       mc 10 and 15). The row's 1.0109 was set by the DC block at 50 MHz.
+     - oscillation with a better inductor or a longer supply wire
+     - Every decap capacitor over its own res_high_po (about 18 ohm for the array), the source
+       damping MIM from 0.3 to 0.45 pF, and 43 ohm between each follower and its output pin.
+       The die holds from 0.4 to 1.2 nH of supply wire and Lg's Q from 20 to 70 with at least
+       0.5 ohm of core wiring. At Q 80 it does not hold at ff_cold (mc 3 to 7, 250 fF source
+       pads), so the datasheet bounds Lg's Q at 70.
+     - ``stability`` at 1.2 nH supply wires, Q 70 and 0.5 ohm of wiring, printing the least mu
+       above 0.5 GHz; ``make stability-sweep`` (doc/stability.rst), failures included.
+   * - G4
+     - The datasheet called Ld an off-chip inductor, while the bench returns it to the die's
+       vdd as an on-die spiral. Built off-chip with 250 fF drain pads and 1 nH bond wires, the
+       gain at ss_hot fell from 14.30 to 9.87 dB.
+     - datasheet untrue
+     - README and datasheet state Ld as an on-die 10 nH spiral at Q 10 beside the macro, with no
+       pad or bond wire, and give the board range that the stability sweep holds.
+     - README (pins), datasheet (Load inductors, Operating conditions).
+   * - G5
+     - The follower tails and followers gave 20% of the output noise at tt (5.2% for each
+       tail, 4.6% for each follower), and the NF stretch row missed by 0.02 dB at ss_hot.
+     - margin
+     - Tails and the tail reference at L 3 um with the same fingers, followers 80 um wide.
+       Each tail now gives 0.9% and each follower 2.2% at tt.
+     - ``nf`` and ``nf_stretch`` at every corner; the trim bench prints the five largest
+       contributors.
+   * - G6
+     - The load tank peaked near 1.45 GHz at the ss corners, so the band sat on its falling
+       side: 0.55 dB of flatness and the lowest gain at ss_hot.
+     - margin
+     - Centring MIMs 18 um square (0.66 pF at tt), de-Q resistor at the kit's 2.85 um width.
+       The tank peaks near 1550 MHz at the ss corners and 1700 MHz at ff_cold.
+     - ``gain`` and ``flatness`` at every corner.
+   * - G7
+     - The IIP3 bench did not finish in its 10 minutes on the extracted core, and CI took 33
+       minutes against its 30-minute aim.
+     - a figure that cannot be measured; CI over its aim
+     - IIP3 on two tones 40 MHz apart read over 50 ns after 25 ns, which reads the 400 ns
+       record's intercept within 0.001 dB on the schematic; KLU in the transient benches;
+       shorter tone windows; a mismatch sample of the trim bench reads only the imbalance and
+       the pair current; the core bench trims through a session.
+     - ``iip3`` (stretch, tt) measured in CI; the README records the clean-clone time of
+       ``make check``.
+   * - N1
+     - On a fresh clone ``make run`` stopped on a missing GDS for every row, since run and
+       mismatch did not depend on the layout, and it ran 20 mismatch samples.
+     - the first command fails for a new user
+     - Every make target names what it reads; ``make run`` builds the layout and trims and
+       measures one nominal die at tt.
+     - ``make run`` from a fresh clone with an empty HOME (2 min 28 s, 4f84472 and later).
+
+Lesser findings of the same reading: MS and MB sat 14.7 um below the pair (now directly below it,
+G1); with en low lna_bias still sinks iref (stated in the README and datasheet pins); the gates
+coupled 23.3 against 26.7 fF to the cascode nodes (now 40.5 against 41.0 fF, C-only extraction);
+the source bond wire's DC resistance is its 1575 MHz skin value (not changed, stated here); the
+bias branches draw about 1.3 mA against the plan's 0.4 mA (not changed, power is 12.7 mW against
+22 mW).

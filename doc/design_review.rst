@@ -230,7 +230,7 @@ yet, the case stands in ``signoff/pending``.
      - the first command fails for a new user
      - Every make target names what it reads; ``make run`` builds the layout and trims and
        measures one nominal die at tt.
-     - ``make run`` from a fresh clone with an empty HOME (2 min 28 s, 4f84472 and later).
+     - ``make run`` from a fresh clone with an empty HOME.
 
 Lesser findings of the same reading: MS and MB sat 14.7 um below the pair (now directly below it,
 G1); with en low lna_bias still sinks iref (stated in the README and datasheet pins); the gates

@@ -115,7 +115,7 @@ def prepare(corner, folder, combined):
     return dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header_path),
                 SIGNOFF_NETLIST=str(cells_path), SIGNOFF_CORNER=corner.name,
                 SIGNOFF_PROCESS=corner.process, SIGNOFF_VDD=f"{corner.vdd:g}",
-                SIGNOFF_TEMP=f"{corner.temp:g}", SIGNOFF_SEED="1", SIGNOFF_IREF=f"{corner.iref:g}")
+                SIGNOFF_TEMP=f"{corner.temp:g}", SIGNOFF_SEED="", SIGNOFF_IREF=f"{corner.iref:g}")
 
 
 def run(argv, folder, environment, what, cwd=None, timeout=TIMEOUT_S):

@@ -133,11 +133,32 @@ the views and the Monte Carlo.
 
 `layout/lna_core.tcl` draws lna_core with the kit's device procedures: the input pair as eight
 30-finger pieces in an ABBA BAAB row with end dummies, the cascodes above it, MS and MB in a
-matched row below, the two Cex arrays mirrored about the axis from one MIM unit cell with each
-bit's switch, gate resistor and pull-up beside them, and p+ guard rings around the pair and each
-switch array. The cell is about 279 by 83 um. DRC (KLayout and Magic) and LVS (Magic and netgen)
-are judged by signoff. The extracted wiring adds about 130 fF to each gate and source net, so
-Lg went from 11.2 to 9.8 nH and the trimmed codes sit between 6 and 10.
+matched row directly below it across the pair's tap strip, the two Cex arrays mirrored about the
+axis from one MIM unit cell with each bit's switch, gate resistor and pull-up beside them, and p+
+guard rings around the pair and each switch array. Every pair finger is contacted at both ends in
+three rows, the gates rise on m3 with via arrays to tracks on m5, the sources are doubled on m4
+and m5, and MS and MB return to a vss pin on m5 on the axis through plates over their own rows.
+The cell is 296.7 by 84.9 um. DRC (KLayout and Magic) and LVS (Magic and netgen) are judged by
+signoff.
+
+The sign-off extraction is capacitance only, so the wiring resistance that a figure depends on is
+recorded by `make resistance` (doc/resistance.rst, Magic's resistance extraction, outside CI):
+
+| Path, per side | Resistance |
+|---|---|
+| Gate pin to the pair's fingers, finger poly included | 1.48 and 1.58 ohm |
+| Source pin to the pair's sources | 1.33 and 1.40 ohm |
+| MB and MS sources to the vss pin | 1.83 and 0.75 ohm |
+
+The configurations judge the wiring as follows:
+- The lna_core configuration simulates the core's extraction with resistance and capacitance
+  (`parasitics = "rc"`), so core_nf sees every wire of the core.
+- The lna configuration simulates the core's C-only extraction inside the otherwise schematic
+  macro, and its bench environment (benches/board.spice) carries the larger side of the gate and
+  source resistances above as lumped elements, so every NF and gain row is judged with them. The
+  source part is bypassed at DC, where MS's own return balances it.
+- The same record runs the whole macro on the resistance extraction at tt, ss_cold and ff_cold:
+  the pair in use is within 0.34% of isense in trim at bc 0, 3 and 7.
 
 ## Using it
 

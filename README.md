@@ -165,7 +165,7 @@ The configurations judge the wiring as follows:
 Two commands, from a fresh clone:
 
 ```
-make run      # the trim and the whole measurement at tt, printing codes and figures
+make run      # one nominal die at tt: both codes from the trim, then its figures, in about 3 minutes
 make check    # the README's test command: pytest, the layout, then signoff run on each configuration
 ```
 
@@ -176,19 +176,23 @@ own for what it judges. `make check` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 Outside CI, `make mismatch` runs the trim bench over 200 samples at tt and ff_cold and rewrites
 doc/mismatch.rst, `make crossings` runs each block's shortest bench at the crossings of the
-ranges and rewrites doc/crossings.rst, `make layout-plot` redraws doc/lna_core_layout.png from
-the GDS with KLayout (`$PYTHON_EXE`), and `make views`, `make montecarlo` and `make datasheet`
-are described above.
+ranges and rewrites doc/crossings.rst, `make resistance` records the core's wiring resistance
+and the sense check in doc/resistance.rst, `make stability-sweep` runs the stability bench over
+the supply bond wires and Lg's Q and rewrites doc/stability.rst, `make layout-plot` redraws
+doc/lna_core_layout.png from the GDS with KLayout (`$PYTHON_EXE`), and `make views`,
+`make montecarlo` and `make datasheet` are described above. doc/mismatch.rst (committed at
+bafdbb0) and doc/crossings.rst (committed at c8dc887) record the design before the redraw of the
+core and the changes to the tank, buffer and decap, and have not been run again on this design.
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a leaf (lna_core, lna_bias, lna_tank, lna_buffer, lna_decap) and the top level |
-| layout/ | the Magic script of lna_core and the plot script |
-| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, model, core; block benches; the crossings, mismatch and Monte Carlo records; the views run |
+| layout/ | the Magic script of lna_core, the plot script, and the resistance extraction with its path table |
+| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, model, core; block benches; the crossings, mismatch, stability-sweep and Monte Carlo records; the views run |
 | lofnoise/ | measurement reductions (scikit-rf), the trim and its command-line tool, the noise and match model, the ngspice session driver, the netlist reader, the corner headers, the Touchstone writer and the view tables |
 | tests/ | pytest cases on circuits with known answers (tests/cases), the planted faults (tests/faults) and the known misses (tests/misses.rst) |
 | signoff/ | the configurations, the locked limits' copies and the pending list |
-| doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch and Monte Carlo records, layout plot |
+| doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch, resistance, stability and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
 empty HOME took 2174 s (36 minutes) for `make check`, nearly all of it the lna configuration's spec

@@ -209,7 +209,10 @@ accepted dies trim to bc 7. The bias yield is set by the 7% step of the DAC and 
 
 ![lna_core layout](lna_core_layout.png)
 
-lna_core is drawn in Magic with the kit's device procedures (layout/lna_core.tcl), about 279 by 83 um.
+lna_core is drawn in Magic with the kit's device procedures (layout/lna_core.tcl), 296.7 by 84.9 um.
 The input pair is split into eight 30-finger pieces in an ABBA BAAB row with end dummies, MS and MB sit
-in a matched row below it, and the two Cex arrays are mirrored about the axis of symmetry. DRC and LVS
-are judged by the sign-off tool, and every bench of the macro simulates the extracted core (C only).
+in a matched row directly below it, and the two Cex arrays are mirrored about the axis of symmetry.
+DRC and LVS are judged by the sign-off tool. The benches of the macro simulate the core's C-only
+extraction with its recorded gate and source wiring resistance as lumped elements, and the core's
+own configuration simulates its extraction with resistance (doc/resistance.rst gives the paths:
+gate access 1.48 and 1.58 ohm per side with the finger poly, source access 1.33 and 1.40 ohm).

@@ -98,14 +98,15 @@ the schematic.
 ## Noise parameters
 
 At 1575 MHz, differential at the gate pads, at the codes that the trim picks on the transistors
-(model, from views run 20261224T050945Z at a140735, `make views`, lna_core extracted):
+(model, from the views runs 20261224T171549Z and 20261224T171550Z at a76b7d0, `make views`, one
+process a corner, lna_core extracted):
 
 | Corner | bc | mc | Fmin | Rn | Yopt | Zopt | NF, model | NF, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 8 | 1.70 dB | 118 ohm | 1.474 - j5.034 mS | 53.6 + j183.0 ohm | 2.20 dB | 2.23 dB |
-| ss_cold | 6 | 7 | 1.40 dB | 87 ohm | 1.575 - j5.063 mS | 56.0 + j180.1 ohm | 1.81 dB | 1.81 dB |
-| ss_hot | 6 | 6 | 2.40 dB | 186 ohm | 1.380 - j4.932 mS | 52.6 + j188.0 ohm | 2.99 dB | 3.02 dB |
-| ff_cold | 1 | 10 | 1.16 dB | 73 ohm | 1.518 - j5.030 mS | 55.0 + j182.2 ohm | 1.54 dB | 1.56 dB |
+| tt | 4 | 7 | 1.76 dB | 120 ohm | 1.582 - j4.988 mS | 57.8 + j182.2 ohm | 2.19 dB | 2.19 dB |
+| ss_cold | 6 | 7 | 1.44 dB | 85 ohm | 1.760 - j5.162 mS | 59.2 + j173.6 ohm | 1.82 dB | 1.82 dB |
+| ss_hot | 6 | 5 | 2.27 dB | 176 ohm | 1.450 - j4.933 mS | 54.9 + j186.6 ohm | 2.80 dB | 2.82 dB |
+| ff_cold | 1 | 10 | 1.28 dB | 75 ohm | 1.731 - j5.077 mS | 60.2 + j176.4 ohm | 1.62 dB | 1.65 dB |
 
 The model's noise figure is taken through the board's own input network from the 100 ohm source.
 The transistors' figure is the views run's .noise at the same codes. Neither holds induced gate

@@ -64,7 +64,9 @@ def main():
     deck = run_dir / "core.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
 
-    with Session(deck, run_dir, kit=True) as session:
+    # At ff_cold the resistance network sends the operating point through ngspice's further
+    # stepping after its dynamic gmin stepping gives up; a failure of those is still an error.
+    with Session(deck, run_dir, kit=True, tolerate=(r"dynamic gmin stepping failed",)) as session:
         def sweep(code):
             session.alter(mc=str(code))
             session.run(SWEEP)

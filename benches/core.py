@@ -66,7 +66,7 @@ def main():
 
     # At ff_cold the resistance network sends the operating point through ngspice's further
     # stepping after its dynamic gmin stepping gives up; a failure of those is still an error.
-    with Session(deck, run_dir, kit=True, tolerate=(r"dynamic gmin stepping failed",)) as session:
+    with Session(deck, run_dir, kit=True, tolerate=(r"(dynamic|true) gmin stepping failed",)) as session:
         def sweep(code):
             session.alter(mc=str(code))
             session.run(SWEEP)

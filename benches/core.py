@@ -21,9 +21,11 @@ DECK = """core bench: lna_core alone with its input network, load tank and a fix
 .include {root}/benches/board_network.spice
 
 * CORE WIRING
-* none here, since the core's own extraction carries its wiring resistance
-.param rg_wiring=0 rs_wiring=0
-
+* none here, since the core's own extraction carries its wiring resistance. The source wiring is
+* 1 mohm rather than 0: ngspice makes a zero resistor 1e-12 ohm, which beside the DC bypass
+* inductor sent the operating point at ff_cold through every stepping method.
+.param rg_wiring=0 rs_wiring=1m
+{solver}
 * SOURCE PORTS
 * noiseless, in place of the 50 ohm source resistors, driven in antiphase as the differential source
 vport_p port_p 0 dc 0 ac 0.5 portnum 1 z0 50
@@ -61,12 +63,16 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     run_dir = Path(environment("SIGNOFF_DIR"))
 
-    deck = run_dir / "core.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+    # The resistance extraction's operating point takes about 15 s with KLU and 70 s with the
+    # default solver at ff_cold, and every analysis solves it anew, so the sweeps and the gain run
+    # on KLU. The noise run keeps the default solver, since KLU breaks .noise
+    # (../shared/signoff-notes.md, ngspice).
+    decks = {}
+    for solver, option in (("klu", ".option klu"), ("sparse", "")):
+        decks[solver] = run_dir / f"core_{solver}.sp"
+        decks[solver].write_text(DECK.format(header=header, netlist=netlist, root=ROOT, solver=option))
 
-    # At ff_cold the resistance network sends the operating point through ngspice's further
-    # stepping after its dynamic gmin stepping gives up; a failure of those is still an error.
-    with Session(deck, run_dir, kit=True, tolerate=(r"(dynamic|true) gmin stepping failed",)) as session:
+    with Session(decks["klu"], run_dir / "klu", kit=True) as session:
         def sweep(code):
             session.alter(mc=str(code))
             session.run(SWEEP)
@@ -78,6 +84,9 @@ def main():
         session.run(CENTRE_AC)
         gain = session.vectors(["v(ld_p)", "v(ld_n)"])
         gain = complex(gain["v(ld_p)"][0] - gain["v(ld_n)"][0])
+
+    with Session(decks["sparse"], run_dir / "sparse", kit=True) as session:
+        session.alter(mc=str(match.code))
         noise = session.noise_summary(f"noise v(ld_p, ld_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
 
     # the ports are noiseless, so the output noise is referred to the differential EMF and the

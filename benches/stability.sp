@@ -1,4 +1,4 @@
-stability: four-port S-parameters for mu, every match code, source pads 100 to 250 fF, longest supply wires, Lg at Q 70
+stability: four-port S-parameters for mu, every match code, source pads 100 to 250 fF, longest supply wires, Lg at Q 80
 .include benches/board.spice
 .include spice/lofnoise_lna.spice
 
@@ -19,12 +19,11 @@ set wr_vecnames
 set wr_singlescale
 
 * EDGE OF THE BOARD RANGE
-* The longest supply bond wires, the least core wiring resistance and the best gate inductor that
-* the die holds, where the stability sweep (make stability-sweep) finds the least mu. Lg at Q 80
-* leaves the odd codes below 8 unstable at ff_cold near 6.6 GHz. The record carries the wires and
-* Lg's inductance and loss as constant columns.
+* The longest supply bond wires, the least core wiring resistance and the best gate inductor of the
+* range that the stability sweep (make stability-sweep) covers, where it finds the least mu. The
+* record carries the wires and Lg's inductance and loss as constant columns.
 alterparam lsupply = 1.2n
-alterparam qlg = 70
+alterparam qlg = 80
 alterparam rg_wiring = 0.5
 alterparam rs_wiring = 0.5
 

@@ -16,7 +16,7 @@ SOURCE_PADS_FF = (100, 150, 200, 250)
 PORT_Z0 = np.array([50.0, 50.0, 10e3, 10e3])
 SWEEP = (50e6, 10e9)
 SUPPLY_WIRE_NH = 1.2        # each of the vdd and vss bond wires
-LG_Q = 70                   # at 1575 MHz, as benches/board.spice sets the loss
+LG_Q = 80                   # at 1575 MHz, as benches/board.spice sets the loss
 # Below about 0.5 GHz mu follows the 22 pF DC block, which reflects almost fully at 50 MHz, so the
 # margin of the circuit is read above it.
 MARGIN_FLOOR_HZ = 0.5e9

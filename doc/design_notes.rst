@@ -112,6 +112,53 @@ Stability
   250 fF source pads stays below 1 at ff_cold for every supply wire (-2.00 to -2.01 near
   6.6 GHz). These come from the sweep run at 4f84472 with the extracted core and its source
   damping MIMs resized to the schematic's; the drawn core does not carry the larger MIM yet.
+- **Drawn core unstable at Q 70.** With the redrawn core and Lg at 9.4 nH the stability bench
+  (1.2 nH supply wires, Lg at Q 70, 0.5 ohm of wiring) read mu -2.17 at 6.3 GHz at ff_cold, every
+  code from 2 to 15 with 250 fF source pads, in the clean-clone CI run at 8003985. Sdd11 at the
+  board port was 1.0002 and the real part of the input -0.3 ohm per side at Q 80 (mc 7). The
+  drawn source nets carry about 180 fF each in differential mode (80 fF to vss, 41 fF to the
+  other source, 19 fF to isense), which moved the capacitive region of the source down to 5.5 to
+  6.5 GHz. Runs on the ff_cold extraction with the damping network changed in its netlist, and
+  the trim bench at ss_hot on the same netlist under the ss_hot header, gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Damping
+       - least Re(Zin) per side, Q 80, mc 7
+       - NF at ss_hot
+       - ss_hot code
+     * - 120 ohm, 0.45 pF (before)
+       - -0.30 ohm
+       - 2.848 dB
+       - 5
+     * - 120 ohm, 0.60 pF
+       - -0.01 ohm
+       - 2.874 dB
+       - 5
+     * - 120 ohm, 0.70 pF
+       - +0.10 ohm
+       - 2.885 dB
+       - 5
+     * - 160 ohm, 0.70 pF
+       - +0.02 ohm
+       - 2.876 dB
+       - 5
+     * - 100 ohm, 0.70 pF
+       - +0.14 ohm
+       - 3.016 dB
+       - 6
+     * - 80 ohm, 0.83 pF
+       - +0.27 ohm
+       - 3.033 dB
+       - 6
+
+  The damping MIM is now 0.70 pF (14.8 by 23.6 um, grown down beside the bias decap) at
+  120 ohm, and the stability bench runs at Q 80, the top of the range, where it reads |Sdd11| at
+  most 0.99993 and mu 1.0109 (``signoff sim signoff/lna.toml stability --corner ff_cold``,
+  extracted core). The trim bench at ss_hot reads NF 2.885 dB, gain 15.33 dB and S11 -11.96 dB
+  (``--corner ss_hot``, extracted). The real margin at Q 80 is small, +0.10 ohm, which the
+  stability sweep maps over the corners.
 
 Layout
 ------
@@ -497,6 +544,16 @@ Bias
   pair's width. After the switch gate resistors were added (see Stability), the kit's draws
   fell on the devices in a new order, and the same 20 seeds gave -3.85 to +3.34% with the
   first cut's DAC.
+- **bias_mismatch missed again after the core was drawn.** The clean-clone CI run at 8003985
+  read +6.43% at tt (sample 11) and +7.39% at ss_cold (sample 8), with the extracted core's
+  fingers drawing the kit's mismatch in a new order. The nominal dies sat 0.15 to 0.43 of a
+  code from a step (fractional positions 0.85 at ff_cold, 0.575 at tt, 0.76 at ss_cold and 0.75
+  at ss_hot, from the trim bench's isense at the chosen code, ``--samples 0``), so at tt the
+  code residual alone was +2.9% before any offset of MS against the pair. The DAC's unit finger
+  went from 8 to 7.84 um, which moves every corner 0.3 of a code up, to within 0.15 of a code of
+  a step. The 20-sample run at tt then reads -3.82 to +4.10% (``signoff sim signoff/lna.toml
+  trim --corner tt --samples 20``, extracted core), and the nominal tt die +1.1%. The row still
+  holds only statistically, for the reasons in the entry on the code range above.
 
 - **Mirror cascode short of headroom where slow devices meet low passives.** The crossings run
   (``make crossings``, schematic) put ss devices at -40 C and 1.62 V with low res and cap, so
@@ -586,3 +643,11 @@ Measurement
     four codes, where the deck swept all sixteen with an ac and a noise run each. That lets
     the configuration simulate the core's resistance extraction (about 25,000 resistors) at
     about 70 s a corner.
+- **Core bench past its 10 minutes at ff_cold.** The core bench sets the bench's source wiring
+  to zero, since the resistance extraction carries it, and ngspice makes a zero resistor
+  1e-12 ohm. Beside the 1 uH DC bypass that left the operating point of the resistance-extracted
+  core to dynamic and then true gmin stepping at ff_cold, each solve about 140 s, so the bench
+  ran out of time in the clean-clone CI run. At 1 mohm the operating point converges in dynamic
+  gmin stepping, in about 70 s with the default solver and 14 s with KLU, so the sweeps and the
+  gain run on KLU and only the noise run keeps the default solver. The bench takes 2 minutes
+  at ff_cold (``signoff sim signoff/lna_core.toml core --corner ff_cold``, NF 1.681 dB).

@@ -18,7 +18,8 @@ set pu_w       0.42
 set pu_l       0.5
 set rsn_w      5.73
 set rsn_l      0.84
-set csn_side   14.8
+set csn_w      14.8    ;# source damping MIM across
+set csn_l      23.6    ;# and along the side, 0.70 pF, grown down beside the bias decap
 set rb_l       9
 set rcas_l     6.9
 set cbias_side 30
@@ -699,10 +700,10 @@ set rb_d     [expr {$sw_ring_in + 1.7}]
 
 set rsn_y    [expr {$sw_ring_lo - 3.7}]
 set rsn_d    [expr {$sw_ring_in + 3.4}]
-set csn_d    [expr {$ring_x + 1.55 + $csn_side / 2.0}]    ;# bottom plate 0.62 um outside the ring
-set csn_y    [expr {$rsn_y - 2.5 - 1.05 - $csn_side / 2.0 - 0.2}]
+set csn_d    [expr {$ring_x + 1.55 + $csn_w / 2.0}]    ;# bottom plate 0.62 um outside the ring
+set csn_y    [expr {$rsn_y - 2.5 - 1.05 - $csn_l / 2.0 - 0.2}]
 set bias_cap_side [expr {max($cbias_side, $ccas_side)}]
-set bias_cap_d [expr {$csn_d + $csn_side / 2.0 + 0.93 + 1.45 + $bias_cap_side / 2.0 + 0.73}]
+set bias_cap_d [expr {$csn_d + $csn_w / 2.0 + 0.93 + 1.45 + $bias_cap_side / 2.0 + 0.73}]
 set bias_line  [list [expr {[lindex $ibias_bus 0] - 0.1}] [lindex $ibias_bus 1]]
 set bias_cap_y [expr {[lindex $bias_line 0] - 0.43 - $bias_cap_side / 2.0 - 0.2}]
 set bottom_y [expr {$bias_cap_y - $bias_cap_side / 2.0 - 0.6}]
@@ -746,7 +747,7 @@ proc switch_cell {bit} {
     return [nfet_cell $sw_finger $nf [list viasrc $dcov viadrn $scov]]
 }
 set unit_cell [device sky130_fd_pr__cap_mim_m3_1 w $unit_cap l $unit_cap]
-set csn_cell  [device sky130_fd_pr__cap_mim_m3_1 w $csn_side l $csn_side]
+set csn_cell  [device sky130_fd_pr__cap_mim_m3_1 w $csn_w l $csn_l]
 set cbias_cell [device sky130_fd_pr__cap_mim_m3_1 w $cbias_side l $cbias_side]
 set ccas_cell [device sky130_fd_pr__cap_mim_m3_1 w $ccas_side l $ccas_side]
 set rsg_cell  [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rsg_l guard 0]
@@ -759,7 +760,7 @@ proc side {sign} {
     global sw_d sw_nf sw_hw yc_sw sw_ring_in sw_ring_out sw_ring_lo sw_ring_hi s_stack s_strap
     global col_d row_y cap_half_x cap_half_y unit_cap strap_y strap_col vert_d g_near g_end
     global rpu_d rpu_y rpu_half jog_y pu_y mc_y vdd_rail rs_y rb_d rsg_l rb_l edge_d
-    global rsn_d rsn_y csn_d csn_y csn_side bias_cap_d bias_cap_y bottom_y pitch ring_x
+    global rsn_d rsn_y csn_d csn_y csn_w csn_l bias_cap_d bias_cap_y bottom_y pitch ring_x
     global unit_cell csn_cell cbias_cell ccas_cell rsg_cell rb_cell rpu_cell rsn_cell pu_cell
     global rb_x rc_x ibias_bus icas_bus top_exit bias_cap_side
     set ::sgn $sign
@@ -899,11 +900,11 @@ proc side {sign} {
     dstack [lo $s_stack] [expr {$rsn_y + 0.5}] [hi $s_stack] [expr {$rsn_y + 2.3}] 1 5
     dstack [lo $s_stack] [expr {$rsn_y - 2.3}] [hi $s_stack] [expr {$rsn_y - 0.5}] 1 4
     dplace $csn_cell $csn_d $csn_y
-    drect m4 [lo $s_stack] [expr {$csn_y + $csn_side / 2.0 - 0.5}] [hi $s_stack] [expr {$rsn_y - 0.5}]
-    set csn_in [expr {$csn_d - $csn_side / 2.0 - 0.93}]
+    drect m4 [lo $s_stack] [expr {$csn_y + $csn_l / 2.0 - 0.5}] [hi $s_stack] [expr {$rsn_y - 0.5}]
+    set csn_in [expr {$csn_d - $csn_w / 2.0 - 0.93}]
     set ring_lo $::ring_lo
-    drect m3 [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] $csn_in [expr {$csn_y + 5.5}]
-    dstack [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] [expr {$ring_x + 0.3}] [expr {$csn_y + 5.5}] 1 3
+    drect m3 [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] $csn_in [expr {$csn_y + $csn_l / 2.0 - 1.9}]
+    dstack [expr {$ring_x - 0.3}] [expr {$ring_lo + 0.3}] [expr {$ring_x + 0.3}] [expr {$csn_y + $csn_l / 2.0 - 1.9}] 1 3
 
     # BIAS DECAP: cbias on the p side, ccas on the n side, kit contact strip outward
     set cell [expr {$sign < 0 ? $cbias_cell : $ccas_cell}]
@@ -922,8 +923,8 @@ proc side {sign} {
     drect m4 [expr {$plate_in + 1.0}] [expr {$bias_cap_y + $side_cap / 2.0 - 0.5}] [expr {$plate_in + 2.6}] [hi $line]
     if {$sign < 0} {
         # cbias returns to vss through the bottom plate of csnp
-        set csn_out [expr {$csn_d + $csn_side / 2.0 + 0.93}]
-        drect m3 [expr {$csn_out - 0.1}] [expr {$csn_y - $csn_side / 2.0}] \
+        set csn_out [expr {$csn_d + $csn_w / 2.0 + 0.93}]
+        drect m3 [expr {$csn_out - 0.1}] [expr {$csn_y - $csn_l / 2.0}] \
             [expr {$bias_cap_d - $side_cap / 2.0 - 0.83}] [expr {$bias_cap_y + $side_cap / 2.0}]
     } else {
         # ccas returns to vdd down the outer edge

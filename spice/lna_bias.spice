@@ -20,18 +20,20 @@ xsn mirror_source en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=11.6 as
 xmp pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=304 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04   ; 19 units of iref/19
 
 * DAC
-* One unit is one 8 um finger at L 2 um, half a diode unit (iref/38), long enough that ibias moves
-* under 1% for its node at 0.6 to 1.0 V. Three groups switch on the product of two bits, so every
+* One unit is one 7.84 um finger at L 2 um, 0.49 of a diode finger (iref/38 times 0.98), long enough
+* that ibias moves under 1% for its node at 0.6 to 1.0 V. The 0.98 moves every corner's nominal die
+* 0.3 of a code up, so that tt, ss_cold, ss_hot and ff_cold trim within 0.15 of a code of a step
+* (at 8 um they sat 0.15 to 0.43 of a code off, tt worst). Three groups switch on the product of two bits, so every
 * code step adds 6.8 to 7.1% and the step is the same share of the nominal at every corner. A binary
 * law over the same 1.6:1 range would step by 8.6% near bc 0, where ff_cold trims, and by 5.4% near
 * bc 7. Fingers on at codes 0 to 7: 299 320 342 366 392 420 449 480.
-xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2392 nf=299 ad=693.7 as=693.7 pd=4957.42 ps=4957.42   ; fixed
-xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=168 nf=21 ad=48.72 as=48.72 pd=348.18 ps=348.18   ; bc0
-xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=344 nf=43 ad=99.76 as=99.76 pd=712.94 ps=712.94   ; bc1
-xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=744 nf=93 ad=215.8 as=215.8 pd=1541.94 ps=1541.94   ; bc2
-xd01 ibias gate01 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=24 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74   ; bc0 and bc1
-xd02 ibias gate02 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=56 nf=7 ad=16.24 as=16.24 pd=116.06 ps=116.06   ; bc0 and bc2
-xd12 ibias gate12 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=112 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12   ; bc1 and bc2
+xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2344.16 nf=299 ad=679.806 as=679.806 pd=4861.74 ps=4861.74   ; fixed
+xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=164.64 nf=21 ad=47.7456 as=47.7456 pd=341.46 ps=341.46   ; bc0
+xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=337.12 nf=43 ad=97.7648 as=97.7648 pd=699.18 ps=699.18   ; bc1
+xd2 ibias gate2 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=729.12 nf=93 ad=211.445 as=211.445 pd=1512.18 ps=1512.18   ; bc2
+xd01 ibias gate01 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=23.52 nf=3 ad=6.8208 as=6.8208 pd=48.78 ps=48.78   ; bc0 and bc1
+xd02 ibias gate02 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=54.88 nf=7 ad=15.9152 as=15.9152 pd=113.82 ps=113.82   ; bc0 and bc2
+xd12 ibias gate12 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=109.76 nf=14 ad=31.8304 as=31.8304 pd=227.64 ps=227.64   ; bc1 and bc2
 
 * BIT SWITCHES
 * The bits switch the group gates, not the drains, so no switch drop enters the ratio. The pfet gate

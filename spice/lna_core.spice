@@ -97,12 +97,15 @@ xrpu3n pu3_n b3_n vss sky130_fd_pr__res_high_po w=0.35 l=84
 * looks capacitive, and gm turns that into negative resistance at the gate. A series RC to vss
 * damps the node from about 4 GHz up while it costs about 0.15 dB in band. Without it the die reads
 * -3.4 ohm per side at 5.2 GHz with 250 fF source pads, which the board's 3 ohm of Lg and bond loss
-* does not cover. The MIM went from 0.3 to 0.45 pF so the die holds with Lg at Q 80 and 0.5 ohm of
-* core wiring (ff_cold), for 0.03 dB of NF at ss_hot; a lower resistor damps less.
+* does not cover. The drawn core adds about 180 fF to each source net in differential mode (80 fF
+* to vss and 41 fF to the other source), which moved the capacitive region down to 5.5 to 6.5 GHz,
+* where 120 ohm and 0.45 pF left -0.3 ohm per side at the board port with Lg at Q 80 (ff_cold).
+* 0.7 pF gives +0.10 ohm there for 0.04 dB of NF at ss_hot; 0.83 pF at 80 ohm gave +0.27 ohm
+* but cost 0.19 dB, and 100 ohm moved ss_hot's code and cost 0.17 dB.
 xrsnp s_p sn_p vss sky130_fd_pr__res_high_po w=5.73 l=0.84   ; 120 ohm
-xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8      ; 0.45 pF
+xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=23.6      ; 0.70 pF
 xrsnn s_n sn_n vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
+xcsnn sn_n vss sky130_fd_pr__cap_mim_m3_1 w=14.8 l=23.6
 
 * GATE BIAS
 * 10 kohm against the 22 pF board DC block settles in about 0.2 us and costs about 0.09 dB

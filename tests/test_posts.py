@@ -244,7 +244,7 @@ def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatc
     assert values["mu_min_above_500mhz_ghz"] == pytest.approx(1.0)
     assert values["k_at_mu_min_above_500mhz"] == pytest.approx(2.125)
     assert values["supply_wire_nh"] == 1.2
-    assert values["lg_q"] == 70
+    assert values["lg_q"] == stability_post.LG_Q
 
 
 def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatch, capsys):
@@ -310,7 +310,7 @@ def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, cod
     [
         ({"lvdd_nh": 0.5}, "lvdd_nh at 0.5 nH"),
         ({"lvss_nh": 0.8}, "lvss_nh at 0.8 nH"),
-        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 80}, r"Lg \(p\) at Q 80"),
+        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 70}, r"Lg \(p\) at Q 70"),
         ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 20}, r"Lg \(n\) at Q 20"),
         ({"rlg_n_ohm": 0.0}, "not a loss"),
     ],

@@ -112,7 +112,7 @@ VIEWS_CORNERS ?=
 
 views: venv layout
 	signoff extract signoff/lna.toml lna_core
-	$(PY) benches/views.py $(addprefix --corner ,$(VIEWS_CORNERS))
+	$(PY) benches/views.py -j $(JOBS) $(addprefix --corner ,$(VIEWS_CORNERS))
 
 datasheet: venv views montecarlo
 	$(PY) doc/plots.py

@@ -29,7 +29,9 @@ NOISE_CODES = (2, 7, 13)
 MATCH_CHECK_CODES = (3, 8, 13)
 BOND_EXTREMES = (0.8, 1.2)
 NETWORK_RESISTORS = ("rlg_p", "rlg_n", "rbw_p", "rbw_n")
-SNUBBER = {"r_snubber": 120.0, "c_snubber": 0.3e-12}  # the core's drawn source RC, nominal
+# the core's source damping RC, nominal: xrsnp (res_high_po 5.73 by 0.84 um) and xcsnp (MIM 14.8 by
+# 23.6 um at the kit's 2 fF/um^2) in spice/lna_core.spice, which tests/test_posts.py reads
+SNUBBER = {"r_snubber": 120.0, "c_snubber": 0.70e-12}
 REPLICA_VDS = 1e-3  # for g_d0
 
 DECK = """model bench

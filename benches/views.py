@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -381,15 +382,17 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=[corner.name for corner in corners],
                         help="one corner (repeatable); every corner of the limits file by default")
     parser.add_argument("--out", default=str(ROOT / "build" / "views"))
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="corners run at once, one ngspice each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     chosen = [corner for corner in corners if not args.corner or corner.name in args.corner]
     out = Path(args.out).resolve()
     combined = kit_root()
     run_id = run_name()
     print(f"views run {run_id}", flush=True)
 
-    failed = []
-    for corner in chosen:
+    def one(corner):
         start = time.monotonic()
         folder = out / corner.name
         runs = out / "runs" / corner.name
@@ -404,13 +407,18 @@ def main(argv=None):
             gain, nf, s11, difference = check_agreement(corner, board, sparameters, values)
             write_views(corner, codes, board, sparameters, folder, run_id, model)
         except (SimulationError, ViewError, ModelError, ValueError) as error:
-            failed.append(corner.name)
             print(f"{corner.name}: {error}", flush=True)
-            continue
+            return False
         print(f"{corner.name}: bias_code {bias_code}, match_code {match_code}, gain {gain:.2f} dB and NF "
               f"{nf:.2f} dB at 1575 MHz, worst in-band Sdd11 {s11:.2f} dB, "
               f"4-port view behind the board within {difference:.4f} of its Sdd11, {time.monotonic() - start:.0f} s, "
               f"views in {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}", flush=True)
+        return True
+
+    # every corner runs in its own folders, so corners may run at once under one run name
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        passed = list(pool.map(one, chosen))
+    failed = [corner.name for corner, ok in zip(chosen, passed) if not ok]
     if failed:
         print(f"views: no views at {', '.join(failed)}")
         return 1

@@ -586,6 +586,11 @@ Model
 - **gm over g_d0 above 1.** The input devices sit in moderate inversion, where drain-induced
   barrier lowering makes gm at their own Vds exceed the channel conductance at 1 mV (1.07 to 1.27
   over the corners, model bench, extracted). The induced-gate-noise estimate holds alpha at its long-channel bound of 1.
+- **Model's source RC left at the first cut's 0.3 pF.** The model bench gives the fit the core's
+  source damping network as known values, and those stayed at 120 ohm and 0.3 pF while the
+  MIM went to 0.45 and then 0.70 pF; the fitted source capacitance took up the difference, so
+  model_nf still held. The value is now 0.70 pF, and a test reads the MIM's size from
+  spice/lna_core.spice and holds the bench's value to it.
 
 Measurement
 -----------

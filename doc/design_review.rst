@@ -185,12 +185,17 @@ yet, the case stands in ``signoff/pending``.
        mc 10 and 15). The row's 1.0109 was set by the DC block at 50 MHz.
      - oscillation with a better inductor or a longer supply wire
      - Every decap capacitor over its own res_high_po (about 18 ohm for the array), the source
-       damping MIM from 0.3 to 0.45 pF, and 43 ohm between each follower and its output pin.
-       The die holds from 0.4 to 1.2 nH of supply wire and Lg's Q from 20 to 70 with at least
-       0.5 ohm of core wiring. At Q 80 it does not hold at ff_cold (mc 3 to 7, 250 fF source
-       pads), so the datasheet bounds Lg's Q at 70.
-     - ``stability`` at 1.2 nH supply wires, Q 70 and 0.5 ohm of wiring, printing the least mu
-       above 0.5 GHz; ``make stability-sweep`` (doc/stability.rst), failures included.
+       damping MIM from 0.3 to 0.70 pF at 120 ohm (0.45 pF first; the drawn core's source wiring
+       then left -0.3 ohm per side at Q 80 and failed the row at Q 70, so it grew again), and
+       43 ohm between each follower and its output pin. The die holds from 0.4 to 1.2 nH of
+       supply wire and Lg's Q from 20 to 80 with 0.5 ohm of core wiring, every corner, mc 0, 7,
+       15 and the trimmed code, 100 and 250 fF source pads: least mu above 0.5 GHz 1.081 (ss_hot,
+       common mode at 1.33 GHz), no case below 1 (stability sweep run 20261224T200825Z at
+       d7bd7dd, extracted core). The least real part at the board port at Q 80 is +0.10 ohm per
+       side (ff_cold, mc 7, 250 fF).
+     - ``stability`` at 1.2 nH supply wires, Q 80 and 0.5 ohm of wiring, every code and four
+       source pads, printing the least mu above 0.5 GHz; ``make stability-sweep``
+       (doc/stability.rst), failures included.
    * - G4
      - The datasheet called Ld an off-chip inductor, while the bench returns it to the die's
        vdd as an on-die spiral. Built off-chip with 250 fF drain pads and 1 nH bond wires, the

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -8,7 +9,7 @@ import skrf
 
 from lofnoise.ngspice import SimulationError
 
-from benches import BENCHES, load
+from benches import BENCHES, ROOT, load
 
 
 def printed(output):
@@ -557,3 +558,14 @@ def test_function_post_exits_non_zero_without_records(tmp_path):
     assert completed.returncode == 1
     assert "function_post" in completed.stderr
     assert "gain_db" not in completed.stdout
+
+
+def test_model_bench_carries_the_core_source_damping_capacitor(monkeypatch):
+    """The model's known source RC follows the MIM that spice/lna_core.spice draws, at 2 fF/um^2."""
+    monkeypatch.syspath_prepend(str(BENCHES))  # the model bench imports the trim bench beside it
+    model = load("model")
+    text = (ROOT / "spice" / "lna_core.spice").read_text()
+    found = re.search(r"^xcsnp sn_p vss sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", text, re.MULTILINE)
+    assert found, "spice/lna_core.spice has no xcsnp MIM"
+    area_um2 = float(found.group(1)) * float(found.group(2))
+    assert model.SNUBBER["c_snubber"] == pytest.approx(2e-15 * area_um2, rel=0.01)

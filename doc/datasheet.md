@@ -41,7 +41,7 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 | Gate bond wires | 1.0 nH within 20% |
 | Source bond wires | 2.0 nH within 20% |
 | Pad and ESD | 250 fF on every bonded pad; the source pads are stable from 100 to 250 fF |
-| Gate inductor Q | 20 to 70 with at least 0.5 ohm of core gate and source wiring; the figures are at Q 40 |
+| Gate inductor Q | 20 to 80 with at least 0.5 ohm of core gate and source wiring (stability sweep run 20261224T200825Z, doc/stability.rst); the figures are at Q 40 |
 | Supply bond wires | 0.4 to 1.2 nH each for vdd and vss; the figures are at 0.5 nH |
 | Load inductors | 10 nH, Q 10, on-die spirals (see Load inductors) |
 | Load | mixer input stage, 1 pF coupling into an nfet pair |

@@ -31,6 +31,15 @@ Input match
   with S11 of -12.1 dB. A higher code adds Cex, which lowers gm Ls/Ct and costs noise figure,
   while it raises the real part at the pad. Lg is now 9.4 nH, which keeps at least 5 codes of
   margin and meets the 3.0 dB stretch row at every corner.
+- **Match yield of the Monte Carlo down to 96.6%.** After the redraw, the Lg retune and the
+  0.70 pF source damping, the pad real part at ss_hot is 27.8 ohm per side and the trim bench
+  reads S11 of -11.96 dB there (``--corner ss_hot``, extracted). The Monte Carlo of the trim on
+  the model (``make montecarlo``, doc/montecarlo.rst) puts 343 of 10,000 dies above -10 dB in
+  band, nearly all at ss_hot with bond wires near 20% short, where Ls and with it gm Ls/Ct are
+  least; the trim rejects them. Before the redraw the same run gave 100% (mean S11 -16.3 dB,
+  now -13.3 dB). This is not mended: the real part needs less Ct or more Ls, and either moves the
+  codes and the noise figure, which this design has just been centred for. No row of the
+  specification judges the Monte Carlo.
 
 Stability
 ---------

@@ -183,7 +183,8 @@ the supply bond wires and Lg's Q and rewrites doc/stability.rst, `make layout-pl
 doc/lna_core_layout.png from the GDS with KLayout (`$PYTHON_EXE`), and `make views`,
 `make montecarlo` and `make datasheet` are described above. doc/mismatch.rst (committed at
 bafdbb0) and doc/crossings.rst (committed at c8dc887) record the design before the redraw of the
-core and the changes to the tank, buffer and decap, and have not been run again on this design.
+core, the changes to the tank, buffer and decap, the 0.70 pF source damping and the 7.84 um DAC
+unit, and have not been run again on this design.
 
 | Path | Contents |
 |---|---|

@@ -98,15 +98,15 @@ the schematic.
 ## Noise parameters
 
 At 1575 MHz, differential at the gate pads, at the codes that the trim picks on the transistors
-(model, from the views runs 20261224T171549Z and 20261224T171550Z at a76b7d0, `make views`, one
-process a corner, lna_core extracted):
+(model, from views run 20261224T205426Z at ff472d8, `make views`, one process a corner, lna_core
+extracted):
 
 | Corner | bc | mc | Fmin | Rn | Yopt | Zopt | NF, model | NF, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 7 | 1.76 dB | 120 ohm | 1.582 - j4.988 mS | 57.8 + j182.2 ohm | 2.19 dB | 2.19 dB |
-| ss_cold | 6 | 7 | 1.44 dB | 85 ohm | 1.760 - j5.162 mS | 59.2 + j173.6 ohm | 1.82 dB | 1.82 dB |
-| ss_hot | 6 | 5 | 2.27 dB | 176 ohm | 1.450 - j4.933 mS | 54.9 + j186.6 ohm | 2.80 dB | 2.82 dB |
-| ff_cold | 1 | 10 | 1.28 dB | 75 ohm | 1.731 - j5.077 mS | 60.2 + j176.4 ohm | 1.62 dB | 1.65 dB |
+| tt | 4 | 8 | 1.89 dB | 124 ohm | 1.664 - j5.063 mS | 58.6 + j178.3 ohm | 2.34 dB | 2.37 dB |
+| ss_cold | 6 | 7 | 1.49 dB | 89 ohm | 1.743 - j5.108 mS | 59.8 + j175.4 ohm | 1.86 dB | 1.86 dB |
+| ss_hot | 6 | 5 | 2.34 dB | 184 ohm | 1.438 - j4.897 mS | 55.2 + j188.0 ohm | 2.86 dB | 2.88 dB |
+| ff_cold | 1 | 11 | 1.38 dB | 79 ohm | 1.807 - j5.115 mS | 61.4 + j173.8 ohm | 1.73 dB | 1.74 dB |
 
 The model's noise figure is taken through the board's own input network from the 100 ohm source.
 The transistors' figure is the views run's .noise at the same codes. Neither holds induced gate
@@ -138,7 +138,7 @@ that adds noise. It is an estimate, and no row is judged on it.
 
 ![Noise figure](datasheet/noise_figure.png)
 
-The plots come from views run 20261224T050945Z at a140735 (`make views`, transistors, lna_core
+The plots come from views run 20261224T205426Z at ff472d8 (`make views`, transistors, lna_core
 extracted, other cells schematic, at the trimmed codes). The views of each corner are generated
 into build/views/CORNER and are what a board designer imports:
 
@@ -151,8 +151,9 @@ into build/views/CORNER and are what a board designer imports:
 | model.json | the fitted noise and match model, which predicts the match for any package |
 | codes.txt | bias_code and match_code |
 
-The noise figure is lowest near 1.45 GHz at every corner, below the band, and at the ss corners the
-gain peaks there too, so the band sits on the falling side of the load tank.
+The noise figure is lowest near 1.45 GHz at every corner, below the band, where the input's noise
+match sits. The gain peaks between about 1.52 GHz (ss_cold, ss_hot) and 1.68 GHz (ff_cold), so
+the corners straddle the band.
 
 ## Trim
 

@@ -564,6 +564,20 @@ Bias
   trim --corner tt --samples 20``, extracted core), and the nominal tt die +1.1%. The row still
   holds only statistically, for the reasons in the entry on the code range above.
 
+  The clean-clone CI run at 766ce99 then met bias_mismatch at tt (-4.80 to +4.16%) and missed
+  the project's own bias_mismatch_corners: -5.87 to +6.78% over 60 samples at ss_cold, ss_hot
+  and ff_cold, 4 outside, worst ss_cold sample 8 (isense +2.8% off target at bc 7, the pair
+  +3.8% above isense). Over the 20 seeds the pair sits against MS with a sigma of 1.41 to
+  1.76% (mean -0.16 to +0.03%), which is more than the 0.8% that the kit's Vth coefficient
+  alone gives for two 72 um^2 devices, and the same die reads within 0.6% of the same offset at
+  every corner, so the offset is the die's own. With the residual uniform over a 7% step and
+  that offset, about 4% of samples land beyond 5%, so 60 samples hold one or more misses about
+  nine times in ten. The three recorded attempts (MS twice the pair's width, which left the
+  -5.36% sample at -5.36%; the near-geometric DAC law and MB at a quarter of the pair; the
+  centred DAC unit above) do not change that, and a finer step needs a fourth bias bit, which
+  the specification's pin list does not hold. The row stays unmet in signoff/pending with its
+  best figure, 6.78%.
+
 - **Mirror cascode short of headroom where slow devices meet low passives.** The crossings run
   (``make crossings``, schematic) put ss devices at -40 C and 1.62 V with low res and cap, so
   iref is 117 uA while the pfet diode's gate stays as low as at ss_cold. The reference offset of

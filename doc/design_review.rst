@@ -166,7 +166,7 @@ yet, the case stands in ``signoff/pending``.
        current. The plan's 0.3 ohm aim is not met, see signoff/pending.
      - ``make resistance`` (doc/resistance.rst): the whole macro on the resistance-extracted
        core at tt, ss_cold and ff_cold, pair in use against isense in trim at bc 0, 3 and 7,
-       within 0.34%. The lna_core configuration simulates the resistance extraction.
+       within 0.35%. The lna_core configuration simulates the resistance extraction.
    * - G2
      - Gate pin to fingers was 5.95 and 6.22 ohm and source pin to the M1 sources 1.72 and
        1.87 ohm, while the benches carried only the 0.45 ohm of finger poly. With both at

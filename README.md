@@ -27,46 +27,49 @@ otherwise schematic macro.
 
 The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
 parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
-come from the same runs. CI below is the clean-clone CI run of bc97f5e (`make check` with an empty HOME, 2174 s), worst
-case over tt, ss_cold, ss_hot and ff_cold after trim, mismatch rows over 20 fixed seeds. The IIP3
-bench does not finish within its 10 minutes with the extracted core, so CI leaves that stretch row
-unmeasured; the specification sets it on the schematic.
+come from the same runs. CI below is the clean-clone CI run of 766ce99 (`make check` from
+.ci/run with an empty HOME, 1068 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
+mismatch rows over 20 fixed seeds a corner. Every bench of the lna configuration simulates the
+core's C-only extraction with the recorded gate and source wiring resistance as lumped elements.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
-| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.31 dB | ss_hot | extracted | CI |
-| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.55 dB | ss_hot | extracted | CI |
-| Noise figure, 1575 MHz | at most 3.5 dB | 3.02 dB | ss_hot | extracted | CI |
-| Worst Sdd11 in band | at most -10 dB | -14.8 dB | ss_hot | extracted | CI |
-| Match code margin | at least 1 | 5 | ff_cold | extracted | CI |
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.58 dB | ff_cold | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.29 dB | ff_cold | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 2.88 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -11.96 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 4 | ff_cold | extracted | CI |
 | Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
-| Imbalance between halves, 20 samples | at most 0.5 dB | 0.18 dB | tt | extracted | CI |
-| Pair current against 4.0 mA | within 5% | +2.95% | tt | extracted | CI |
-| Pair current, 20 samples at tt | within 5% | -4.75% | tt | extracted | CI |
-| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
-| Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.16 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | +1.10% | tt | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | -4.80% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | +6.78%, missed (pending) | ss_cold | extracted | CI |
+| Total power | at most 22 mW | 12.48 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
 | Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
-| Transient gain 2 us after enable | at least 12 dB | 13.55 dB | ss_hot | extracted | CI |
-| Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
-| Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone (lna_core configuration) | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model against extracted | CI |
-| IIP3 (stretch) | at least -10 dBm | -4.86 dBm | tt | schematic | iip3 bench, `signoff sim --schematic` at 49273bd |
-| Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
+| Transient gain 2 us after enable | at least 12 dB | 14.65 dB | ss_hot | extracted | CI |
+| Transient gain after power-up | at least 12 dB | 14.92 dB | ff_cold | extracted | CI |
+| Stability, least mu over every code, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.94 dB | ss_hot | extracted with resistance | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.030 dB | tt | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -2.45 dBm | tt | extracted | CI |
+| Noise figure (stretch) | at most 3.0 dB | 2.88 dB | ss_hot | extracted | CI |
 
-Both configurations are judged by `signoff`. lna_core ends SIGNOFF PASS (DRC, LVS, extraction, the
-core bench and the layout fault). The lna configuration is of kind models, so signoff labels its
-rows "on the schematic", but the core in every one of its benches is the extraction. lna also
-ended SIGNOFF PASS in that run, with both planted circuit faults caught, and signoff/pending is
-empty. Only SIGNOFF PASS is signed off; the noise-figure stretch row (3.0 dB) is missed at ss_hot
-by 0.02 dB and gates nothing.
+Both configurations are judged by `signoff`. lna_core ended SIGNOFF PASS in that run (DRC, LVS,
+extraction, the core bench on the resistance extraction and the layout fault). The lna
+configuration is of kind models, so signoff labels its rows "on the schematic", but the core in
+every one of its benches is the extraction. lna met every row but the project's own
+bias_mismatch_corners, with both planted circuit faults caught; that row is now in
+signoff/pending, so lna ends SIGNOFF OPEN, which is not a sign-off. Only SIGNOFF PASS is signed
+off.
 
-The bias rows over 20 samples hold with a statistical margin. 200 samples at tt and at ff_cold
-(`make mismatch`, schematic core, doc/mismatch.rst) put one die at each corner beyond 5% (-6.27%
-and -6.23%), and the Monte Carlo of the trim on the model puts 73 of 10,000 dies beyond it
-(doc/montecarlo.rst), because the 7% code step leaves a residual of up to 3.5% on top of the
-sense replica's 1.1% offset.
+The bias rows over 20 samples hold only statistically. The 3-bit DAC's 7% step leaves up to 3.5%
+of residual after the trim, and the pair's offset against the sense replica MS has a sigma of
+1.4 to 1.8% over the seeds, so about 4% of dies land beyond 5%: the 60 samples at ss_cold,
+ss_hot and ff_cold put 4 there (worst +6.78% at ss_cold sample 8), while the 20 at tt, the
+locked row, stay within -4.80 to +4.16%. The Monte Carlo of the trim on the model puts 96 of
+10,000 dies beyond 5% (doc/montecarlo.rst). A finer step needs a fourth bias bit
+(doc/design_notes.rst, Bias).
 
 ## Pins
 
@@ -159,7 +162,7 @@ The configurations judge the wiring as follows:
   source resistances above as lumped elements, so every NF and gain row is judged with them. The
   source part is bypassed at DC, where MS's own return balances it.
 - The same record runs the whole macro on the resistance extraction at tt, ss_cold and ff_cold:
-  the pair in use is within 0.34% of isense in trim at bc 0, 3 and 7.
+  the pair in use is within 0.35% of isense in trim at bc 0, 3 and 7.
 
 ## Using it
 
@@ -197,5 +200,5 @@ unit, and have not been run again on this design.
 | doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch, resistance, stability and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
-empty HOME took 2174 s (36 minutes) for `make check`, nearly all of it the lna configuration's spec
-check; the IIP3 transient runs to its 10-minute limit (the CI aim is 30 minutes).
+empty HOME took 1068 s (18 minutes) for `make check` in the CI run of 766ce99, within the 20-minute
+aim; the lna configuration's spec check took 864 s of it, and lna_core's ran beside it.

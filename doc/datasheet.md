@@ -58,42 +58,46 @@ model", G4).
 ## Start-up
 
 Raise en after the supply, or tie it to vdd. After en rises the gates settle through their bias
-resistors against the board's DC blocks, and the pair current enters 2% of its final value 1.34 to
-1.65 us later (function bench, settle_ns, extracted, CI). The gain rows are read 2 us after en.
+resistors against the board's DC blocks, and the pair current enters 2% of its final value 1.46 to
+1.70 us later (function bench, settle_ns, extracted, CI). The gain rows are read 2 us after en.
 With en, the codes and the supply ramping together from 0 V in 10 us, the pair current settles by
-the end of the ramp and the gain 2 us later is at least 14.60 dB (powerup bench, extracted, CI).
+the end of the ramp and the gain 2 us later is at least 14.92 dB (powerup bench, extracted, CI).
 
 ## Results
 
 Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
-20 samples. CI is the clean-clone CI run of bc97f5e (`make check` from .ci/run with an empty HOME, 2174 s), which ended SIGNOFF
-PASS for both configurations; its figures come from spec/table.md of each. The bias trim accepted
-every sample at every corner. The IIP3 bench did not finish within its 10 minutes with the
-extracted core in CI, so that stretch row was not measured there, and the specification sets it on
-the schematic.
+20 samples a corner. CI is the clean-clone CI run of 766ce99 (`make check` from .ci/run with an
+empty HOME, 1068 s). lna_core ended SIGNOFF PASS; lna met every row but bias_mismatch_corners,
+which is in signoff/pending with its analysis, so lna ends SIGNOFF OPEN, not a sign-off. Figures
+come from spec/table.md of each configuration. The bias trim accepted every sample at every
+corner.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
-| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.31 dB | ss_hot | extracted | CI |
-| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.55 dB | ss_hot | extracted | CI |
-| Noise figure, 1575 MHz | at most 3.5 dB | 3.02 dB | ss_hot | extracted | CI |
-| Worst Sdd11 in band | at most -10 dB | -14.8 dB | ss_hot | extracted | CI |
-| Match code margin | at least 1 | 5 | ff_cold | extracted | CI |
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.58 dB | ff_cold | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.29 dB | ff_cold | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 2.88 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -11.96 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 4 | ff_cold | extracted | CI |
 | Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
-| Imbalance between halves, 20 samples | at most 0.5 dB | 0.18 dB | tt | extracted | CI |
-| Pair current against 4.0 mA | within 5% | +2.95% | tt | extracted | CI |
-| Pair current, 20 samples at tt | within 5% | -4.75% | tt | extracted | CI |
-| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -4.41% | ff_cold | extracted | CI |
-| Total power | at most 22 mW | 12.66 mW | tt | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.16 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | +1.10% | tt | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | -4.80% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | +6.78%, missed (pending) | ss_cold | extracted | CI |
+| Total power | at most 22 mW | 12.48 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
 | Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
-| Transient gain 2 us after enable | at least 12 dB | 13.55 dB | ss_hot | extracted | CI |
-| Transient gain after power-up | at least 12 dB | 14.60 dB | ss_cold | extracted | CI |
-| Stability, least mu over every code | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone (lna_core configuration) | at most 3.5 dB | 2.44 dB | ss_hot | extracted | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.031 dB | tt | model against extracted | CI |
-| IIP3 (stretch) | at least -10 dBm | -4.86 dBm | tt | schematic | iip3 bench, `signoff sim --schematic` at 49273bd |
-| Noise figure (stretch) | at most 3.0 dB | 3.02 dB, missed | ss_hot | extracted | CI |
+| Transient gain 2 us after enable | at least 12 dB | 14.65 dB | ss_hot | extracted | CI |
+| Transient gain after power-up | at least 12 dB | 14.92 dB | ff_cold | extracted | CI |
+| Stability, least mu over every code, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.94 dB | ss_hot | extracted with resistance | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.030 dB | tt | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -2.45 dBm | tt | extracted | CI |
+| Noise figure (stretch) | at most 3.0 dB | 2.88 dB | ss_hot | extracted | CI |
+
+The pair current over 20 samples holds only statistically: the 7% code step leaves up to 3.5% of
+residual and the pair sits against the sense replica with a sigma of 1.4 to 1.8%, so about 4% of
+dies land beyond 5% (doc/design_notes.rst, Bias).
 
 ## Noise parameters
 
@@ -118,14 +122,14 @@ A board designer can place the source admittance at the pads with these values. 
 any source admittance Ys at the pads is F = Fmin + (Rn / Gs) |Ys - Yopt|^2, differential. The model
 bench fits the four values from .noise runs at four source admittances around the board's own, at
 match codes 2, 7 and 13, and interpolates between them. Through the board network (Lg and its loss,
-the gate bond wire) the model reads within 0.031 dB of the transistors' noise figure at every corner
+the gate bond wire) the model reads within 0.030 dB of the transistors' noise figure at every corner
 (row model_nf).
 
 The model also gives an estimate of the induced gate noise (delta = 2 gamma, c = 0.395j, Narrowband
 CMOS RF Low-Noise Amplifiers, "Power-Constrained Noise Optimization"), printed by the model bench as
-nf_gate_noise_estimate_db. At the codes of the model's own trim it reads 2.52 dB at tt,
-2.06 dB at ss_cold, 3.41 dB at ss_hot and 1.82 dB at ff_cold (model bench, in the model run of
-`make montecarlo`), 0.22 to 0.42 dB above the model's figure without it. It takes the drain noise
+nf_gate_noise_estimate_db. At the codes of the model's own trim it reads 2.67 dB at tt,
+2.14 dB at ss_cold, 3.41 dB at ss_hot and 1.95 dB at ff_cold (model bench, in the model run of
+`make montecarlo` at 7892220), 0.22 to 0.42 dB above the model's figure without it. It takes the drain noise
 of the input devices from .noise, alpha from an operating point held at 1 at most, and adds the
 gate noise in the form of the power-constrained analysis, with the correlation term on the side
 that adds noise. It is an estimate, and no row is judged on it.
@@ -182,7 +186,7 @@ asks for, and a table of sense readings:
 ![Match frequency against code](datasheet/match_frequency.png)
 
 The input resonance moves by about 1.6% a code (model). With every bond wire 20% long or short, the model
-predicts the transistors' resonance within 6.4 to 10.5 MHz at mc 3, 8 and 13 over the four corners (model
+predicts the transistors' resonance within 5.8 to 13.1 MHz at mc 3, 8 and 13 over the four corners (model
 bench, match_error_max_mhz, model run of `make montecarlo`). The plot is the model at each corner.
 
 ## Monte Carlo
@@ -190,18 +194,21 @@ bench, match_error_max_mhz, model run of `make montecarlo`). The plot is the mod
 The trim runs on the model over 10,000 dies (`make montecarlo`, seed 1575, doc/montecarlo.rst),
 which spread over the four corners, Lg within 5%, bond wires within 20%, iref within 15% of 100 uA,
 the MIM spread and the kit's mismatch of MS, MB and the DAC groups. Every figure here is a model
-figure, and the run took 10.3 s of processor time.
+figure, and the run took 11.1 s of processor time.
 
 | Limit | Yield |
 |---|---|
-| S11 at most -10 dB | 100.00% |
-| Noise figure at most 3.5 dB, no induced gate noise | 99.99% |
-| Bias current within 5% | 99.27% |
-| The trim accepts the die | 99.85% |
+| S11 at most -10 dB | 96.57% |
+| Noise figure at most 3.5 dB, no induced gate noise | 99.93% |
+| Bias current within 5% | 99.04% |
+| The trim accepts the die | 96.42% |
 
-Before trim the resonance at mc 8 lies within 158 MHz of 1575 MHz (sigma 54 MHz). After trim its
-sigma is 8.0 MHz and its worst 25 MHz. The 15 dies that the trim rejects all land on mc 15, and 3
-accepted dies trim to bc 7. The bias yield is set by the 7% step of the DAC and the 1.1% offset of the sense replica.
+Before trim the resonance at mc 8 lies within 162 MHz of 1575 MHz (sigma 53 MHz). After trim its
+sigma is 8.8 MHz and its worst 57 MHz. The trim rejects 358 dies: 343 miss -10 dB of S11 in band,
+nearly all at ss_hot with the bond wires near 20% short, where the real part at the pads is
+least, and the 15 dies that land on mc 15. 64 dies trim to bc 7. The bias yield is set by the 7%
+step of the DAC and the 1.1% offset of the sense replica. The match yield fell from 100% before
+the core was drawn (doc/design_notes.rst, Input match); no row of the specification judges it.
 
 ![Match frequency error](datasheet/montecarlo_error.png)
 

@@ -59,10 +59,13 @@ rg_n pad_n in_n {rg_finger + rg_wiring}
 * SOURCE DEGENERATION BOND WIRES
 * At DC the pair's source wiring is balanced by MS's own return to vss, which the C-only
 * extraction leaves out as well, so the source wiring is bypassed below a few MHz. The pair in use
-* against isense in trim is shown on the resistance extraction (doc/resistance.rst).
-rsw_p src_p srcpad_p {rs_wiring}
+* against isense in trim is shown on the resistance extraction (doc/resistance.rst). A bench that
+* sets rs_wiring to 0 gets 1 mohm: ngspice makes a zero resistor 1e-12 ohm, which beside the bypass
+* inductor sent the resistance-extracted core's operating point at ff_cold through every stepping
+* method.
+rsw_p src_p srcpad_p {max(rs_wiring, 1m)}
 lsw_p src_p srcpad_p 1u
-rsw_n src_n srcpad_n {rs_wiring}
+rsw_n src_n srcpad_n {max(rs_wiring, 1m)}
 lsw_n src_n srcpad_n 1u
 csrc_p srcpad_p vss {cpad_src}
 csrc_n srcpad_n vss {cpad_src}

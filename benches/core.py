@@ -21,10 +21,8 @@ DECK = """core bench: lna_core alone with its input network, load tank and a fix
 .include {root}/benches/board_network.spice
 
 * CORE WIRING
-* none here, since the core's own extraction carries its wiring resistance. The source wiring is
-* 1 mohm rather than 0: ngspice makes a zero resistor 1e-12 ohm, which beside the DC bypass
-* inductor sent the operating point at ff_cold through every stepping method.
-.param rg_wiring=0 rs_wiring=1m
+* none here, since the core's own extraction carries its wiring resistance
+.param rg_wiring=0 rs_wiring=0
 {solver}
 * SOURCE PORTS
 * noiseless, in place of the 50 ohm source resistors, driven in antiphase as the differential source

@@ -23,10 +23,10 @@ xmp pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=304 nf=38 ad=88.16 as=88.1
 * One unit is one 7.84 um finger at L 2 um, 0.49 of a diode finger (iref/38 times 0.98), long enough
 * that ibias moves under 1% for its node at 0.6 to 1.0 V. The 0.98 moves every corner's nominal die
 * 0.3 of a code up, so that tt, ss_cold, ss_hot and ff_cold trim within 0.15 of a code of a step
-* (at 8 um they sat 0.15 to 0.43 of a code off, tt worst). Three groups switch on the product of two bits, so every
-* code step adds 6.8 to 7.1% and the step is the same share of the nominal at every corner. A binary
-* law over the same 1.6:1 range would step by 8.6% near bc 0, where ff_cold trims, and by 5.4% near
-* bc 7. Fingers on at codes 0 to 7: 299 320 342 366 392 420 449 480.
+* (at 8 um they sat 0.15 to 0.43 of a code off, tt worst). Three groups switch on the product of
+* two bits, so every code step adds 6.8 to 7.1% and the step is the same share of the nominal at
+* every corner. A binary law over the same 1.6:1 range would step by 8.6% near bc 0, where ff_cold
+* trims, and by 5.4% near bc 7. Fingers on at codes 0 to 7: 299 320 342 366 392 420 449 480.
 xdf ibias pgate vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=2344.16 nf=299 ad=679.806 as=679.806 pd=4861.74 ps=4861.74   ; fixed
 xd0 ibias gate0 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=164.64 nf=21 ad=47.7456 as=47.7456 pd=341.46 ps=341.46   ; bc0
 xd1 ibias gate1 vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=337.12 nf=43 ad=97.7648 as=97.7648 pd=699.18 ps=699.18   ; bc1

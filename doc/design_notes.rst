@@ -676,8 +676,8 @@ Measurement
   1e-12 ohm. Beside the 1 uH DC bypass that left the operating point of the resistance-extracted
   core to dynamic and then true gmin stepping at ff_cold, each solve about 140 s, so the bench
   ran out of time in the clean-clone CI run. The bench environment now holds the source wiring
-  at 1 mohm or more (benches/board_network.spice), which also serves the sense check of ``make
-  resistance``. At 1 mohm the operating point converges in dynamic gmin stepping, in about 70 s
+  at 1 mohm or more (benches/board_network.spice); the sense check of ``make resistance`` sets
+  it to 0 as well, and its record (doc/resistance.rst) was made before the floor. At 1 mohm the operating point converges in dynamic gmin stepping, in about 70 s
   with the default solver and 14 s with KLU, so the sweeps and the gain run on KLU and only the
   noise run keeps the default solver. The bench takes 2 minutes at ff_cold (``signoff sim
   signoff/lna_core.toml core --corner ff_cold``, extracted with resistance, NF 1.746 dB).

@@ -146,7 +146,8 @@ The cell is 296.7 by 84.9 um. DRC (KLayout and Magic) and LVS (Magic and netgen)
 signoff.
 
 The sign-off extraction is capacitance only, so the wiring resistance that a figure depends on is
-recorded by `make resistance` (doc/resistance.rst, Magic's resistance extraction, outside CI):
+recorded by `make resistance` (doc/resistance.rst, Magic's resistance extraction, outside CI; the
+record's run of 2026-12-24 20:46 UTC at 7892220, extracted):
 
 | Path, per side | Resistance |
 |---|---|

@@ -27,8 +27,8 @@ otherwise schematic macro.
 
 The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
 parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
-come from the same runs. CI below is the clean-clone CI run of 34805a1 (`make check` from
-.ci/run with an empty HOME, 1102 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
+come from the same runs. CI below is the clean-clone CI run of c24e3f4 (`make check` from
+.ci/run with an empty HOME, 1166 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
 mismatch rows over 20 fixed seeds a corner. Every bench of the lna configuration simulates the
 core's C-only extraction with the recorded gate and source wiring resistance as lumped elements.
 
@@ -201,5 +201,5 @@ unit, and have not been run again on this design.
 | doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch, resistance, stability and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
-empty HOME took 1102 s (18 minutes) for `make check` in the CI run of 34805a1, within the 20-minute
+empty HOME took 1166 s (19 minutes) for `make check` in the CI run of c24e3f4, within the 20-minute
 aim; most of it is the lna configuration's spec check, with lna_core's running beside it.

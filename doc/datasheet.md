@@ -66,8 +66,8 @@ the end of the ramp and the gain 2 us later is at least 14.92 dB (powerup bench,
 ## Results
 
 Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
-20 samples a corner. CI is the clean-clone CI run of 34805a1 (`make check` from .ci/run with an
-empty HOME, 1102 s). lna_core ended SIGNOFF PASS; lna met every row but bias_mismatch_corners,
+20 samples a corner. CI is the clean-clone CI run of c24e3f4 (`make check` from .ci/run with an
+empty HOME, 1166 s). lna_core ended SIGNOFF PASS; lna met every row but bias_mismatch_corners,
 which is in signoff/pending with its analysis, so lna ends SIGNOFF OPEN, not a sign-off. Figures
 come from spec/table.md of each configuration. The bias trim accepted every sample at every
 corner.

@@ -22,8 +22,15 @@ xref_out iref_out ref_gate vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 l=4 w=200 nf=
 viref iref_out iref 0
 
 * SENSE PIN
-* held at vdd by the tester while trimming, tied low in use
-vsense isense 0 {vsense}
+* Bonded like the other pads. In use the board ties it to ground; while trimming the tester holds
+* it at vdd through its lead, and vsense reads the current. rsense_lead of 100 kohm leaves the pin
+* open.
+cpad_sense isense vss {cpad}
+lsense_bw isense sense_bw 1n
+rsense_bw sense_bw sense_board 0.2
+lsense_lead sense_board sense_lead {lsense_lead}
+rsense_lead sense_lead sense_source {rsense_lead}
+vsense sense_source 0 {vsense}
 
 * MIXER INPUT STAGE
 * 1 pF MIM coupling into an nfet pair, gates at 0.6 V through 10 kohm, 1 mA tail, own supply

@@ -6,6 +6,8 @@
 .param mc=8 bc=3
 .param en0={vdd} ten=1n
 .param vsense=0
+* the sense pin's termination past its bond wire: the board's ground in use
+.param lsense_lead=1p rsense_lead=1m
 * Ls of 2.0 nH, the top of the bond-wire range, gives the most real part behind the pad; Lg of
 * 9.4 nH centres the corners' input resonances on codes 5 to 10 with the core extracted, whose
 * wiring adds about 186 fF to each gate net (57 fF of it to vss). The scales set the tolerance

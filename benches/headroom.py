@@ -10,16 +10,16 @@ from lofnoise.ngspice import SimulationError, environment, run_batch  # noqa: E4
 TOP = "lofnoise_lna"
 TIMEOUT_S = 1800
 
-# the devices held in saturation; switches, pull-ups and enable devices sit in triode or off
+# the devices held in saturation in use; switches, pull-ups, enable devices, the mode detector and
+# the sense cascodes sit in triode or off
 SATURATED = {
-    "lna_core": ("xm1p", "xm1n", "xm2p", "xm2n", "xmb", "xmbc", "xmcr", "xms", "xmsc"),
+    "lna_core": ("xm1p", "xm1n", "xm2p", "xm2n", "xmb", "xmbc", "xmcr"),
     "lna_bias": ("xmr", "xmrc", "xmn", "xmnc", "xmp", "xdf", "xd0", "xd1", "xd2", "xd01", "xd02", "xd12",
                  "xpc", "xpv", "xmv"),
     "lna_buffer": ("xfp", "xfn", "xtp", "xtn"),
 }
 
-# The tester holds isense at vdd so that MS and its cascode are biased too, and bc 7 turns on
-# every DAC group.
+# isense is tied low, so the pair runs through M2 as in use, and bc 7 turns on every DAC group.
 DECK = """headroom: Vds - Vdsat of every saturated device, settled after enable
 .include {header}
 .include {netlist}
@@ -30,7 +30,7 @@ DECK = """headroom: Vds - Vdsat of every saturated device, settled after enable
 rsrc_p port_p 0 50
 rsrc_n port_n 0 50
 
-.param mc=8 bc=7 en0=0 ten=20n vsense={{vdd}}
+.param mc=8 bc=7 en0=0 ten=20n vsense=0
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import textwrap
 import time
@@ -12,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofnoise.model import DieModel, ModelError  # noqa: E402
-from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, MATCH_START_CODE, MATCH_TARGET, MATCH_TOP_CODE,  # noqa: E402
-                           TrimError, trim_bias, trim_match)
+from lofnoise.ngspice import SimulationError, printed_values  # noqa: E402
+from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, BIAS_SENSE_RATIO, MATCH_START_CODE, MATCH_TARGET,  # noqa: E402
+                           MATCH_TOP_CODE, TrimError, sense_error_pct, trim_bias, trim_match)
 
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -34,13 +36,20 @@ MIM_SIGMA = 0.115 / 3
 NFET_AVT = 3.356e-3
 PFET_AVT = 5.856e-3
 PAIR_AREA = 2 * 240 * 0.15     # um^2, both input devices
-MS_AREA = 240 * 0.15
 MB_AREA = 124 * 0.15
 DAC_LENGTH = 2.0
 DAC_FINGER_WIDTH = 8.0
 DAC_MIRROR_FINGERS = 38
 # DAC groups as spice/lna_bias.spice draws them: fingers, and the bits that turn the group on
 DAC_GROUPS = ((299, ()), (21, (0,)), (43, (1,)), (93, (2,)), (3, (0, 1)), (7, (0, 2)), (14, (1, 2)))
+
+# SENSE SAMPLES
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+SENSE_FIGURES = tuple(f"sense_ratio_bc{code}" for code in range(len(BIAS_DAC_LAW)))
+
+
+class SenseError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -50,23 +59,60 @@ class Die:
     bond_scale: float
     iref_scale: float
     mim_scale: float
-    sense_offset: float            # isense over the pair's mirror image, less one
-    common_offset: float           # MB and the DAC's mirror, shared by every code
+    sense_sample: str              # the trim bench's sample whose sense ratios the die takes
+    sense_ratios: tuple            # isense in sense mode over the pair in use, bc 0 to 7
+    common_offset: float           # MB against the pair, and the DAC's mirror, shared by every code
     group_offsets: tuple           # one per DAC group
+
+
+def read_sense_samples(runs):
+    """Sense ratios at every bias code of each mismatch sample, by corner.
+
+    runs are --out folders of `signoff sim signoff/lna.toml trim --samples N`. The nominal dies
+    in the same folders are left out, and every sample must have printed all eight ratios.
+    """
+    samples = {}
+    for run in runs:
+        folder = Path(run) / "spec" / "trim"
+        if not folder.is_dir():
+            raise SenseError(f"{folder} is not there; run the trim bench with --samples N --out {run} first")
+        for sample_folder in sorted(folder.iterdir()):
+            match = SAMPLE_FOLDER.match(sample_folder.name)
+            if match is None:
+                continue
+            log = sample_folder / "command.log"
+            try:
+                values = printed_values(log.read_text().splitlines())
+            except OSError as error:
+                raise SenseError(f"can't read {log}: {error.strerror}") from None
+            except SimulationError as error:
+                raise SenseError(f"{log}: {error}") from None
+            missing = [name for name in SENSE_FIGURES if name not in values]
+            if missing:
+                raise SenseError(f"{log} gives no {', '.join(missing)}")
+            ratios = tuple(values[name] for name in SENSE_FIGURES)
+            if not all(np.isfinite(ratio) and ratio > 0 for ratio in ratios):
+                raise SenseError(f"{log} gives a sense ratio that is not a positive number")
+            samples.setdefault(match.group("corner"), {})[str(sample_folder)] = ratios
+    absent = [corner for corner in CORNERS if corner not in samples]
+    if absent:
+        raise SenseError(f"no mismatch samples of the trim bench at {', '.join(absent)} in {', '.join(map(str, runs))}")
+    return {corner: samples[corner] for corner in CORNERS}
 
 
 def pelgrom(avt, area):
     return avt / np.sqrt(area)
 
 
-def draw_dies(models, count, seed):
+def draw_dies(models, sense_samples, count, seed):
     generator = np.random.default_rng(seed)
     dies = []
     for _ in range(count):
         corner = CORNERS[generator.integers(len(CORNERS))]
         bias = models[corner].bias
-        sense = bias.pair_gm_over_id * np.hypot(pelgrom(NFET_AVT, MS_AREA), pelgrom(NFET_AVT, PAIR_AREA))
-        common = np.hypot(bias.pair_gm_over_id * pelgrom(NFET_AVT, MB_AREA),
+        names = sorted(sense_samples[corner])
+        sense_sample = names[generator.integers(len(names))]
+        common = np.hypot(bias.pair_gm_over_id * np.hypot(pelgrom(NFET_AVT, MB_AREA), pelgrom(NFET_AVT, PAIR_AREA)),
                           bias.dac_gm_over_id * pelgrom(PFET_AVT, DAC_MIRROR_FINGERS * DAC_FINGER_WIDTH * DAC_LENGTH))
         groups = tuple(generator.normal(0.0, bias.dac_gm_over_id * pelgrom(PFET_AVT, fingers * DAC_FINGER_WIDTH * DAC_LENGTH))
                        for fingers, _ in DAC_GROUPS)
@@ -76,7 +122,8 @@ def draw_dies(models, count, seed):
             bond_scale=1 + generator.uniform(-BOND_TOLERANCE, BOND_TOLERANCE),
             iref_scale=IREF_NOMINAL * (1 + generator.uniform(-IREF_TOLERANCE, IREF_TOLERANCE)) / models[corner].iref,
             mim_scale=generator.normal(1.0, MIM_SIGMA),
-            sense_offset=generator.normal(0.0, sense),
+            sense_sample=sense_sample,
+            sense_ratios=sense_samples[corner][sense_sample],
             common_offset=generator.normal(0.0, common),
             group_offsets=groups,
         ))
@@ -101,8 +148,9 @@ def trim_die(model, die):
     def read_isense(code):
         return bias_model.isense(code, die.iref_scale) * (1 + die.common_offset) * dac_factor(die, code)
 
+    # MB and the DAC only move the code, and the pair follows isense through the sample's sense ratio
     bias = trim_bias(read_isense)
-    pair = bias.current * bias_model.pair_over_isense / (1 + die.sense_offset)
+    pair = bias.current / die.sense_ratios[bias.code]
     pair_at_fit = bias_model.isense(model.bias_code) * bias_model.pair_over_isense
     scales = {"lg_scale": die.lg_scale, "bond_scale": die.bond_scale, "mim_scale": die.mim_scale,
               "gm_scale": (pair / pair_at_fit) ** bias_model.gm_exponent}
@@ -111,6 +159,8 @@ def trim_die(model, die):
     match = trim_match(lambda code: model.sweep_match(code, **scales))
     return {
         "bias_code": bias.code,
+        "bias_clamp": bias_clamp(bias),
+        "sense_error_pct": sense_error_pct(die.sense_ratios[bias.code]),
         "match_code": match.code,
         "error_before_mhz": (untrimmed - MATCH_TARGET) / 1e6,
         "error_after_mhz": (match.resonance - MATCH_TARGET) / 1e6,
@@ -120,6 +170,17 @@ def trim_die(model, die):
         "accepted": bias.accepted and match.accepted,
         "reason": "; ".join(reason for reason in (bias.reason, match.reason) if reason),
     }
+
+
+def bias_clamp(bias):
+    """The end code at which the bias trim ran out of range, or None."""
+    top = len(BIAS_DAC_LAW) - 1
+    target = BIAS_NOMINAL * BIAS_SENSE_RATIO
+    if bias.code == 0 and bias.current > target:
+        return 0
+    if bias.code == top and bias.current < target:
+        return top
+    return None
 
 
 # RECORD
@@ -141,21 +202,44 @@ def statistics(values):
 
 def write_dies(path, dies, results):
     names = ("corner", "lg_scale", "bond_scale", "iref_scale", "mim_scale", "bias_code", "match_code",
-             "error_before_mhz", "error_after_mhz", "s11_db", "nf_db", "bias_error_pct", "accepted")
+             "error_before_mhz", "error_after_mhz", "s11_db", "nf_db", "sense_error_pct", "bias_error_pct",
+             "accepted")
     lines = ["# generated by benches/montecarlo.py (make montecarlo); one die a line, model figures",
              " ".join(names)]
     for die, result in zip(dies, results):
         row = [die.corner, f"{die.lg_scale:.5f}", f"{die.bond_scale:.5f}", f"{die.iref_scale:.5f}", f"{die.mim_scale:.5f}",
                str(result["bias_code"]), str(result["match_code"]), f"{result['error_before_mhz']:.3f}",
                f"{result['error_after_mhz']:.3f}", f"{result['s11_db']:.3f}", f"{result['nf_db']:.4f}",
-               f"{result['bias_error_pct']:.4f}", str(int(result["accepted"]))]
+               f"{result['sense_error_pct']:.4f}", f"{result['bias_error_pct']:.4f}", str(int(result["accepted"]))]
         lines.append(" ".join(row))
     path.write_text("\n".join(lines) + "\n")
 
 
-def record(count, dies, results, failures, sources, seconds, bounds):
+def sense_rows(sense_samples):
+    """Sense error of the trim bench's samples, over every bias code, by corner."""
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - Samples",
+        "     - Mean (%)",
+        "     - Sigma (%)",
+        "     - Least (%)",
+        "     - Greatest (%)",
+    ]
+    for corner, samples in sense_samples.items():
+        errors = np.array([sense_error_pct(ratio) for ratios in samples.values() for ratio in ratios])
+        lines += [f"   * - {corner}", f"     - {len(samples)}", f"     - {np.mean(errors):+.3f}",
+                  f"     - {np.std(errors):.3f}", f"     - {np.min(errors):+.3f}", f"     - {np.max(errors):+.3f}"]
+    return lines
+
+
+def record(count, dies, results, failures, sources, sense_sources, sense_samples, seconds, bounds):
     """The record over every die drawn; a die whose trim stopped meets no limit."""
-    bias_codes = histogram([r["bias_code"] for r in results], len(BIAS_DAC_LAW) - 1)
+    top = len(BIAS_DAC_LAW) - 1
+    bias_codes = histogram([r["bias_code"] for r in results], top)
+    clamps = {code: sum(r["bias_clamp"] == code for r in results) for code in (0, top)}
     match_codes = histogram([r["match_code"] for r in results], MATCH_TOP_CODE)
     # yields over every die drawn
     yields = {
@@ -183,13 +267,29 @@ def record(count, dies, results, failures, sources, seconds, bounds):
             "Each die takes one of the four corners at random, Lg within +-5%, all its bond wires within "
             "+-20% together, iref within +-15% of 100 uA whatever the corner (all uniform), and the MIM "
             f"capacitance with a sigma of {100 * MIM_SIGMA:.2f}% about its corner (the kit's MIM corners at "
-            "3 sigma). The offsets of MS against the pair, of MB and of each DAC group follow the kit's "
-            f"Pelgrom coefficients of Vth ({1e3 * NFET_AVT:.3f} mV um nfet, {1e3 * PFET_AVT:.3f} mV um pfet) "
-            "times gm/Id from the model bench. Codes, errors and figures below are over the "
+            "3 sigma). The offsets of MB against the pair and of each DAC group follow the kit's Pelgrom coefficients of Vth "
+            f"({1e3 * NFET_AVT:.3f} mV um nfet, {1e3 * PFET_AVT:.3f} mV um pfet) times gm/Id from the model "
+            "bench. They move isense and the pair together, so they only move the bias code. The trim reads "
+            "the pair itself, and the pair current after the trim is isense at the chosen code over the "
+            "sense ratio (isense in sense mode over the pair in use) of one mismatch sample of the trim bench "
+            "at the die's corner, drawn at random. Codes, errors and figures below are over the "
             f"{count - len(failures):,} dies whose trim finished; {len(failures)} stopped with an error and "
             "count against every yield. The noise figure holds the corner's noise parameters at the die's "
             "match code, so it carries no induced gate noise and no spread of the devices' own noise. "
             f"The run took {seconds:.1f} s of processor time on one core.", 96),
+        "",
+        "Sense error",
+        "-----------",
+        "",
+        *textwrap.wrap(
+            "The sense error is isense over BIAS_SENSE_RATIO "
+            f"({BIAS_SENSE_RATIO:g}) against the pair current in use at the same bias code, over every "
+            "code of each sample. The samples are those of the trim bench (``signoff sim signoff/lna.toml "
+            "trim --samples N``, the tool's fixed seeds) in:", 96),
+        "",
+        *[f"- ``{source}``" for source in sense_sources],
+        "",
+        *sense_rows(sense_samples),
         "",
         "Match frequency error",
         "---------------------",
@@ -213,8 +313,9 @@ def record(count, dies, results, failures, sources, seconds, bounds):
         lines += [f"   * - {code}", f"     - {bias}", f"     - {match_codes[code]}"]
     lines += [
         "",
-        f"At the ends: bc 0 holds {bias_codes[0]} dies and bc {len(bias_codes) - 1} holds {bias_codes[-1]}; "
-        f"mc 0 holds {match_codes[0]} and mc {MATCH_TOP_CODE} holds {match_codes[-1]}.",
+        f"At the ends: bc 0 holds {bias_codes[0]} dies and bc {top} holds {bias_codes[-1]}; "
+        f"mc 0 holds {match_codes[0]} and mc {MATCH_TOP_CODE} holds {match_codes[-1]}. The bias code is clamped, "
+        f"with isense still beyond the target, at bc 0 in {clamps[0]} dies and at bc {top} in {clamps[top]}.",
         "",
         "Yields",
         "------",
@@ -232,6 +333,7 @@ def record(count, dies, results, failures, sources, seconds, bounds):
         "",
         f"- S11: " + statistics([r["s11_db"] for r in results]) + " dB",
         f"- noise figure: " + statistics([r["nf_db"] for r in results]) + " dB",
+        f"- sense error at the chosen code: " + statistics([r["sense_error_pct"] for r in results]) + "%",
         f"- bias error: " + statistics([r["bias_error_pct"] for r in results]) + "%",
         "",
         "Failures",
@@ -262,6 +364,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The trim on the model over many dies")
     parser.add_argument("models", nargs=len(CORNERS), metavar="MODEL_JSON",
                         help="model.json of the model bench at " + ", ".join(CORNERS) + ", in that order")
+    parser.add_argument("--sense", action="append", required=True, metavar="RUN",
+                        help="--out folder of the trim bench's mismatch samples, once for each folder; "
+                        "together they must hold samples at every corner")
     parser.add_argument("--dies", type=int, default=DIES)
     parser.add_argument("--out", default=str(ROOT / "build" / "montecarlo"))
     parser.add_argument("--no-record", action="store_true", help="print the summary only")
@@ -276,9 +381,10 @@ def main(argv=None):
         if model.corner != corner:
             raise ModelError(f"{path} holds the model of {model.corner}, expected {corner}")
         models[corner], sources[corner] = model, path
+    sense_samples = read_sense_samples(args.sense)
 
     start = time.process_time()
-    drawn = draw_dies(models, args.dies, SEED)
+    drawn = draw_dies(models, sense_samples, args.dies, SEED)
     dies, results, failures = [], [], []
     for index, die in enumerate(drawn):
         try:
@@ -295,10 +401,14 @@ def main(argv=None):
     write_dies(out / "dies.txt", dies, results)
     bounds = limits()
     if not args.no_record:
-        record(len(drawn), dies, results, failures, sources, seconds, bounds)
+        record(len(drawn), dies, results, failures, sources, args.sense, sense_samples, seconds, bounds)
     accepted = sum(r["accepted"] for r in results)
+    top = len(BIAS_DAC_LAW) - 1
     print(f"dies = {len(drawn)}")
     print(f"accepted = {accepted}")
+    print(f"bias_within_limit = {sum(abs(r['bias_error_pct']) <= bounds['bias_error_pct'] for r in results)}")
+    print(f"bias_clamped_bc0 = {sum(r['bias_clamp'] == 0 for r in results)}")
+    print(f"bias_clamped_bc{top} = {sum(r['bias_clamp'] == top for r in results)}")
     print(f"trim_stopped = {len(failures)}")
     print(f"seconds = {seconds:.1f}")
     return 0
@@ -307,5 +417,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, TrimError, ValueError) as error:
+    except (ModelError, SenseError, TrimError, ValueError) as error:
         sys.exit(f"montecarlo: {error}")

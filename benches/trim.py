@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from lofnoise import rf  # noqa: E402
 from lofnoise.ngspice import Session, SimulationError  # noqa: E402
-from lofnoise.trim import BIAS_DAC_LAW, BIAS_NOMINAL, TrimError, trim_bias, trim_match  # noqa: E402
+from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, TrimError, sense_error_pct, trim_bias,  # noqa: E402
+                           trim_match)
 
 F0 = rf.CENTRE
 SWEEP = "sp lin 161 1.2g 2.0g"
@@ -63,12 +64,24 @@ class Bench:
         self.session.command("op")
         return self.session.value("i(ls_p)") + self.session.value("i(ls_n)")
 
+    def sense_ratios(self):
+        """isense in sense mode over the pair in use, at every bias code."""
+        return {code: self.read_isense(code) / self.read_pair_in_use(code) for code in range(len(BIAS_DAC_LAW))}
+
     def sweep_match(self, code, **parameters):
         self.set(mc=code, vsense=0, **parameters)
         self.session.run(SWEEP)
         vectors = self.session.vectors(["S_1_1", "S_1_2", "S_2_1", "S_2_2"])
         network = rf.network_from_sp(vectors)
         return network.f, rf.sdd11(network)
+
+
+def input_resistance(freq, sdd11, f0=F0):
+    """Real part of the differential impedance at the ports at f0, from Sdd11 on 100 ohm."""
+    resistance = np.real(rf.differential_impedance(sdd11))
+    if not freq[0] <= f0 <= freq[-1]:
+        raise SimulationError(f"the match sweep misses {f0 / 1e6:.6g} MHz")
+    return float(np.interp(f0, freq, resistance))
 
 
 def figures_at_codes(bench, iref):
@@ -149,18 +162,31 @@ def sample_figures(bench, bias, match):
     }
 
 
-def print_trim(bias, match):
+def print_trim(bias, match, resistance=None):
     print(f"bias_code = {bias.code}")
     print(f"match_code = {match.code}")
     print(f"isense_ma = {1e3 * bias.current:.4f}")
     print(f"resonance_mhz = {match.resonance / 1e6:.2f}")
     print(f"s11_db = {match.s11_db:.3f}")
+    if resistance is not None:
+        print(f"input_resistance_ohm = {resistance:.2f}")
     print(f"code_margin = {match.margin}")
     print(f"bias_accepted = {int(bias.accepted)}")
     print(f"trim_accepted = {int(bias.accepted and match.accepted)}")
     for reason in (bias.reason, match.reason):
         if reason:
             print(f"trim rejects the die: {reason}")
+
+
+def print_sense(bias, ratios):
+    """The reading the trim uses against the pair in use, at the chosen code and over every code."""
+    errors = [sense_error_pct(ratio) for ratio in ratios.values()]
+    print(f"sense_ratio = {ratios[bias.code]:.6f}")
+    print(f"sense_error_pct = {sense_error_pct(ratios[bias.code]):.4f}")
+    print(f"sense_error_min_pct = {min(errors):.4f}")
+    print(f"sense_error_max_pct = {max(errors):.4f}")
+    for code, ratio in ratios.items():
+        print(f"sense_ratio_bc{code} = {ratio:.6f}")
 
 
 def main():
@@ -179,9 +205,11 @@ def main():
             bench = Bench(session, vdd)
             bias, match = trim_codes(bench)
             figures = sample_figures(bench, bias, match)
+            ratios = bench.sense_ratios()
         print_trim(bias, match)
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+        print_sense(bias, ratios)
         return
 
     with Session(deck, run_dir, kit=True) as session:
@@ -194,20 +222,17 @@ def main():
             extreme_margins[name] = trim_match(bench.sweep_match).margin
         bench.set(**NOMINAL, mc=match.code, bc=bias.code)
 
+        resistance = input_resistance(*bench.sweep_match(match.code))
         figures, contributions, total = figures_at_codes(bench, iref)
 
-        # isense in trim against the pair in use, at every code
-        sense_offsets = [
-            100 * (bench.read_pair_in_use(code) / bench.read_isense(code) - 1) for code in range(len(BIAS_DAC_LAW))
-        ]
+        # sense mode last, after every figure of the die in use
+        ratios = bench.sense_ratios()
 
-    print_trim(bias, match)
+    print_trim(bias, match, resistance)
     print(f"code_margin_extremes = {min(extreme_margins.values())}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"sense_offset_pct = {100 * (figures['pair_ma'] * 1e-3 / bias.current - 1):.4f}")
-    print(f"sense_offset_min_pct = {min(sense_offsets):.4f}")
-    print(f"sense_offset_max_pct = {max(sense_offsets):.4f}")
+    print_sense(bias, ratios)
     print("noise contributors at 1575 MHz (share of output noise power, no induced gate noise):")
     for name, share in largest_contributors(contributions, total):
         print(f"  {name}: {share:.1f} %")

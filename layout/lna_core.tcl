@@ -1,10 +1,8 @@
 # SIZES
 set finger_w   2.0     ;# input, cascode and replica fingers
 set gate_l     0.15
-set m1_w       240     ;# M1p, M1n and M2p, M2n, each
+set m1_w       240     ;# M1, M2 and M3 of each side
 set m1_pieces  4       ;# per side, a multiple of 4
-set ms_w       476     ;# MS and MSC
-set ms_pieces  8
 set mb_w       124     ;# MB and MBC
 set mb_pieces  2
 set mcr_w      6
@@ -25,16 +23,22 @@ set rcas_l     6.9
 set cbias_side 30
 set ccas_side  30
 set res_w      0.35
+set rpd_l      40      ;# mode detector pull-down, six in series
+set rsense_l   0.5
+set det_pw     0.84
+set det_nw     0.42
+set line_w     0.42    ;# cascode line switches
 
 # GEOMETRY
 set pitch   0.48      ;# finger pitch of the kit's nfet at L 0.15
 set gap     2.6       ;# stripe to stripe between pieces
 set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
-set yM2     11.3
-set yMS     -4.6      ;# MS and MB directly below the pair, across the tap strip
+set yM3     12.2      ;# sense cascodes on the x node, M2 above them
+set yM2     [expr {$yM3 + 2 * $hw + 1.5}]
+set yMB     -4.6      ;# MB directly below the pair, across the tap strip
 set pair_bar 1.17     ;# pair gate bars reach this far past the fingers, over three contact rows
-set yMSC    [expr {$yMS - 2 * ($hw + 0.39) - 0.6}]
+set yMBC    [expr {$yMB - 2 * ($hw + 0.39) - 0.6}]
 
 drc off
 load lna_core -silent
@@ -235,16 +239,12 @@ set pair_row [list [list dummy $dummy_nf]]
 foreach side $pattern { lappend pair_row [list $side $m1_piece_nf] }
 lappend pair_row [list dummy $dummy_nf]
 
-set ms_split [split_fingers [expr {int(round($ms_w / $finger_w))}] $ms_pieces]
 set mb_split [split_fingers [expr {int(round($mb_w / $finger_w))}] $mb_pieces]
 set mcr_nf   [expr {int(round($mcr_w / $finger_w))}]
-set half [expr {$ms_pieces / 2}]
 set replica_row [list [list dummy $dummy_nf]]
-foreach nf [lrange $ms_split 0 [expr {$half - 1}]] { lappend replica_row [list ms $nf] }
 foreach nf [lrange $mb_split 0 [expr {$mb_pieces / 2 - 1}]] { lappend replica_row [list mb $nf] }
 lappend replica_row [list mid $mcr_nf]
 foreach nf [lrange $mb_split [expr {$mb_pieces / 2}] end] { lappend replica_row [list mb $nf] }
-foreach nf [lrange $ms_split $half end] { lappend replica_row [list ms $nf] }
 lappend replica_row [list dummy $dummy_nf]
 
 set pair_row    [row_place $pair_row]
@@ -252,11 +252,11 @@ set replica_row [row_place $replica_row]
 
 # CHANNELS
 # Two tracks per channel: near is next to the row that feeds it. The pair's sources climb to m5
-# in the strip between the pair and MS, cross the replica rows on m5, and a piece bound for the
+# in the strip between the pair and MB, cross the replica rows on m5, and a piece bound for the
 # far track drops to m3 at the jump to pass under the near track.
 set src_strip [list [expr {$yM1 - $hw - 1.4}] [expr {$yM1 - 0.3}]]
-set vss_bus   [list [expr {$yMSC - $hw - 0.42}] [expr {$yM1 - $hw - 1.85}]]
-set src_jump  [list [expr {$yMSC - $hw - 2.52}] [expr {$yMSC - $hw - 0.92}]]
+set vss_bus   [list [expr {$yMBC - $hw - 0.42}] [expr {$yM1 - $hw - 1.85}]]
+set src_jump  [list [expr {$yMBC - $hw - 2.52}] [expr {$yMBC - $hw - 0.92}]]
 set s_width 3.0
 set s_near [list [expr {[lindex $src_jump 0] - 1.6 - $s_width}] [expr {[lindex $src_jump 0] - 1.6}]]
 set s_far  [list [expr {[lindex $s_near 0] - 1.6 - $s_width}] [expr {[lindex $s_near 0] - 1.6}]]
@@ -265,13 +265,14 @@ set g_space 1.6
 set g_near [list [expr {$yM1 + $hw + 0.79}] [expr {$yM1 + $hw + 0.79 + $g_width}]]
 set g_far  [list [expr {$yM1 + $hw + 0.79 + $g_width + $g_space}] [expr {$yM1 + $hw + 0.79 + 2 * $g_width + $g_space}]]
 set d_width 2.5
-# x_p and x_n tie the columns' cascode nodes into one net per side
-set x_near [list [expr {$yM2 - 2.1}] [expr {$yM2 - 1.5}]]
-set x_far  [list [expr {$yM2 - 0.9}] [expr {$yM2 - 0.3}]]
+# x_p and x_n tie the columns' cascode nodes into one net per side, low enough that the x
+# stripes up to M2 clear the far track
+set x_near [list [expr {$yM3 - 3.0}] [expr {$yM3 - 2.4}]]
+set x_far  [list [expr {$yM3 - 1.8}] [expr {$yM3 - 1.2}]]
+set sense_band [list [expr {$yM3 + 0.2}] [expr {$yM3 + $hw + 0.9}]]
 set d_near [list [expr {$yM2 + $hw + 0.79}] [expr {$yM2 + $hw + 3.29}]]
 set d_far  [list [expr {$yM2 + $hw + 5.29}] [expr {$yM2 + $hw + 7.79}]]
-set isense_bus [list [expr {[lindex $s_far 0] - 3.1}] [expr {[lindex $s_far 0] - 1.6}]]
-set ibias_bus  [list [expr {[lindex $isense_bus 0] - 2.0}] [expr {[lindex $isense_bus 0] - 0.5}]]
+set ibias_bus  [list [expr {[lindex $s_far 0] - 3.1}] [expr {[lindex $s_far 0] - 1.6}]]
 set icas_bus   [list [expr {[lindex $ibias_bus 0] - 2.0}] [expr {[lindex $ibias_bus 0] - 0.5}]]
 
 proc mid {range} { return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}] }
@@ -372,6 +373,7 @@ foreach e $pair_row {
     lassign $e kind nf xc
     if {$kind eq "dummy"} {
         dummy $nf $xc $yM1
+        dummy $nf $xc $yM3
         lassign [dummy $nf $xc $yM2] x0 xn
         lappend pair_ends [list $x0 $xn]
         continue
@@ -379,11 +381,11 @@ foreach e $pair_row {
     lassign [piece $nf $xc $yM1 1 {} source $pair_bar] x0 xn
     gate_ring $x0 $xn $yM1 $pair_bar
 
-    # x: M1 drain strap to M2 source strap, in stripes so the gate tracks above see little of it
+    # x: M1 drain strap to M3 source strap, in stripes so the gate tracks above see little of it
     set track [track_of $kind $xc $x_near $x_far]
     set x_spans [spread $x0 $xn 1.2 5 0]
     foreach span $x_spans {
-        rect m2 [lindex $span 0] [expr {$yM1 + $hw - 0.2}] [lindex $span 1] [expr {$yM2 - $hw + 0.2}]
+        rect m2 [lindex $span 0] [expr {$yM1 + $hw - 0.2}] [lindex $span 1] [expr {$yM3 - $hw + 0.2}]
         if {$track eq $x_near} {
             stack [lindex $span 0] [lindex $track 0] [lindex $span 1] [lindex $track 1] 2 3
         }
@@ -426,13 +428,29 @@ foreach e $pair_row {
 }
 set pair_left  [lindex $pair_ends 0]
 
-# CASCODE ROW
+# CASCODE ROWS
+# M3 sits on the x node under M2, with its drains on an m4 band over its own row. The x stripes
+# climb on m3 past that band to M2's source strap.
 set real [lrange $pair_row 1 end-1]
 set cas_x0 [expr {[lindex $real 0 2] - [lindex $real 0 1] * $pitch / 2.0}]
 set cas_xn [expr {-$cas_x0}]
 set cas_bars [list [expr {$cas_x0 - 0.9}] [expr {$cas_xn + 0.9}]]
 foreach e $real {
     lassign $e kind nf xc
+    lassign [piece $nf $xc $yM3 0 $cas_bars 1] x0 xn
+    rect m2 [expr {$x0 - 0.18}] [expr {$yM3 + 0.15}] [expr {$xn + 0.18}] [expr {$yM3 + $hw + 1.0}]
+    set x_spans [spread $x0 $xn 1.2 5 0]
+    foreach span $x_spans {
+        lassign $span xa xb
+        rect m3 $xa [expr {$yM3 - 0.85}] $xb [expr {$yM2 - 0.2}]
+        stack $xa [expr {$yM3 - 0.85}] $xb [expr {$yM3 - 0.2}] 2 3
+        stack $xa [expr {$yM2 - $hw + 0.15}] $xb [expr {$yM2 - 0.2}] 2 3
+    }
+    foreach left [lrange $x_spans 0 end-1] right [lrange $x_spans 1 end] {
+        set xr [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+        stack [expr {$xr - 0.5}] [lindex $sense_band 0] [expr {$xr + 0.5}] [expr {$yM3 + 0.85}] 2 4
+    }
+
     lassign [piece $nf $xc $yM2 0 $cas_bars 1] x0 xn
     set track [track_of $kind $xc $d_near $d_far]
     rect m2 [expr {$x0 - 0.18}] [expr {$yM2 + 0.15}] [expr {$xn + 0.18}] [lindex $track 1]
@@ -442,6 +460,7 @@ foreach e $real {
     }
 }
 gate_ring $cas_x0 $cas_xn $yM2
+gate_ring $cas_x0 $cas_xn $yM3
 
 # REPLICA ROWS
 # MS and MB share the row of ibias gates, MSC, MBC and MCR the row of icas gates below.
@@ -456,52 +475,52 @@ set ms_bars_left  [list [expr {$rep_x0 - 0.9}] [expr {$mid_x0 - $gap + 0.9}]]
 set ms_bars_right [list [expr {$mid_xn + $gap - 0.9}] [expr {$rep_xn + 0.9}]]
 set msc_bars [list [expr {$rep_x0 - 0.9}] [expr {$rep_xn + 0.9}]]
 set replica_ends {}
-set msd_line [list [expr {$yMS - $hw + 0.22}] [expr {$yMS - 0.22}]]
-set mbd_line [list [expr {$yMSC + 0.22}] [expr {$yMSC + $hw - 0.22}]]
+set msd_line [list [expr {$yMB - $hw + 0.22}] [expr {$yMB - 0.22}]]
+set mbd_line [list [expr {$yMBC + 0.22}] [expr {$yMBC + $hw - 0.22}]]
 set mb_x {}
 array set vss_groups {left {} mid {} right {}}
 foreach e $replica_row {
     lassign $e kind nf xc
     if {$kind eq "dummy"} {
-        dummy $nf $xc $yMS
-        lassign [dummy $nf $xc $yMSC] x0 xn
+        dummy $nf $xc $yMB
+        lassign [dummy $nf $xc $yMBC] x0 xn
         lappend replica_ends [list $x0 $xn]
         continue
     }
     if {$kind eq "mid"} {
         # inner dummy above MCR, tied up to the vss bus
-        lassign [dummy $nf $xc $yMS] x0 xn
-        rect via1 [expr {$x0 - 0.1}] [expr {$yMS + 0.2}] [expr {$xn + 0.1}] [expr {$yMS + $hw}]
-        rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
-        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        lassign [dummy $nf $xc $yMB] x0 xn
+        rect via1 [expr {$x0 - 0.1}] [expr {$yMB + 0.2}] [expr {$xn + 0.1}] [expr {$yMB + $hw}]
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMB + 0.15}] [expr {$xn + 0.18}] [expr {$yMB + $hw + 1.04}]
+        stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 3
         lappend vss_groups(mid) $x0 $xn
 
         # MCR: drain on the icas gate bar above, source down to rcas
-        lassign [piece $nf $xc $yMSC 1 $msc_bars] x0 xn
-        rect m1 [expr {$x0 - 0.1}] [expr {$yMSC + $hw + 0.16}] [expr {$xn + 0.1}] [expr {$yMSC + $hw + 0.52}]
-        rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMSC + $hw + 0.6}]
-        rect via1 [expr {$x0 - 0.05}] [expr {$yMSC + $hw + 0.2}] [expr {$xn + 0.05}] [expr {$yMSC + $hw + 0.48}]
+        lassign [piece $nf $xc $yMBC 1 $msc_bars] x0 xn
+        rect m1 [expr {$x0 - 0.1}] [expr {$yMBC + $hw + 0.16}] [expr {$xn + 0.1}] [expr {$yMBC + $hw + 0.52}]
+        rect m2 [expr {$x0 - 0.18}] [expr {$yMBC + 0.15}] [expr {$xn + 0.18}] [expr {$yMBC + $hw + 0.6}]
+        rect via1 [expr {$x0 - 0.05}] [expr {$yMBC + $hw + 0.2}] [expr {$xn + 0.05}] [expr {$yMBC + $hw + 0.48}]
         set mcr_source [list [expr {$x0 - 0.18}] [expr {$xn + 0.18}]]
-        rect m2 [lindex $mcr_source 0] [expr {$yMSC - 0.15}] [lindex $mcr_source 1] [expr {[lindex $icas_bus 0] - 1.0}]
+        rect m2 [lindex $mcr_source 0] [expr {$yMBC - 0.15}] [lindex $mcr_source 1] [expr {[lindex $icas_bus 0] - 1.0}]
         continue
     }
     set bars [expr {$xc < 0 ? $ms_bars_left : $ms_bars_right}]
-    lassign [piece $nf $xc $yMS 1 $bars] x0 xn
-    piece $nf $xc $yMSC 0 $msc_bars
+    lassign [piece $nf $xc $yMB 1 $bars] x0 xn
+    piece $nf $xc $yMBC 0 $msc_bars
 
     # vss: MS up into the m4 plate and onto the tap strip, MB into its own m3 plate only
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMS + 0.15}] [expr {$xn + 0.18}] [expr {$yMS + $hw + 1.04}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMB + 0.15}] [expr {$xn + 0.18}] [expr {$yMB + $hw + 1.04}]
     if {$kind eq "ms"} {
-        rect via1 $x0 [expr {$yMS + $hw + 0.73}] $xn [expr {$yMS + $hw + 0.99}]
-        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 4
+        rect via1 $x0 [expr {$yMB + $hw + 0.73}] $xn [expr {$yMB + $hw + 0.99}]
+        stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 4
         lappend vss_groups([expr {$xc < 0 ? "left" : "right"}]) $x0 $xn
     } else {
-        stack $x0 [expr {$yMS + 0.2}] $xn [lindex $vss_bus 1] 2 3
+        stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 3
         lappend vss_groups(mid) $x0 $xn
     }
 
     # msd, mbd: MS drain to MSC source
-    rect m2 [expr {$x0 - 0.18}] [expr {$yMSC + 0.15}] [expr {$xn + 0.18}] [expr {$yMS - 0.15}]
+    rect m2 [expr {$x0 - 0.18}] [expr {$yMBC + 0.15}] [expr {$xn + 0.18}] [expr {$yMB - 0.15}]
 
     # one msd line over the MS drains, one mbd line over the MBC sources
     if {$kind eq "ms"} {
@@ -515,17 +534,17 @@ foreach e $replica_row {
     # in stripes, since they cross the source tracks
     set bus [expr {$kind eq "ms" ? $isense_bus : $ibias_bus}]
     foreach span [spread $x0 $xn 1.0 [expr {max(2, $nf / 6)}] 0] {
-        rect m2 [lindex $span 0] [lindex $bus 0] [lindex $span 1] [expr {$yMSC - 0.15}]
+        rect m2 [lindex $span 0] [lindex $bus 0] [lindex $span 1] [expr {$yMBC - 0.15}]
         stack [lindex $span 0] [expr {[lindex $bus 0] + 0.2}] \
             [lindex $span 1] [expr {[lindex $bus 1] - 0.2}] 2 4
     }
 }
-gate_ring $rep_x0 $rep_xn $yMS
+gate_ring $rep_x0 $rep_xn $yMB
 rect m3 [expr {$rep_x0 + 0.3}] [lindex $msd_line 0] [expr {$rep_xn - 0.3}] [lindex $msd_line 1]
 rect m3 [tcl::mathfunc::min {*}$mb_x] [lindex $mbd_line 0] [tcl::mathfunc::max {*}$mb_x] [lindex $mbd_line 1]
 tag msd m3 [expr {$rep_x0 + 0.6}] [mid $msd_line]
 tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
-gate_ring $rep_x0 $rep_xn $yMSC
+gate_ring $rep_x0 $rep_xn $yMBC
 
 # VSS PLATE
 # MS and MB return to the vss pin on the axis over their own rows, not through the ring. MB and
@@ -536,10 +555,10 @@ gate_ring $rep_x0 $rep_xn $yMSC
 # change to either moves the sense (make resistance).
 foreach group {left mid right} {
     set xs $vss_groups($group)
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMS + 0.2}] \
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMB + 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
 }
-set ms_band [list [lindex $vss_bus 0] [expr {$yMS - 2.0}]]
+set ms_band [list [lindex $vss_bus 0] [expr {$yMB - 2.0}]]
 foreach group {left right} {
     set xs $vss_groups($group)
     rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [lindex $vss_bus 0] \
@@ -547,7 +566,7 @@ foreach group {left right} {
 }
 set xs $vss_groups(mid)
 set mid_plate [list [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]]
-stack [lindex $mid_plate 0] [expr {$yMS + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1] 3 4
+stack [lindex $mid_plate 0] [expr {$yMB + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1] 3 4
 rect m4 [lindex $mid_plate 0] [expr {[lindex $ms_band 1] + 0.4}] [lindex $mid_plate 1] [lindex $vss_bus 1]
 set vss_pin [list [expr {[lindex $s_near 1] + 1.6}] [lindex $vss_bus 1]]
 stack -1.5 [expr {[lindex $ms_band 1] + 0.4}] 1.5 [lindex $vss_bus 1] 4 5
@@ -582,7 +601,7 @@ tap_ring -$ring_x $ring_lo $ring_x $ring_hi
 
 # Tap strip above the MS row keeps every device of the pair within latch-up reach. It sits
 # under the vss plates rather than next to the M1 gate bars.
-set tap_y [expr {$yMS + $hw + 0.86}]
+set tap_y [expr {$yMB + $hw + 0.86}]
 box values [i [expr {-$ring_x + 0.6}]] [i [expr {$tap_y - 0.085}]] [i [expr {$ring_x - 0.6}]] [i [expr {$tap_y + 0.085}]]
 sky130::subconn_draw
 rect li -$ring_x [expr {$tap_y - 0.085}] $ring_x [expr {$tap_y + 0.085}]
@@ -599,16 +618,16 @@ foreach sign {-1 1} {
     set ring_edge [expr {$sign * ($ring_x - 0.3)}]
 
     # jumpers from the outer gate straps of the rows to the risers
-    foreach {y x0 riser} [list $yM2 $cas_x0 $rc  $yMSC $rep_x0 $rc  $yMS $rep_x0 $rb] {
+    foreach {y x0 riser} [list $yM2 $cas_x0 $rc  $yMBC $rep_x0 $rc  $yMB $rep_x0 $rb] {
         set xs [expr {$sign * (-$x0 + 0.72)}]
         stack [expr {$xs - $sign * 0.2}] [expr {$y - 0.3}] [expr {$xs + $sign * 0.4}] [expr {$y + 0.3}] 1 2
         set far_edge [expr {$sign < 0 ? [lindex $riser 0] : [lindex $riser 1]}]
         rect m2 $xs [expr {$y - 0.3}] $far_edge [expr {$y + 0.3}]
     }
-    stack [lindex $rb 0] [expr {$yMS - 0.3}] [lindex $rb 1] [expr {$yMS + 0.3}] 2 3
+    stack [lindex $rb 0] [expr {$yMB - 0.3}] [lindex $rb 1] [expr {$yMB + 0.3}] 2 3
 
     # dummies tied to the ring on m1
-    foreach {y ends} [list $yM1 $pair_left $yM2 $pair_left $yMS [lindex $replica_ends 0] $yMSC [lindex $replica_ends 0]] {
+    foreach {y ends} [list $yM1 $pair_left $yM2 $pair_left $yMB [lindex $replica_ends 0] $yMBC [lindex $replica_ends 0]] {
         set inner [expr {$sign * (-[lindex $ends 0] + 0.9)}]
         rect m1 $inner [expr {$y - 0.3}] $ring_edge [expr {$y + 0.3}]
     }

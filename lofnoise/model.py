@@ -223,7 +223,7 @@ class BiasModel:
     isense_start: float            # A, isense in trim at the start code
     pair_over_isense: float        # pair current in use over isense in trim
     gm_exponent: float             # d ln gm / d ln I of the input pair
-    pair_gm_over_id: float         # 1/V, turns a Vth offset of MS against the pair into current
+    pair_gm_over_id: float         # 1/V, turns a Vth offset of MB against the pair into current
     dac_gm_over_id: float          # 1/V, of the DAC's pfet mirror
 
     def isense(self, code, iref_scale=1.0, offset=1.0):

@@ -16,9 +16,12 @@ from lofnoise import rf
 BIAS_NOMINAL = 4.0e-3       # pair current, A
 BIAS_START_CODE = 3
 BIAS_DAC_LAW = (299, 320, 342, 366, 392, 420, 449, 480)  # DAC fingers on at bc 0 to 7, spice/lna_bias.spice
-# isense in trim over the pair current in use at the trimmed code, from the mean sense_offset_pct
-# (-0.132 %) of the trim bench's nominal dies at tt, ss_cold, ss_hot and ff_cold, schematic
-BIAS_SENSE_RATIO = 1.0013
+# isense in sense mode over the pair current in use at the same code. Set to the middle of
+# sense_ratio_bc0 to sense_ratio_bc7 of the trim bench's nominal dies at tt, ss_cold, ss_hot and
+# ff_cold on the schematic (signoff sim signoff/lna.toml trim --corner CORNER --samples 0
+# --schematic), which span 0.99294 (ff_cold, bc 7) to 0.99817 (ss_hot, bc 0), so the sense error
+# stays within 0.27% at every code of those corners.
+BIAS_SENSE_RATIO = 0.99556
 BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
 BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 
@@ -207,6 +210,18 @@ def trim_match(
         accepted=not reasons,
         reason="; ".join(reasons),
     )
+
+
+def sense_error_pct(ratio, sense_ratio=BIAS_SENSE_RATIO):
+    """The pair current that the trim takes from isense against the pair in use, in percent.
+
+    ratio is isense in sense mode over the pair current in use at the same bias code.
+    """
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"sense ratio {ratio} is not a positive number")
+    if sense_ratio <= 0:
+        raise ValueError("sense_ratio must be positive")
+    return 100 * (ratio / sense_ratio - 1)
 
 
 def trim(read_isense, sweep_match, **match_options):

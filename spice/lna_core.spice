@@ -11,17 +11,26 @@ xm1n x_n g_n s_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.3
 
 * CASCODE
 * as wide as M1
-xm2p d_p icas x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
-xm2n d_n icas x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm2p d_p cas_use x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm2n d_n cas_use x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+
+* SENSE CASCODES
+* While the tester holds isense at vdd, M3 takes the pair's whole current from each cascode node
+* to the pin and M2 is off. M3 is a copy of M2, so M1 keeps the Vds it has in use.
+xm3p sense_drain cas_sense x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+xm3n sense_drain cas_sense x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
+* About 43 ohm between the joined drains and the pad, so M3 into a tester's lead stays stable
+xrsense1 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsense2 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * MATCH ARRAYS
-* Cex is one fixed unit plus 1, 2, 4 and 8 switched units of 34 fF across each gate-source, top
-* plate on the gate. The fixed unit centres the trimmed codes between ss_hot and ff_cold. An off
+* Cex is 1, 2, 4 and 8 switched units of 34 fF across each gate-source, top plate on the gate.
+* There is no fixed unit. Ct is held as small as the code range allows and Lg centres the codes,
+* because the input's real part falls with Ct (gm Ls / Ct, seen through the pad). An off
 * bit still leaves its switch's drain capacitance in series at the gate, so the step is sized as on
 * minus off. Switches scale with the bit at 15 um per unit (Ron near 52 ohm). Every switch source
 * diffusion sits on the source node, where it lowers the resonance of Ls with the node, so the
 * switches are half the width that the noise budget alone would pick.
-xcexfp g_p s_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex0p0 g_p b0_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1p0 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1p1 g_p b1_p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
@@ -58,7 +67,6 @@ xrpu2p pu2_p b2_p vss sky130_fd_pr__res_high_po w=0.35 l=84
 xpu3p pu3_p mc3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrpu3p pu3_p b3_p vss sky130_fd_pr__res_high_po w=0.35 l=84
 
-xcexfn g_n s_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex0n0 g_n b0_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1n0 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 xcex1n1 g_n b1_n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
@@ -113,14 +121,11 @@ xrbp ibias g_p vss sky130_fd_pr__res_high_po w=0.35 l=9
 xrbn ibias g_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * BIAS REPLICA
-* MB carries a quarter of the pair current under a replica cascode, so M1, MB and MS share one Vds.
-* Its offset against MS moves the bias code. At a tenth of the pair (48 um) that offset was 3.1%
-* sigma at ss_cold and took most of the code range; at 120 um it is 1.7 to 2.1% over the corners.
-* MBC's drain sits at ibias, near 0.8 V, while MSC and M2 have theirs near vdd, so the cascode's
-* DIBL leaves MB about 30 mV short of M1's Vds and the pair/MB ratio moves by about 1% over the
-* corners more than with matched drains. A twice-wide MBC halved that, but MB and MBC share one
-* finger count in the drawn replica row, so MB is 124 um rather than 120 um, which centres the
-* nominal dies at bc 0.9 (ff_cold) to 5.8 (ss_cold).
+* MB carries a quarter of the pair current under a replica cascode, so M1 and MB share one Vds.
+* The trim reads the pair itself, so MB's offset and its return to vss only move the bias code.
+* MBC's drain sits at ibias, near 0.8 V, while M2's is near vdd, so the cascode's DIBL leaves MB
+* about 30 mV short of M1's Vds. MB and MBC share one finger count in the replica row, so MB is
+* 124 um rather than 120 um.
 xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
 xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
 * gate decoupling, about 1.9 pF
@@ -132,17 +137,32 @@ xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * M2 over 40 at icas 50 uA
 xmcr icas icas cas_r vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
-* Cascode gate decoupling, returned to vdd like the load tanks, so the cascode gate follows the
-* supply in common mode. Returned to vss it left the common-mode mu near 0.98 at ff_cold.
-xccas icas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* SENSE REPLICA
-* MS is as wide as both input devices, so isense copies the pair current with sigma near 1%.
-* It is two fingers short of the pair because the source bond wires drop about 0.8 mV at DC
-* under M1 and nothing under MS, which would read the pair 0.8% high.
-* With isense tied low in use, MS conducts 7 to 23 uA from the on-die vss to the pin. It is left
-* on, because gated off it took the common-mode mu down to 0.996 near 1.2 GHz at ff_cold.
-xms msd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
-xmsc isense icas msd vss sky130_fd_pr__nfet_01v8 l=0.15 w=476 nf=238 ad=69.02 as=69.6 pd=545.02 ps=549.6
+* MODE DETECTOR
+* An open pin is held low by about 1.8 Mohm of res_xhigh_po (1.5 Mohm at the low resistor
+* corner), which draws about 1 uA from the tester in sense mode. Long nfets in series took the
+* operating point at the ss corners through every stepping method.
+xrpd1 isense pd1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrpd2 pd1 pd2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrpd3 pd2 pd3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrpd4 pd3 pd4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrpd5 pd4 pd5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrpd6 pd5 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xdet1p use_mode isense vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdet1n use_mode isense vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdet2p sense_mode use_mode vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdet2n sense_mode use_mode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CASCODE LINES
+* vcas (1.20 to 1.23 V) reaches each line through a pfet whose gate is at vss in its mode, and the
+* other mode's nfet pulls the line to vss. Neither pass draws current, so vcas is the same in both.
+* M2's line carries the RF decoupling, about 1.9 pF returned to vdd, and the pass (about 13 kohm)
+* settles it within tens of ns.
+xpass_use icas sense_mode cas_use vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_use cas_use sense_mode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccas cas_use vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* M3's line carries no decap
+xpass_sense icas use_mode cas_sense vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_sense cas_sense use_mode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lna_core

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from benches import load
 from lofnoise.netlist import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases" / "headroom"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice"
 
 headroom = load("headroom")
 
@@ -80,4 +82,24 @@ def test_the_deck_probes_every_finger(one_core):
     deck = headroom.deck_text("header.spice", "cells.spice", found)
     assert deck.count("save @m.xdut.xcore.x") == 4
     assert 'echo "h3 = $&h3"' in deck
-    assert "vsense={vdd}" in deck
+
+
+def test_the_deck_holds_isense_low_as_in_use(one_core):
+    deck = headroom.deck_text("header.spice", "cells.spice", probes("extracted.spice"))
+    assert re.search(r"^\.param .*\bvsense=0$", deck, re.MULTILINE)
+    assert "vsense={vdd}" not in deck
+
+
+def test_every_saturated_device_is_in_the_schematic(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((SCHEMATIC / f"{cell}.spice").read_text()
+                               for cell in ("lna_core", "lna_bias", "lna_tank", "lna_buffer", "lna_decap")))
+    found = headroom.probes(SCHEMATIC, cells, SCHEMATIC / "lofnoise_lna.spice")
+    assert set(found) == {(cell, device) for cell, devices in headroom.SATURATED.items() for device in devices}
+    assert ("lna_core", "xm2p") in found and ("lna_core", "xm2n") in found
+
+
+def test_the_sense_cascodes_are_left_out_in_use():
+    core = headroom.SATURATED["lna_core"]
+    assert {"xm3p", "xm3n"}.isdisjoint(core)
+    assert {"xm1p", "xm1n", "xm2p", "xm2n"} <= set(core)

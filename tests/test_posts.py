@@ -182,6 +182,7 @@ def test_record_floor_sees_every_half_spacing_bin(tmp_path):
 # STABILITY POST
 
 stability_post = load("stability_post")
+stability_sweep = load("stability_sweep")
 
 STABILITY_FREQ = np.array([50e6, 1e9, 10e9])
 
@@ -196,16 +197,19 @@ def four_port(reflection=0.0, forward=0.5, reverse=0.5, output=0.0):
     return s
 
 
-def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=False, board=None, drop=None):
+def write_record(path, s, pad, code, termination="ground", pad_n=None, freq=STABILITY_FREQ, garble=False, board=None,
+                 drop=None):
     """A wrdata record as benches/stability.sp writes it, the S-matrix referred to the bench's ports."""
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
     network = skrf.Network(frequency=frequency, s=np.broadcast_to(s, (freq.size, 4, 4)).copy(), z0=50.0)
     network.renormalize(np.tile(stability_post.PORT_Z0, (freq.size, 1)))
     # Lg of 9.4 nH with the loss that benches/board.spice gives it at the bench's Q
     lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / stability_post.LG_Q
+    held = stability_post.TERMINATIONS[termination]
     columns = {"cpad_src_ff": pad, "cpad_src_n_ff": pad if pad_n is None else pad_n, "mc_code": code,
                "lvdd_nh": stability_post.SUPPLY_WIRE_NH, "lvss_nh": stability_post.SUPPLY_WIRE_NH,
-               "lg_p_nh": 9.4, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.4, "rlg_n_ohm": lg_ohm}
+               "lg_p_nh": 9.4, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.4, "rlg_n_ohm": lg_ohm,
+               "vsense_vdd": held.sense_vdd, "lsense_lead_nh": held.lead_nh, "rsense_lead_ohm": held.lead_ohm}
     columns.update(board or {})
     columns.pop(drop, None)
     names = [f"S_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]
@@ -224,10 +228,12 @@ def write_record(path, s, pad, code, pad_n=None, freq=STABILITY_FREQ, garble=Fal
 
 
 def write_all(folder, unstable=None):
-    for pad in stability_post.SOURCE_PADS_FF:
-        for code in stability_post.CODES:
-            s = unstable.get((pad, code), four_port()) if unstable else four_port()
-            write_record(folder / stability_post.record_name(pad, code), s, pad, code)
+    """Every record that the bench writes; unstable maps (termination, pad, code) to its own 4-port."""
+    for termination, held in stability_post.TERMINATIONS.items():
+        for pad in held.pads:
+            for code in held.codes:
+                s = (unstable or {}).get((termination, pad, code), four_port())
+                write_record(folder / stability_post.record_name(termination, pad, code), s, pad, code, termination)
 
 
 def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatch, capsys):
@@ -246,13 +252,17 @@ def test_stability_post_reads_a_stable_attenuator_at_50_ohm(tmp_path, monkeypatc
     assert values["k_at_mu_min_above_500mhz"] == pytest.approx(2.125)
     assert values["supply_wire_nh"] == 1.2
     assert values["lg_q"] == stability_post.LG_Q
+    for termination in stability_post.TERMINATIONS:
+        for mode in stability_post.MODES:
+            assert values[f"mu_{mode}_min_{termination}"] == pytest.approx(4.0)
+            assert values[f"mu_{mode}_min_above_500mhz_{termination}"] == pytest.approx(4.0)
 
 
 def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatch, capsys):
     weak = four_port(reflection=0.5, forward=2.0, reverse=0.1, output=0.3)
     weaker = four_port(reflection=1.2, forward=2.0, reverse=0.1, output=0.3)
     for first, second in ((weak, weaker), (weaker, weak)):
-        write_all(tmp_path, unstable={(100, 3): first, (250, 12): second})
+        write_all(tmp_path, unstable={("ground", 100, 3): first, ("ground", 250, 12): second})
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
         stability_post.main()
         values = printed(capsys.readouterr().out)
@@ -265,17 +275,40 @@ def test_stability_post_names_the_worst_case_in_both_orders(tmp_path, monkeypatc
         assert values["s11_dd_max"] == pytest.approx(1.2)
 
 
+@pytest.mark.parametrize("termination", ["open", "sense_short", "sense_long"])
+def test_stability_post_takes_the_least_mu_over_every_termination(tmp_path, monkeypatch, capsys, termination):
+    # the common mode of a balanced 4-port whose p side reflects more than fully
+    unstable = four_port(reflection=1.2, forward=2.0, reverse=0.1, output=0.3)
+    write_all(tmp_path, unstable={(termination, 250, 7): unstable})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stability_post.main()
+    output = capsys.readouterr().out
+    values = printed(output)
+    assert values["mu_min"] < 0
+    assert values["mu_min"] == pytest.approx(values[f"mu_cc_min_{termination}"])
+    assert values[f"mu_cc_min_{termination}_mc"] == 7
+    assert values[f"mu_cc_min_{termination}_cpad_src_ff"] == 250
+    assert values[f"mu_cc_min_{termination}_ghz"] == pytest.approx(0.05)
+    assert values[f"mu_cc_min_above_500mhz_{termination}_ghz"] == pytest.approx(1.0)
+    assert values["mu_cc_min_ground"] == pytest.approx(4.0)
+    assert f"with {stability_post.TERMINATIONS[termination].about}, at mc 7" in output
+
+
 def test_least_case_in_both_orders():
     low, high = {"mu": 0.9}, {"mu": 1.1}
-    assert stability_post.least_case({("dd", 100, 0): low, ("cc", 250, 15): high}) == ("dd", 100, 0)
-    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}) == ("dd", 100, 0)
+    assert stability_post.least_case({("open", "dd", 100, 0): low, ("ground", "cc", 250, 15): high}) == (
+        "open", "dd", 100, 0)
+    assert stability_post.least_case({("ground", "cc", 250, 15): high, ("open", "dd", 100, 0): low}) == (
+        "open", "dd", 100, 0)
     with pytest.raises(SimulationError, match="no stability case"):
         stability_post.least_case({})
 
 
-def test_stability_post_fails_on_a_missing_record(tmp_path, monkeypatch):
+@pytest.mark.parametrize("termination, pad, code", [("ground", 200, 7), ("open", 250, 15), ("sense_short", 100, 0),
+                                                    ("sense_long", 250, 7)])
+def test_stability_post_fails_on_a_missing_record(tmp_path, monkeypatch, termination, pad, code):
     write_all(tmp_path)
-    (tmp_path / stability_post.record_name(200, 7)).unlink()
+    (tmp_path / stability_post.record_name(termination, pad, code)).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SimulationError, match="not written"):
         stability_post.main()
@@ -283,7 +316,7 @@ def test_stability_post_fails_on_a_missing_record(tmp_path, monkeypatch):
 
 def test_stability_post_fails_on_a_garbled_record(tmp_path, monkeypatch):
     write_all(tmp_path)
-    write_record(tmp_path / stability_post.record_name(150, 4), four_port(), 150, 4, garble=True)
+    write_record(tmp_path / stability_post.record_name("ground", 150, 4), four_port(), 150, 4, garble=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SimulationError, match="unparsed line"):
         stability_post.main()
@@ -300,10 +333,35 @@ def test_stability_post_fails_on_a_garbled_record(tmp_path, monkeypatch):
     ],
 )
 def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, code, freq, message):
-    path = tmp_path / stability_post.record_name(200, 8)
+    path = tmp_path / stability_post.record_name("ground", 200, 8)
     write_record(path, four_port(), pad, code, pad_n=pad_n, freq=freq)
     with pytest.raises(SimulationError, match=message):
-        stability_post.load_network(path, 200, 8)
+        stability_post.load_network(path, "ground", 200, 8)
+
+
+@pytest.mark.parametrize(
+    "held, named, message",
+    [
+        ("open", "ground", "rsense_lead_ohm at 100000 ohm, not 0.001 ohm"),
+        ("ground", "open", "rsense_lead_ohm at 0.001 ohm, not 100000 ohm"),
+        ("sense_short", "ground", "vsense_vdd at 1 of vdd, not 0 of vdd"),
+        ("ground", "sense_short", "vsense_vdd at 0 of vdd, not 1 of vdd"),
+        ("sense_long", "sense_short", "lsense_lead_nh at 20 nH, not 10 nH"),
+        ("sense_short", "sense_long", "lsense_lead_nh at 10 nH, not 20 nH"),
+    ],
+)
+def test_stability_post_refuses_a_record_of_another_termination(tmp_path, held, named, message):
+    path = tmp_path / stability_post.record_name(named, 100, 0)
+    write_record(path, four_port(), 100, 0, termination=held)
+    with pytest.raises(SimulationError, match=message):
+        stability_post.load_network(path, named, 100, 0)
+
+
+def test_stability_post_refuses_an_unknown_termination(tmp_path):
+    path = tmp_path / "stability_floating_pad100_mc0.dat"
+    write_record(path, four_port(), 100, 0)
+    with pytest.raises(SimulationError, match="no isense termination is called floating"):
+        stability_post.load_network(path, "floating", 100, 0)
 
 
 @pytest.mark.parametrize(
@@ -317,28 +375,87 @@ def test_stability_post_refuses_a_record_run_elsewhere(tmp_path, pad, pad_n, cod
     ],
 )
 def test_stability_post_refuses_a_record_off_the_board_edge(tmp_path, board, message):
-    path = tmp_path / stability_post.record_name(200, 8)
+    path = tmp_path / stability_post.record_name("ground", 200, 8)
     write_record(path, four_port(), 200, 8, board=board)
     with pytest.raises(SimulationError, match=message):
-        stability_post.load_network(path, 200, 8)
+        stability_post.load_network(path, "ground", 200, 8)
 
 
-@pytest.mark.parametrize("column", ["lvdd_nh", "lvss_nh", "lg_p_nh", "rlg_n_ohm"])
+@pytest.mark.parametrize("column", ["lvdd_nh", "lvss_nh", "lg_p_nh", "rlg_n_ohm", "vsense_vdd", "lsense_lead_nh",
+                                    "rsense_lead_ohm"])
 def test_stability_post_refuses_a_record_without_the_board_columns(tmp_path, column):
-    path = tmp_path / stability_post.record_name(100, 3)
-    write_record(path, four_port(), 100, 3, drop=column)
+    path = tmp_path / stability_post.record_name("open", 100, 15)
+    write_record(path, four_port(), 100, 15, termination="open", drop=column)
     with pytest.raises(SimulationError, match=f"no {column} column"):
-        stability_post.load_network(path, 100, 3)
+        stability_post.load_network(path, "open", 100, 15)
 
 
 def test_stability_post_takes_the_sweep_values_when_asked(tmp_path):
-    path = tmp_path / stability_post.record_name(250, 15)
+    path = tmp_path / stability_post.record_name("sense_short", 250, 15)
     lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / 20
-    write_record(path, four_port(), 250, 15, board={"lvdd_nh": 0.4, "lvss_nh": 0.4, "rlg_p_ohm": lg_ohm,
-                                                    "rlg_n_ohm": lg_ohm})
-    assert stability_post.load_network(path, 250, 15, supply_nh=0.4, lg_q=20).nports == 4
+    write_record(path, four_port(), 250, 15, termination="sense_short",
+                 board={"lvdd_nh": 0.4, "lvss_nh": 0.4, "rlg_p_ohm": lg_ohm, "rlg_n_ohm": lg_ohm})
+    assert stability_post.load_network(path, "sense_short", 250, 15, supply_nh=0.4, lg_q=20).nports == 4
     with pytest.raises(SimulationError, match="lvdd_nh"):
-        stability_post.load_network(path, 250, 15)
+        stability_post.load_network(path, "sense_short", 250, 15)
+
+
+def deck_list(text, name):
+    found = re.findall(rf"^\s*set {name} = \( (.*) \)$", text, re.MULTILINE)
+    assert found, f"benches/stability.sp sets no {name}"
+    return [value.split() for value in found]
+
+
+def test_the_stability_deck_runs_the_terminations_that_the_post_reads():
+    text = (BENCHES / "stability.sp").read_text()
+    terminations = stability_post.TERMINATIONS
+    [names] = deck_list(text, "terminations")
+    assert names == list(terminations)
+    [sense] = deck_list(text, "sense_vdd")
+    [lead_henry] = deck_list(text, "lead_henry")
+    [lead_ohm] = deck_list(text, "lead_ohm")
+    for index, held in enumerate(terminations.values()):
+        assert float(sense[index]) == held.sense_vdd
+        assert float(lead_henry[index]) == pytest.approx(held.lead_nh * 1e-9)
+        assert float(lead_ohm[index]) == pytest.approx(held.lead_ohm)
+    assert re.search(r"^foreach index 1 2 3 4$", text, re.MULTILINE)
+    # the grounded pin first, then the list that every other termination runs
+    every, edge = deck_list(text, "pads")
+    assert [int(pad) for pad in every] == list(terminations["ground"].pads)
+    assert all([int(pad) for pad in edge] == list(held.pads) for name, held in terminations.items() if name != "ground")
+    every, edge = deck_list(text, "codes")
+    assert [int(code) for code in every] == list(terminations["ground"].codes)
+    assert all([int(code) for code in edge] == list(held.codes) for name, held in terminations.items()
+               if name != "ground")
+
+
+def test_the_board_default_is_the_grounded_termination():
+    text = (ROOT / "benches" / "board_network.spice").read_text()
+    match = re.search(r"^\.param lsense_lead=(\S+) rsense_lead=(\S+)$", text, re.MULTILINE)
+    assert match, "benches/board_network.spice sets no sense lead"
+    units = {"p": 1e-12, "m": 1e-3}
+    held = stability_post.TERMINATIONS["ground"]
+    assert float(match.group(1)[:-1]) * units[match.group(1)[-1]] == pytest.approx(held.lead_nh * 1e-9)
+    assert float(match.group(2)[:-1]) * units[match.group(2)[-1]] == pytest.approx(held.lead_ohm)
+
+
+def test_the_sweep_sets_every_termination_alike():
+    deck = stability_sweep.sweep_deck(0.4, 20, (0, 7, 15), ("ground", "sense_long"))
+    assert re.search(r"^alterparam lsupply = 0.4n$", deck, re.MULTILINE)
+    assert re.search(r"^alterparam qlg = 20$", deck, re.MULTILINE)
+    assert re.search(r"^foreach index 1 4$", deck, re.MULTILINE)
+    assert deck_list(deck, "pads") == [["100", "250"], ["100", "250"]]
+    assert deck_list(deck, "codes") == [["0", "7", "15"], ["0", "7", "15"]]
+
+
+def test_the_sweep_refuses_a_deck_that_moved(tmp_path, monkeypatch):
+    text = (BENCHES / "stability.sp").read_text().replace("set codes = ( 0 7 15 )", "set edge_codes = ( 0 7 15 )")
+    deck = tmp_path / "stability.sp"
+    deck.write_text(text)
+    monkeypatch.setattr(stability_sweep, "DECK", deck)
+    monkeypatch.setattr(stability_sweep, "ROOT", tmp_path)
+    with pytest.raises(SimulationError, match="sets codes 1 times, expected 2"):
+        stability_sweep.sweep_deck(1.2, 80, (0, 15), ("ground",))
 
 
 def sweep_network(gains):
@@ -374,13 +491,14 @@ def test_least_mu_above_the_floor_needs_a_point_above_it():
 def test_least_case_above_the_floor_in_both_orders():
     low = {"mu": 1.01, "above": {"mu": 1.2}}
     high = {"mu": 0.9, "above": {"mu": 1.5}}
-    assert stability_post.least_case({("dd", 100, 0): low, ("cc", 250, 15): high}, above=True) == ("dd", 100, 0)
-    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}, above=True) == ("dd", 100, 0)
-    assert stability_post.least_case({("cc", 250, 15): high, ("dd", 100, 0): low}) == ("cc", 250, 15)
+    first, second = ("ground", "dd", 100, 0), ("sense_long", "cc", 250, 15)
+    assert stability_post.least_case({first: low, second: high}, above=True) == first
+    assert stability_post.least_case({second: high, first: low}, above=True) == first
+    assert stability_post.least_case({second: high, first: low}) == second
 
 
 def test_stability_post_refuses_nan(tmp_path):
-    path = tmp_path / stability_post.record_name(100, 0)
+    path = tmp_path / stability_post.record_name("ground", 100, 0)
     write_record(path, four_port(), 100, 0)
     lines = path.read_text().splitlines()
     fields = lines[2].split()
@@ -388,7 +506,7 @@ def test_stability_post_refuses_nan(tmp_path):
     lines[2] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="NaN"):
-        stability_post.load_network(path, 100, 0)
+        stability_post.load_network(path, "ground", 100, 0)
 
 
 def test_stability_post_exits_non_zero_without_records(tmp_path):

@@ -5,10 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lofnoise import trim
-from lofnoise.trim import TrimError, code_margin, trim_bias, trim_match
+from benches import load
+from lofnoise import rf, trim
+from lofnoise.trim import TrimError, code_margin, sense_error_pct, trim_bias, trim_match
 
 NOMINAL = 4.0e-3
+VDD = 1.8
 FREQ = np.linspace(1.2e9, 2.0e9, 161)
 ROOT = Path(__file__).resolve().parent.parent
 DAC_GROUP = re.compile(r"^(xd\w+)\s+ibias\s+(\w+)\s+vdd\s+vdd\s+sky130_fd_pr__pfet_01v8\b.*?\bnf=(\d+)", re.MULTILINE)
@@ -334,3 +336,120 @@ def test_whole_trim():
     result = trim.trim(dac(centred_on(5)), input_match(1575e6 * np.sqrt(1 + 3 * trim.MATCH_INVERSE_SQUARE_PER_CODE)))
     assert (result.bias.code, result.match.code) == (5, 11)
     assert result.accepted
+
+
+# SENSE ERROR
+
+def test_sense_error_is_zero_at_the_sense_ratio():
+    assert sense_error_pct(trim.BIAS_SENSE_RATIO) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sense_error_is_the_trims_reading_against_the_pair():
+    assert sense_error_pct(0.995, sense_ratio=0.99) == pytest.approx(100 * (0.995 / 0.99 - 1))
+    assert sense_error_pct(0.985, sense_ratio=0.99) < 0
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), float("inf")])
+def test_sense_error_of_an_impossible_ratio_raises(ratio):
+    with pytest.raises(ValueError, match="not a positive number"):
+        sense_error_pct(ratio)
+
+
+def test_sense_ratio_is_below_one_as_the_sense_path_reads():
+    # the sense drop and the cascode's DIBL leave isense below the pair in use at every corner
+    assert 0.98 < trim.BIAS_SENSE_RATIO < 1.0
+
+
+# TRIM BENCH
+
+class Simulator:
+    """Stands in for the ngspice session: isense only in sense mode, the RF path only in use mode."""
+
+    def __init__(self, pair=lambda code: 3.5e-3 * trim.BIAS_DAC_LAW[code] / trim.BIAS_DAC_LAW[3],
+                 ratio=lambda code: 0.993, resonance_at_8=1.62e9):
+        self.pair, self.ratio, self.resonance_at_8 = pair, ratio, resonance_at_8
+        self.parameters = {"vsense": 0.0, "bc": 3, "mc": 8}
+        self.ops = []
+        self.sweeps = []
+
+    def alter(self, **parameters):
+        self.parameters.update({name: float(value) for name, value in parameters.items()})
+
+    def sense_mode(self):
+        return self.parameters["vsense"] == VDD
+
+    def command(self, text):
+        assert text == "op"
+        self.ops.append((int(self.parameters["bc"]), self.sense_mode()))
+
+    def value(self, name):
+        code = int(self.parameters["bc"])
+        if name == "i(vsense)":
+            return -self.pair(code) * self.ratio(code) if self.sense_mode() else 0.0
+        if name in ("i(ls_p)", "i(ls_n)"):
+            return self.pair(code) / 2
+        raise AssertionError(f"no vector {name}")
+
+    def run(self, analysis):
+        assert analysis.startswith("sp ")
+        self.sweeps.append((int(self.parameters["mc"]), self.sense_mode()))
+
+    def vectors(self, names):
+        code = int(self.parameters["mc"])
+        resonance = self.resonance_at_8 / np.sqrt(1 + trim.MATCH_INVERSE_SQUARE_PER_CODE * (code - 8))
+        z = 92.0 + 150j * (FREQ / resonance - resonance / FREQ)
+        through = 100 / (z + 100)
+        return {"frequency": FREQ, "S_1_1": z / (z + 100), "S_2_2": z / (z + 100), "S_1_2": through, "S_2_1": through}
+
+
+@pytest.fixture(scope="module")
+def bench_module():
+    return load("trim")
+
+
+def test_bench_reads_the_bias_in_sense_mode_and_sweeps_in_use_mode(bench_module):
+    simulator = Simulator()
+    bench = bench_module.Bench(simulator, VDD)
+    bias, match = bench_module.trim_codes(bench)
+    assert simulator.ops and all(sense for _, sense in simulator.ops)
+    assert simulator.sweeps and not any(sense for _, sense in simulator.sweeps)
+    assert bias.current == pytest.approx(simulator.pair(bias.code) * 0.993)
+    assert simulator.parameters["vsense"] == 0 and simulator.parameters["bc"] == bias.code
+    assert match.resonance == pytest.approx(1575e6, rel=0.01)
+
+
+def test_bench_sense_ratios_cover_every_code_in_both_modes(bench_module):
+    simulator = Simulator(ratio=lambda code: 0.99 + 0.001 * code)
+    ratios = bench_module.Bench(simulator, VDD).sense_ratios()
+    assert list(ratios) == list(range(8))
+    assert [ratios[code] for code in range(8)] == pytest.approx([0.99 + 0.001 * code for code in range(8)])
+    assert sorted(set(simulator.ops)) == [(code, sense) for code in range(8) for sense in (False, True)]
+
+
+def test_bench_prints_the_sense_error_at_the_chosen_code_and_over_every_code(bench_module, capsys):
+    ratios = {code: trim.BIAS_SENSE_RATIO * (1 + 0.001 * (code - 3)) for code in range(8)}
+    bias = trim_bias(dac(centred_on(5)))
+    bench_module.print_sense(bias, ratios)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sense_ratio"]) == pytest.approx(ratios[5], abs=1e-6)
+    assert float(printed["sense_error_pct"]) == pytest.approx(0.2, abs=1e-4)
+    assert float(printed["sense_error_min_pct"]) == pytest.approx(-0.3, abs=1e-4)
+    assert float(printed["sense_error_max_pct"]) == pytest.approx(0.4, abs=1e-4)
+    for code in range(8):
+        assert float(printed[f"sense_ratio_bc{code}"]) == pytest.approx(ratios[code], abs=1e-6)
+    assert not any(name.startswith("sense_offset") for name in printed)
+
+
+def test_bench_input_resistance_is_the_real_part_at_1575_mhz(bench_module):
+    z = 87.0 + 150j * (FREQ / 1.6e9 - 1.6e9 / FREQ)
+    assert bench_module.input_resistance(FREQ, (z - 100) / (z + 100)) == pytest.approx(87.0, rel=1e-9)
+    network = rf.network_from_sp(Simulator().vectors(None))
+    expected = np.interp(1575e6, FREQ, np.real(rf.differential_impedance(rf.sdd11(network))))
+    assert bench_module.input_resistance(FREQ, rf.sdd11(network)) == pytest.approx(expected)
+    assert expected == pytest.approx(92.0, rel=1e-6)
+
+
+def test_bench_input_resistance_outside_the_sweep_raises(bench_module):
+    narrow = np.linspace(1.58e9, 2.0e9, 50)
+    with pytest.raises(bench_module.SimulationError, match="misses 1575 MHz"):
+        bench_module.input_resistance(narrow, np.zeros(narrow.size))

@@ -189,7 +189,8 @@ def test_missing_sense_reading_stops(run, capsys):
 @RUNNERS
 def test_garbled_sense_table_stops(run, capsys):
     result = run(["--sweep", DIE, "--sense", str(CASES / "trim_die_sense_garbled.txt")], capsys)
-    assert_stopped(result, "trim_die_sense_garbled.txt:9", "3,9892")
+    comma = f"{GENERATOR.sense_readings()[GENERATOR.BIAS_CODE]:.4f}".replace(".", ",")
+    assert_stopped(result, "trim_die_sense_garbled.txt:9", comma)
 
 
 @pytest.mark.parametrize(

@@ -92,9 +92,14 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 ## Trim
 
 The trim is a pure function from measurements to codes (`lofnoise/trim.py`). It reads isense at
-bc 3, predicts the code from the DAC's finger table, reads that code and its neighbour towards the
-target, and keeps the nearer. The target is 4.0 mA times 1.0013, the mean ratio of isense in trim
-to the pair current in use measured by the trim bench at the four corners. It then sweeps S11dd
+bc 3 with the tester holding the pin at vdd, where the sense cascodes carry the pair's whole
+current to the pin, predicts the code from the DAC's finger table, reads that code and its
+neighbour towards the target, and keeps the nearer. The target is 4.0 mA times 0.99556
+(`BIAS_SENSE_RATIO`), the middle of the ratios of isense to the pair current in use that the trim
+bench reads at every bias code at tt, ss_cold, ss_hot and ff_cold on the schematic, so the sense
+error stays within 0.27%. The trim bench prints that error at the chosen code and over every code
+(`sense_error_pct`, `sense_error_min_pct`, `sense_error_max_pct`) and the raw ratios
+(`sense_ratio_bc0` to `sense_ratio_bc7`) for a refit. With the pin tied low again it sweeps S11dd
 from 1.2 to 2.0 GHz at mc 8, finds the series resonance, predicts the code with 1/f^2 linear in
 the code (3.3% a step, from the core bench's sweep), sweeps that code and its neighbours, and keeps
 the one whose resonance is nearest 1575 MHz. A sweep with no resonance or a first sense reading
@@ -129,7 +134,9 @@ against the transistors' at three codes and both bond-wire extremes is printed b
 4-port Touchstone file, the response, the noise figure, the noise parameters and the fitted model
 into build/views/CORNER (about six minutes a corner). `make montecarlo` runs the trim on the model
 over 10,000 dies and rewrites doc/montecarlo.rst, and `make datasheet` redraws doc/datasheet/ from
-the views and the Monte Carlo.
+the views and the Monte Carlo. The offsets of MB and the DAC move only the bias code there, and
+each die takes the sense ratios of one mismatch sample of the trim bench at its corner, so its
+pair current after the trim carries the code's residual and the sense path's own error.
 
 ## Layout
 

@@ -86,19 +86,28 @@ crossings: venv layout
 	$(PY) benches/crossings.py
 
 # The Monte Carlo fits the model at the four corners with the model bench (lna_core extracted),
-# then runs the trim on it over 10,000 dies and rewrites doc/montecarlo.rst.
+# takes the sense error from 20 mismatch samples of the trim bench at each corner, then runs the
+# trim on the model over 10,000 dies and rewrites doc/montecarlo.rst. signoff sim exits 1 when a
+# trim row misses in a sample; the samples' readings are still used, and montecarlo.py stops on a
+# sample that gave none.
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+comma := ,
+space := $(subst ,, )
 
 montecarlo: venv layout
 	@mkdir -p build
 	signoff sim signoff/lna.toml model --samples 0 -j 4 --out build/montecarlo/models > build/montecarlo.models.log 2>&1 \
 		|| { tail -n 5 build/montecarlo.models.log; exit 1; }
-	$(PY) benches/montecarlo.py $(foreach corner,$(MODEL_CORNERS),build/montecarlo/models/spec/model/$(corner)/model.json)
+	signoff sim signoff/lna.toml trim --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 20 -j 4 \
+		--out build/montecarlo/sense > build/montecarlo.sense.log 2>&1 \
+		|| echo "montecarlo: a trim row missed or a run failed, see build/montecarlo.sense.log"
+	$(PY) benches/montecarlo.py --sense build/montecarlo/sense \
+		$(foreach corner,$(MODEL_CORNERS),build/montecarlo/models/spec/model/$(corner)/model.json)
 
 # STABILITY SWEEP
 # The stability bench over supply bond wires of 0.4, 0.8 and 1.2 nH each and Lg at Q 20, 40, 70 and
-# 80, at every corner, at mc 0, 7, 15 and the trimmed code, with 100 and 250 fF source pads; it rewrites
-# doc/stability.rst.
+# 80, at every corner, at mc 0, 7, 15 and the trimmed code, with 100 and 250 fF source pads and
+# isense grounded, open and held by the tester; it rewrites doc/stability.rst.
 stability-sweep: venv layout
 	signoff extract signoff/lna.toml lna_core
 	$(PY) benches/stability_sweep.py -j $(JOBS)

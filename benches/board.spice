@@ -2,9 +2,9 @@
 
 * CORE WIRING
 * The sign-off extraction of lna_core is C only, so its gate and source wiring resistance is
-* carried here, the larger side of each from doc/resistance.rst: gate 1.583 ohm with the finger
-* poly (rg_finger is 0.446 of it), source 1.404 ohm.
-.param rg_wiring=1.137 rs_wiring=1.404
+* carried here, the larger side of each from doc/resistance.rst: gate 1.509 ohm with the finger
+* poly (rg_finger is 0.446 of it), source 1.294 ohm.
+.param rg_wiring=1.063 rs_wiring=1.294
 
 * DUT
 xdut in_p in_n src_p src_n ld_p ld_n rf_out_p rf_out_n iref isense en

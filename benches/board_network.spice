@@ -8,12 +8,13 @@
 .param vsense=0
 * the sense pin's termination past its bond wire: the board's ground in use
 .param lsense_lead=1p rsense_lead=1m
-* Ls of 2.0 nH, the top of the bond-wire range, gives the most real part behind the pad; Lg of
-* 9.4 nH centres the corners' input resonances on codes 5 to 10 with the core extracted, whose
-* wiring adds about 186 fF to each gate net (57 fF of it to vss). The scales set the tolerance
-* extremes of Lg and of every bond wire.
+* Ls of 2.0 nH, the top of the bond-wire range, gives the most real part behind the pad. Lg of
+* 10.0 nH centres the corners' input resonances on codes 5 to 9 with the core extracted, whose
+* wiring adds about 181 fF to each gate net (56 fF of it to vss). Each code of Cex costs about
+* 0.1 dB of NF at ss_hot, so Lg is set high enough to keep the codes low; 9.4 nH put ss_hot at
+* 3.05 dB. The scales set the tolerance extremes of Lg and of every bond wire.
 .param lg_scale=1 bond_scale=1
-.param lg={9.4n*lg_scale} ls={2.0n*bond_scale} lbond={1.0n*bond_scale} ld=10n
+.param lg={10.0n*lg_scale} ls={2.0n*bond_scale} lbond={1.0n*bond_scale} ld=10n
 .param qlg=40 qld=10 f0=1575e6
 * gold bond wires, about 0.2 ohm per nH at 1575 MHz
 .param qbond=50
@@ -59,16 +60,11 @@ cpad_n pad_n vss {cpad}
 rg_n pad_n in_n {rg_finger + rg_wiring}
 
 * SOURCE DEGENERATION BOND WIRES
-* At DC the pair's source wiring is balanced by MS's own return to vss, which the C-only
-* extraction leaves out as well, so the source wiring is bypassed below a few MHz. The pair in use
-* against isense in trim is shown on the resistance extraction (doc/resistance.rst). A bench that
-* sets rs_wiring to 0 gets 1 mohm: ngspice makes a zero resistor 1e-12 ohm, which beside the bypass
-* inductor sent the resistance-extracted core's operating point at ff_cold through every stepping
-* method.
+* The pair's source wiring is carried at DC too, because the trim reads the pair itself, in sense
+* mode as in use. A bench that sets rs_wiring to 0 gets 1 mohm, since ngspice makes a zero
+* resistor 1e-12 ohm.
 rsw_p src_p srcpad_p {max(rs_wiring, 1m)}
-lsw_p src_p srcpad_p 1u
 rsw_n src_n srcpad_n {max(rs_wiring, 1m)}
-lsw_n src_n srcpad_n 1u
 csrc_p srcpad_p vss {cpad_src}
 csrc_n srcpad_n vss {cpad_src}
 ls_p srcpad_p lsr_p {ls}

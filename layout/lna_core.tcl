@@ -3,7 +3,7 @@ set finger_w   2.0     ;# input, cascode and replica fingers
 set gate_l     0.15
 set m1_w       240     ;# M1, M2 and M3 of each side
 set m1_pieces  4       ;# per side, a multiple of 4
-set mb_w       124     ;# MB and MBC
+set mb_w       120     ;# MB and MBC
 set mb_pieces  2
 set mcr_w      6
 set dummy_nf   4
@@ -23,8 +23,9 @@ set rcas_l     6.9
 set cbias_side 30
 set ccas_side  30
 set res_w      0.35
-set rpd_l      40      ;# mode detector pull-down, six in series
-set rsense_l   0.5
+set pd_w       0.42    ;# mode detector pull-down
+set pd_l       4
+set rsense_l   0.51    ;# the kit's 0.5 um body fails Magic's xhrpoly width rule
 set det_pw     0.84
 set det_nw     0.42
 set line_w     0.42    ;# cascode line switches
@@ -35,7 +36,7 @@ set gap     2.6       ;# stripe to stripe between pieces
 set hw      [expr {$finger_w / 2.0}]
 set yM1     0.0
 set yM3     12.2      ;# sense cascodes on the x node, M2 above them
-set yM2     [expr {$yM3 + 2 * $hw + 1.5}]
+set yM2     [expr {$yM3 + 2 * $hw + 1.3}]
 set yMB     -4.6      ;# MB directly below the pair, across the tap strip
 set pair_bar 1.17     ;# pair gate bars reach this far past the fingers, over three contact rows
 set yMBC    [expr {$yMB - 2 * ($hw + 0.39) - 0.6}]
@@ -269,7 +270,7 @@ set d_width 2.5
 # stripes up to M2 clear the far track
 set x_near [list [expr {$yM3 - 3.0}] [expr {$yM3 - 2.4}]]
 set x_far  [list [expr {$yM3 - 1.8}] [expr {$yM3 - 1.2}]]
-set sense_band [list [expr {$yM3 + 0.2}] [expr {$yM3 + $hw + 0.9}]]
+set sense_band [list [expr {$yM3 + 0.2}] [expr {$yM3 + $hw + 0.2}]]
 set d_near [list [expr {$yM2 + $hw + 0.79}] [expr {$yM2 + $hw + 3.29}]]
 set d_far  [list [expr {$yM2 + $hw + 5.29}] [expr {$yM2 + $hw + 7.79}]]
 set ibias_bus  [list [expr {[lindex $s_far 0] - 3.1}] [expr {[lindex $s_far 0] - 1.6}]]
@@ -430,7 +431,8 @@ set pair_left  [lindex $pair_ends 0]
 
 # CASCODE ROWS
 # M3 sits on the x node under M2, with its drains on an m4 band over its own row. The x stripes
-# climb on m3 past that band to M2's source strap.
+# climb on m3 past that band to M2's source strap, narrow where they pass between the drain
+# strap and the band.
 set real [lrange $pair_row 1 end-1]
 set cas_x0 [expr {[lindex $real 0 2] - [lindex $real 0 1] * $pitch / 2.0}]
 set cas_xn [expr {-$cas_x0}]
@@ -438,8 +440,7 @@ set cas_bars [list [expr {$cas_x0 - 0.9}] [expr {$cas_xn + 0.9}]]
 foreach e $real {
     lassign $e kind nf xc
     lassign [piece $nf $xc $yM3 0 $cas_bars 1] x0 xn
-    rect m2 [expr {$x0 - 0.18}] [expr {$yM3 + 0.15}] [expr {$xn + 0.18}] [expr {$yM3 + $hw + 1.0}]
-    set x_spans [spread $x0 $xn 1.2 5 0]
+    set x_spans [spread $x0 $xn 0.6 5 0]
     foreach span $x_spans {
         lassign $span xa xb
         rect m3 $xa [expr {$yM3 - 0.85}] $xb [expr {$yM2 - 0.2}]
@@ -463,7 +464,7 @@ gate_ring $cas_x0 $cas_xn $yM2
 gate_ring $cas_x0 $cas_xn $yM3
 
 # REPLICA ROWS
-# MS and MB share the row of ibias gates, MSC, MBC and MCR the row of icas gates below.
+# MB has the row of ibias gates, MBC and MCR the row of icas gates below.
 set rep_real [lrange $replica_row 1 end-1]
 set mid_index [expr {[llength $rep_real] / 2}]
 set rep_x0 [expr {[lindex $rep_real 0 2] - [lindex $rep_real 0 1] * $pitch / 2.0}]
@@ -471,14 +472,13 @@ set rep_xn [expr {-$rep_x0}]
 set mid_e [lindex $rep_real $mid_index]
 set mid_x0 [expr {[lindex $mid_e 2] - [lindex $mid_e 1] * $pitch / 2.0}]
 set mid_xn [expr {-$mid_x0}]
-set ms_bars_left  [list [expr {$rep_x0 - 0.9}] [expr {$mid_x0 - $gap + 0.9}]]
-set ms_bars_right [list [expr {$mid_xn + $gap - 0.9}] [expr {$rep_xn + 0.9}]]
-set msc_bars [list [expr {$rep_x0 - 0.9}] [expr {$rep_xn + 0.9}]]
+set mb_bars_left  [list [expr {$rep_x0 - 0.9}] [expr {$mid_x0 - $gap + 0.9}]]
+set mb_bars_right [list [expr {$mid_xn + $gap - 0.9}] [expr {$rep_xn + 0.9}]]
+set mbc_bars [list [expr {$rep_x0 - 0.9}] [expr {$rep_xn + 0.9}]]
 set replica_ends {}
-set msd_line [list [expr {$yMB - $hw + 0.22}] [expr {$yMB - 0.22}]]
 set mbd_line [list [expr {$yMBC + 0.22}] [expr {$yMBC + $hw - 0.22}]]
 set mb_x {}
-array set vss_groups {left {} mid {} right {}}
+set vss_x {}
 foreach e $replica_row {
     lassign $e kind nf xc
     if {$kind eq "dummy"} {
@@ -488,15 +488,15 @@ foreach e $replica_row {
         continue
     }
     if {$kind eq "mid"} {
-        # inner dummy above MCR, tied up to the vss bus
+        # inner dummy above MCR, tied up to the vss plate
         lassign [dummy $nf $xc $yMB] x0 xn
         rect via1 [expr {$x0 - 0.1}] [expr {$yMB + 0.2}] [expr {$xn + 0.1}] [expr {$yMB + $hw}]
         rect m2 [expr {$x0 - 0.18}] [expr {$yMB + 0.15}] [expr {$xn + 0.18}] [expr {$yMB + $hw + 1.04}]
         stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 3
-        lappend vss_groups(mid) $x0 $xn
+        lappend vss_x $x0 $xn
 
         # MCR: drain on the icas gate bar above, source down to rcas
-        lassign [piece $nf $xc $yMBC 1 $msc_bars] x0 xn
+        lassign [piece $nf $xc $yMBC 1 $mbc_bars] x0 xn
         rect m1 [expr {$x0 - 0.1}] [expr {$yMBC + $hw + 0.16}] [expr {$xn + 0.1}] [expr {$yMBC + $hw + 0.52}]
         rect m2 [expr {$x0 - 0.18}] [expr {$yMBC + 0.15}] [expr {$xn + 0.18}] [expr {$yMBC + $hw + 0.6}]
         rect via1 [expr {$x0 - 0.05}] [expr {$yMBC + $hw + 0.2}] [expr {$xn + 0.05}] [expr {$yMBC + $hw + 0.48}]
@@ -504,83 +504,68 @@ foreach e $replica_row {
         rect m2 [lindex $mcr_source 0] [expr {$yMBC - 0.15}] [lindex $mcr_source 1] [expr {[lindex $icas_bus 0] - 1.0}]
         continue
     }
-    set bars [expr {$xc < 0 ? $ms_bars_left : $ms_bars_right}]
+    set bars [expr {$xc < 0 ? $mb_bars_left : $mb_bars_right}]
     lassign [piece $nf $xc $yMB 1 $bars] x0 xn
-    piece $nf $xc $yMBC 0 $msc_bars
+    piece $nf $xc $yMBC 0 $mbc_bars
 
-    # vss: MS up into the m4 plate and onto the tap strip, MB into its own m3 plate only
+    # vss: MB up into the plate
     rect m2 [expr {$x0 - 0.18}] [expr {$yMB + 0.15}] [expr {$xn + 0.18}] [expr {$yMB + $hw + 1.04}]
-    if {$kind eq "ms"} {
-        rect via1 $x0 [expr {$yMB + $hw + 0.73}] $xn [expr {$yMB + $hw + 0.99}]
-        stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 4
-        lappend vss_groups([expr {$xc < 0 ? "left" : "right"}]) $x0 $xn
-    } else {
-        stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 3
-        lappend vss_groups(mid) $x0 $xn
-    }
+    stack $x0 [expr {$yMB + 0.2}] $xn [lindex $vss_bus 1] 2 3
+    lappend vss_x $x0 $xn
 
-    # msd, mbd: MS drain to MSC source
+    # mbd: MB drain to MBC source, one line over the MBC sources
     rect m2 [expr {$x0 - 0.18}] [expr {$yMBC + 0.15}] [expr {$xn + 0.18}] [expr {$yMB - 0.15}]
+    stack [expr {$x0 + 0.3}] [lindex $mbd_line 0] [expr {$xn - 0.3}] [lindex $mbd_line 1] 2 3
+    lappend mb_x $x0 $xn
 
-    # one msd line over the MS drains, one mbd line over the MBC sources
-    if {$kind eq "ms"} {
-        stack [expr {$x0 + 0.3}] [lindex $msd_line 0] [expr {$xn - 0.3}] [lindex $msd_line 1] 2 3
-    } else {
-        stack [expr {$x0 + 0.3}] [lindex $mbd_line 0] [expr {$xn - 0.3}] [lindex $mbd_line 1] 2 3
-        lappend mb_x $x0 $xn
-    }
-
-    # isense from MSC, ibias from MBC
-    # in stripes, since they cross the source tracks
-    set bus [expr {$kind eq "ms" ? $isense_bus : $ibias_bus}]
+    # ibias from MBC, in stripes, since they cross the source tracks
     foreach span [spread $x0 $xn 1.0 [expr {max(2, $nf / 6)}] 0] {
-        rect m2 [lindex $span 0] [lindex $bus 0] [lindex $span 1] [expr {$yMBC - 0.15}]
-        stack [lindex $span 0] [expr {[lindex $bus 0] + 0.2}] \
-            [lindex $span 1] [expr {[lindex $bus 1] - 0.2}] 2 4
+        rect m2 [lindex $span 0] [lindex $ibias_bus 0] [lindex $span 1] [expr {$yMBC - 0.15}]
+        stack [lindex $span 0] [expr {[lindex $ibias_bus 0] + 0.2}] \
+            [lindex $span 1] [expr {[lindex $ibias_bus 1] - 0.2}] 2 4
     }
 }
 gate_ring $rep_x0 $rep_xn $yMB
-rect m3 [expr {$rep_x0 + 0.3}] [lindex $msd_line 0] [expr {$rep_xn - 0.3}] [lindex $msd_line 1]
 rect m3 [tcl::mathfunc::min {*}$mb_x] [lindex $mbd_line 0] [tcl::mathfunc::max {*}$mb_x] [lindex $mbd_line 1]
-tag msd m3 [expr {$rep_x0 + 0.6}] [mid $msd_line]
 tag mbd m3 [expr {[tcl::mathfunc::min {*}$mb_x] + 0.3}] [mid $mbd_line]
 gate_ring $rep_x0 $rep_xn $yMBC
 
 # VSS PLATE
-# MS and MB return to the vss pin on the axis over their own rows, not through the ring. MB and
-# the inner dummy have an m3 plate and an m4 island of their own, MS the m4 plates, and the two
-# meet only in the pin's via stack, because MS's trim current flowing under MB would drop ibias
-# in use and the pair would read low against isense. MS carries both halves' current in trim,
-# so its own return is kept near half a side's source wiring and the two drops cancel; a
-# change to either moves the sense (make resistance).
-foreach group {left mid right} {
-    set xs $vss_groups($group)
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {$yMB + 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
-}
-set ms_band [list [lindex $vss_bus 0] [expr {$yMB - 2.0}]]
-foreach group {left right} {
-    set xs $vss_groups($group)
-    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [lindex $vss_bus 0] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [lindex $vss_bus 1]
-}
-set xs $vss_groups(mid)
-set mid_plate [list [expr {[tcl::mathfunc::min {*}$xs] - 0.18}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]]
+# MB and the inner dummy return to the vss pin on the axis through an m3 plate over their row
+# and an m4 plate joined to the band that ties the ring to the pin.
+set vss_band [list [lindex $vss_bus 0] [expr {$yMB - 2.0}]]
+set mid_plate [list [expr {[tcl::mathfunc::min {*}$vss_x] - 0.18}] [expr {[tcl::mathfunc::max {*}$vss_x] + 0.18}]]
+rect m3 [lindex $mid_plate 0] [expr {$yMB + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1]
 stack [lindex $mid_plate 0] [expr {$yMB + 0.2}] [lindex $mid_plate 1] [lindex $vss_bus 1] 3 4
-rect m4 [lindex $mid_plate 0] [expr {[lindex $ms_band 1] + 0.4}] [lindex $mid_plate 1] [lindex $vss_bus 1]
+rect m4 [lindex $mid_plate 0] [lindex $vss_band 0] [lindex $mid_plate 1] [lindex $vss_bus 1]
 set vss_pin [list [expr {[lindex $s_near 1] + 1.6}] [lindex $vss_bus 1]]
-stack -1.5 [expr {[lindex $ms_band 1] + 0.4}] 1.5 [lindex $vss_bus 1] 4 5
-stack -1.5 [lindex $vss_pin 0] 1.5 [lindex $ms_band 1] 4 5
+stack -1.5 [expr {[lindex $vss_band 1] + 0.4}] 1.5 [lindex $vss_bus 1] 4 5
+stack -1.5 [lindex $vss_pin 0] 1.5 [lindex $vss_band 1] 4 5
 
 # BIAS RISERS AND RING
-# Per end, from the rows outward: ibias riser on m3, icas riser on m2, then the ring.
+# Per end, from the rows outward: the cas_sense riser (p end only) on m2, the ibias riser on m3,
+# then on m2 icas at the p end and cas_use at the n end, then the ring. The cascode lines and
+# the mode detector sit above the ring, under the vdd rail.
 set row_end [expr {max(-[lindex $pair_left 0], -[lindex $replica_ends 0 0]) + 0.9}]
-set rb_x    [list [expr {$row_end + 0.5}] [expr {$row_end + 1.1}]]
-set rc_x    [list [expr {$row_end + 1.6}] [expr {$row_end + 2.2}]]
-set ring_x  [expr {$row_end + 3.0}]
+set cs_x    [list [expr {$row_end + 0.5}] [expr {$row_end + 1.1}]]
+set rb_x    [list [expr {$row_end + 1.6}] [expr {$row_end + 2.2}]]
+set rc_x    [list [expr {$row_end + 2.7}] [expr {$row_end + 3.3}]]
+set sd_x    [list [expr {-$cas_x0 + 1.5}] [expr {-$cas_x0 + 3.5}]]   ;# sense_drain risers, over the dummies
+set ring_x  [expr {$row_end + 4.1}]
 set ring_lo [expr {[lindex $icas_bus 0] - 1.0}]
 set ring_hi [expr {[lindex $d_far 1] + 1.0}]
 set top_exit [expr {$ring_hi - 0.5}]
+
+# mode detector rows over the ring: nfets with the pull-down, pfets, then the isense line on
+# m4 and the m3 lines
+set ring_top [expr {$ring_hi + 0.3}]
+set yN   [expr {$ring_top + 1.8}]
+set yP   [expr {$yN + 3.35}]
+set isense_line [list [expr {$yP + 1.9}] [expr {$yP + 3.9}]]
+set line_y {}
+foreach k {0 1 2 3 4} { lappend line_y [expr {$yP + 4.5 + $k * 1.0}] }
+lassign $line_y icas_y cas_sense_y cas_use_y use_mode_y sense_mode_y
+set band_top [expr {$sense_mode_y + 0.5}]
 
 # Substrate guard ring: the kit's tap ring, with m1 strapped over it.
 proc tap_ring {xa ya xb yb} {
@@ -599,8 +584,8 @@ proc tap_ring {xa ya xb yb} {
 }
 tap_ring -$ring_x $ring_lo $ring_x $ring_hi
 
-# Tap strip above the MS row keeps every device of the pair within latch-up reach. It sits
-# under the vss plates rather than next to the M1 gate bars.
+# Tap strip above the MB row keeps every device of the pair within latch-up reach. It sits
+# under the vss plate rather than next to the M1 gate bars.
 set tap_y [expr {$yMB + $hw + 0.86}]
 box values [i [expr {-$ring_x + 0.6}]] [i [expr {$tap_y - 0.085}]] [i [expr {$ring_x - 0.6}]] [i [expr {$tap_y + 0.085}]]
 sky130::subconn_draw
@@ -608,17 +593,31 @@ rect li -$ring_x [expr {$tap_y - 0.085}] $ring_x [expr {$tap_y + 0.085}]
 rect m1 -$ring_x [expr {$tap_y - 0.2}] $ring_x [expr {$tap_y + 0.2}]
 rect mcon [expr {-$ring_x + 0.8}] [expr {$tap_y - 0.085}] [expr {$ring_x - 0.8}] [expr {$tap_y + 0.085}]
 
+proc span_at {sign range} {
+    return [lsort -real [list [expr {$sign * [lindex $range 0]}] [expr {$sign * [lindex $range 1]}]]]
+}
+
 foreach sign {-1 1} {
-    set rb [lsort -real [list [expr {$sign * [lindex $rb_x 0]}] [expr {$sign * [lindex $rb_x 1]}]]]
-    set rc [lsort -real [list [expr {$sign * [lindex $rc_x 0]}] [expr {$sign * [lindex $rc_x 1]}]]]
+    set rb [span_at $sign $rb_x]
+    set rc [span_at $sign $rc_x]
+    set cs [span_at $sign $cs_x]
     rect m3 [lindex $rb 0] [lindex $ibias_bus 0] [lindex $rb 1] $top_exit
-    rect m2 [lindex $rc 0] [lindex $icas_bus 0] [lindex $rc 1] [expr {$yM2 + 0.3}]
-    stack [lindex $rc 0] [expr {[lindex $icas_bus 0] + 0.2}] [lindex $rc 1] [expr {[lindex $icas_bus 1] - 0.2}] 2 4
     stack [lindex $rb 0] [expr {[lindex $ibias_bus 0] + 0.2}] [lindex $rb 1] [expr {[lindex $ibias_bus 1] - 0.2}] 3 4
+    set line_top [expr {$sign < 0 ? $icas_y : $cas_use_y}]
+    rect m2 [lindex $rc 0] [lindex $icas_bus 0] [lindex $rc 1] [expr {$line_top + 0.5}]
+    stack [lindex $rc 0] [expr {[lindex $icas_bus 0] + 0.2}] [lindex $rc 1] [expr {[lindex $icas_bus 1] - 0.2}] 2 4
+    stack [lindex $rc 0] $line_top [lindex $rc 1] [expr {$line_top + 0.5}] 2 3
     set ring_edge [expr {$sign * ($ring_x - 0.3)}]
 
     # jumpers from the outer gate straps of the rows to the risers
-    foreach {y x0 riser} [list $yM2 $cas_x0 $rc  $yMBC $rep_x0 $rc  $yMB $rep_x0 $rb] {
+    if {$sign < 0} {
+        set jumpers [list $yM3 $cas_x0 $cs  $yMBC $rep_x0 $rc  $yMB $rep_x0 $rb]
+        rect m2 [lindex $cs 0] [expr {$yM3 - 0.3}] [lindex $cs 1] [expr {$cas_sense_y + 0.5}]
+        stack [lindex $cs 0] $cas_sense_y [lindex $cs 1] [expr {$cas_sense_y + 0.5}] 2 3
+    } else {
+        set jumpers [list $yM2 $cas_x0 $rc  $yMB $rep_x0 $rb]
+    }
+    foreach {y x0 riser} $jumpers {
         set xs [expr {$sign * (-$x0 + 0.72)}]
         stack [expr {$xs - $sign * 0.2}] [expr {$y - 0.3}] [expr {$xs + $sign * 0.4}] [expr {$y + 0.3}] 1 2
         set far_edge [expr {$sign < 0 ? [lindex $riser 0] : [lindex $riser 1]}]
@@ -627,19 +626,25 @@ foreach sign {-1 1} {
     stack [lindex $rb 0] [expr {$yMB - 0.3}] [lindex $rb 1] [expr {$yMB + 0.3}] 2 3
 
     # dummies tied to the ring on m1
-    foreach {y ends} [list $yM1 $pair_left $yM2 $pair_left $yMB [lindex $replica_ends 0] $yMBC [lindex $replica_ends 0]] {
+    foreach {y ends} [list $yM1 $pair_left $yM3 $pair_left $yM2 $pair_left \
+                          $yMB [lindex $replica_ends 0] $yMBC [lindex $replica_ends 0]] {
         set inner [expr {$sign * (-[lindex $ends 0] + 0.9)}]
         rect m1 $inner [expr {$y - 0.3}] $ring_edge [expr {$y + 0.3}]
     }
 
     # vss bus onto the ring
     stack [expr {$sign * ($ring_x - 0.3)}] [expr {[lindex $vss_bus 0] + 0.1}] \
-        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $ms_band 1] - 0.1}] 1 4
+        [expr {$sign * ($ring_x + 0.3)}] [expr {[lindex $vss_band 1] - 0.1}] 1 4
+
+    # sense_drain up over the dummies to its resistor above the ring
+    set sd [span_at $sign $sd_x]
+    rect m4 [lindex $sd 0] [lindex $sense_band 0] [lindex $sd 1] [expr {[lindex $isense_line 0] - 0.525}]
 }
-rect m4 -$ring_x [lindex $ms_band 0] $ring_x [lindex $ms_band 1]
-rect m4 [lindex $rc_x 1] [lindex $icas_bus 0] -[lindex $rc_x 1] [lindex $icas_bus 1]
+rect m4 -$ring_x [lindex $vss_band 0] $ring_x [lindex $vss_band 1]
+rect m4 -[lindex $rc_x 1] [lindex $icas_bus 0] 10.0 [lindex $icas_bus 1]
 rect m4 [lindex $rb_x 1] [lindex $ibias_bus 0] -[lindex $rb_x 1] [lindex $ibias_bus 1]
-rect m4 [expr {$rep_x0 - 0.18}] [lindex $isense_bus 0] [expr {$rep_xn + 0.18}] [lindex $isense_bus 1]
+rect m4 -[lindex $sd_x 1] [lindex $sense_band 0] [lindex $sd_x 1] [lindex $sense_band 1]
+tag sense_drain m4 0 [mid $sense_band]
 
 # TRACKS
 set p_x {}; set n_x {}
@@ -712,7 +717,8 @@ foreach bit {0 1 2 3} { dict set rpu_d $bit [expr {[lindex $col_d 3] + 0.45 + $b
 set jog_y    [dict create 0 5.5 1 6.3 2 7.1 3 7.9]
 set pu_y     [expr {$rpu_y + $rpu_half + 2.9}]
 set mc_y     {}
-for {set k 0} {$k < 4} {incr k} { lappend mc_y [expr {$pu_y + 1.9 + $k * 0.9}] }
+set mc_base  [expr {max($pu_y + 1.9, $band_top + 1.0)}]
+for {set k 0} {$k < 4} {incr k} { lappend mc_y [expr {$mc_base + $k * 0.9}] }
 set vdd_rail [list [expr {[lindex $mc_y 3] + 0.9}] [expr {[lindex $mc_y 3] + 2.4}]]
 set rs_y     [expr {$sw_ring_hi + 1.2 + $rsg_l / 2.0 + 2.08}]
 set rb_d     [expr {$sw_ring_in + 1.7}]
@@ -827,17 +833,19 @@ proc side {sign} {
         drect m2 [expr {$dc - 0.2}] [expr {$yc_sw + $sw_hw + 0.5}] [expr {$dc + 0.2}] [expr {$rs_lo + 0.8}]
     }
 
-    # s strap: switch sources, the fixed unit and the stack up to the source track
+    # s strap: switch sources and the stack up to the source track
     set c3 [lindex $col_d 3]
-    drect m2 [lo $s_stack] [lo $s_strap] [expr {$c3 - 1.45}] [hi $s_strap]
+    drect m2 [lo $s_stack] [lo $s_strap] $sw_ring_out [hi $s_strap]
     dstack [lo $s_stack] [lo $s_strap] [hi $s_stack] [hi $s_strap] 2 5
     set y0 [lindex $row_y 0]
-    drect m2 [expr {$c3 - 2.2}] [lo $s_strap] [expr {$c3 - 1.45}] [expr {$y0 - 1.265}]
-    dstack [expr {$c3 - 2.2}] [expr {$y0 - 2.065}] [expr {$c3 - 1.45}] [expr {$y0 - 1.265}] 2 3
 
     # CEX UNITS
+    # fifteen units, the inner corner of the top row left empty
     foreach r {0 1 2 3} {
-        foreach c {0 1 2 3} { dplace $unit_cell [lindex $col_d $c] [lindex $row_y $r] }
+        foreach c {0 1 2 3} {
+            if {$r == 0 && $c == 3} { continue }
+            dplace $unit_cell [lindex $col_d $c] [lindex $row_y $r]
+        }
     }
     set outer [expr {[lindex $col_d 0] + $cap_half_x}]
     set y1 [lindex $row_y 1]; set y2 [lindex $row_y 2]; set y3 [lindex $row_y 3]
@@ -969,6 +977,132 @@ foreach x0 [list [expr {$p_min - 1.0}] [expr {$n_max - 0.6}]] {
     rect m5 $x0 [lindex $d_near 0] [expr {$x0 + 1.6}] [lindex $vdd_rail 1]
 }
 
+# SENSE RESISTORS
+set rsense_cell [device sky130_fd_pr__res_high_po_5p73 w $rsn_w l $rsense_l guard 0]
+set rsense_y [expr {[lindex $isense_line 0] - 0.225}]
+foreach sign {-1 1} {
+    set xc [expr {$sign * [mid $sd_x]}]
+    place $rsense_cell $xc $rsense_y
+    stack [expr {$xc - 2.7}] [expr {$rsense_y - 2.2}] [expr {$xc + 2.7}] [expr {$rsense_y - 0.3}] 1 4
+    stack [expr {$xc - 2.7}] [expr {$rsense_y + 0.3}] [expr {$xc + 2.7}] [expr {$rsense_y + 2.2}] 1 4
+}
+set isense_end [expr {[mid $sd_x] + 2.7}]
+rect m4 -$isense_end [lindex $isense_line 0] $isense_end [lindex $isense_line 1]
+
+# PULL-DOWN
+# The long nfet heads the detector's nfet row. Its gate is carried on m3 to the p end's ibias
+# riser, which continues up over the ring.
+set pd_cell [device sky130_fd_pr__nfet_01v8 w $pd_w l $pd_l nf 1 guard 1]
+set det_x0 [expr {$cas_x0 + 3.0}]
+set pd_x [expr {$det_x0 - 1.3}]
+set pd_end [expr {$pd_l / 2.0 + 0.145}]
+place $pd_cell $pd_x $yN
+
+# source and guard to the ring
+set guard_x [expr {$pd_x - $pd_l / 2.0 - 0.715}]
+rect mcon [expr {$guard_x - 0.085}] [expr {$yN - 0.3}] [expr {$guard_x + 0.085}] [expr {$yN + 0.3}]
+rect m1 [expr {$guard_x - 0.6}] [expr {$yN - 0.36}] [expr {$guard_x + 0.115}] [expr {$yN + 0.36}]
+rect m1 [expr {$guard_x - 0.115}] [expr {$yN - 0.21}] [expr {$pd_x - $pd_end + 0.115}] [expr {$yN + 0.21}]
+rect m1 [expr {$guard_x - 0.6}] [expr {$ring_top - 0.3}] [expr {$guard_x - 0.2}] [expr {$yN + 0.3}]
+
+# drain up to the isense line
+set pd_drain [expr {$pd_x + $pd_end}]
+rect m1 [expr {$pd_drain - 0.13}] [expr {$yN - 0.21}] [expr {$pd_drain + 0.13}] [expr {$yN + 0.21}]
+rect via1 [expr {$pd_drain - 0.13}] [expr {$yN - 0.13}] [expr {$pd_drain + 0.13}] [expr {$yN + 0.13}]
+rect m2 [expr {$pd_drain - 0.15}] [expr {$yN - 0.2}] [expr {$pd_drain + 0.15}] [lindex $isense_line 1]
+stack [expr {$pd_drain - 0.3}] [expr {[lindex $isense_line 0] + 0.2}] [expr {$pd_drain + 0.3}] [expr {[lindex $isense_line 1] - 0.2}] 2 4
+
+# gate to the ibias riser
+set pd_gate [list [expr {$yN - 0.97}] [expr {$yN - 0.37}]]
+stack [expr {$pd_x - 0.5}] [lindex $pd_gate 0] [expr {$pd_x + 0.5}] [lindex $pd_gate 1] 1 3
+rect m3 -[lindex $rb_x 1] [lindex $pd_gate 0] [expr {$pd_x + 0.5}] [lindex $pd_gate 1]
+rect m3 -[lindex $rb_x 1] $top_exit -[lindex $rb_x 0] [lindex $pd_gate 1]
+
+# CASCODE LINES AND DETECTOR
+# Each column is a pfet over an nfet with gates and drains joined, like an inverter. The pass
+# pfets take icas at their sources, the detector's pfets vdd. The lines run on m3 above.
+set det_p   [device sky130_fd_pr__pfet_01v8 w $det_pw l $gate_l nf 1 guard 1]
+set det_n   [device sky130_fd_pr__nfet_01v8 w $det_nw l $gate_l nf 1 guard 1]
+set pass_p  [device sky130_fd_pr__pfet_01v8 w $line_w l $gate_l nf 1 guard 1]
+set off_n   [device sky130_fd_pr__nfet_01v8 w $line_w l $gate_l nf 1 guard 1]
+
+proc via_up {x y top} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.21}] [expr {$x + 0.13}] [expr {$y + 0.21}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.5}]
+}
+
+# {pfet nfet source gate_line out_line} per column, source "vdd" or "icas"
+set columns [list \
+    [list $pass_p $off_n icas $use_mode_y $cas_sense_y] \
+    [list $pass_p $off_n icas $sense_mode_y $cas_use_y] \
+    [list $det_p $det_n vdd [lindex $isense_line 0] $use_mode_y] \
+    [list $det_p $det_n vdd $use_mode_y $sense_mode_y]]
+set col_x {}
+set k 0
+foreach column $columns {
+    lassign $column pcell ncell source gate_y out_y
+    set cx [expr {$det_x0 + 5.0 + $k * 4.5}]
+    lappend col_x $cx
+    incr k
+    place $ncell $cx $yN
+    place $pcell $cx $yP
+    set pw [expr {$pcell eq $det_p ? $det_pw : $line_w}]
+    set p_gate [expr {$yP - $pw / 2.0 - 0.32}]
+
+    # nfet source and guard to the ring
+    rect mcon [expr {$cx - 0.875}] [expr {$yN - 0.3}] [expr {$cx - 0.705}] [expr {$yN + 0.3}]
+    rect m1 [expr {$cx - 1.4}] [expr {$yN - 0.36}] [expr {$cx - 0.645}] [expr {$yN + 0.36}]
+    rect m1 [expr {$cx - 0.905}] [expr {$yN - 0.21}] [expr {$cx - 0.105}] [expr {$yN + 0.21}]
+    rect m1 [expr {$cx - 1.4}] [expr {$ring_top - 0.3}] [expr {$cx - 1.0}] [expr {$yN + 0.3}]
+
+    # pfet guard to vdd, and its source too in the detector
+    rect mcon [expr {$cx - 0.875}] [expr {$yP - 0.3}] [expr {$cx - 0.705}] [expr {$yP + 0.3}]
+    rect m1 [expr {$cx - 1.6}] [expr {$yP - 0.36}] [expr {$cx - 0.645}] [expr {$yP + 0.36}]
+    rect via1 [expr {$cx - 1.53}] [expr {$yP - 0.13}] [expr {$cx - 1.27}] [expr {$yP + 0.13}]
+    rect m2 [expr {$cx - 1.55}] [expr {$yP - 0.2}] [expr {$cx - 1.25}] [lindex $vdd_rail 1]
+    stack [expr {$cx - 1.7}] [lindex $vdd_rail 0] [expr {$cx - 1.1}] [lindex $vdd_rail 1] 2 4
+    if {$source eq "vdd"} {
+        rect m1 [expr {$cx - 0.905}] [expr {$yP - 0.21}] [expr {$cx - 0.105}] [expr {$yP + 0.21}]
+    } else {
+        via_up [expr {$cx - 0.22}] $yP $icas_y
+        stack [expr {$cx - 0.7}] $icas_y [expr {$cx - 0.1}] [expr {$icas_y + 0.5}] 2 3
+    }
+
+    # drains up to the output line
+    via_up [expr {$cx + 0.22}] $yN $out_y
+    via_up [expr {$cx + 0.22}] $yP $out_y
+    stack [expr {$cx + 0.07}] $out_y [expr {$cx + 0.67}] [expr {$out_y + 0.5}] 2 3
+
+    # gates joined, out to the right and up to the gate line
+    set yg [expr {$yN + 1.55}]
+    rect m1 [expr {$cx - 0.145}] [expr {$yN + 0.37}] [expr {$cx + 0.145}] $p_gate
+    rect m1 [expr {$cx - 0.145}] [expr {$yg - 0.15}] [expr {$cx + 1.6}] [expr {$yg + 0.15}]
+    rect via1 [expr {$cx + 1.27}] [expr {$yg - 0.13}] [expr {$cx + 1.53}] [expr {$yg + 0.13}]
+    rect m2 [expr {$cx + 1.25}] [expr {$yg - 0.2}] [expr {$cx + 1.55}] [expr {$gate_y + 0.5}]
+
+    # the far gate heads alone are under m1's minimum area
+    rect m1 [expr {$cx - 0.145}] [expr {$yN - 0.68}] [expr {$cx + 0.145}] [expr {$yN - 0.37}]
+    set p_head [expr {$yP + $pw / 2.0 + 0.205}]
+    rect m1 [expr {$cx - 0.145}] $p_head [expr {$cx + 0.145}] [expr {$p_head + 0.31}]
+    if {$gate_y eq [lindex $isense_line 0]} {
+        stack [expr {$cx + 1.1}] [expr {$gate_y + 0.2}] [expr {$cx + 1.7}] [expr {$gate_y + 1.8}] 2 4
+    } else {
+        stack [expr {$cx + 1.1}] $gate_y [expr {$cx + 1.7}] [expr {$gate_y + 0.5}] 2 3
+    }
+}
+lassign $col_x col_sense col_use col_det1 col_det2
+set rc_out [expr {[lindex $rc_x 1]}]
+rect m3 -$rc_out $icas_y [expr {$col_use - 0.1}] [expr {$icas_y + 0.5}]
+rect m3 -[lindex $cs_x 1] $cas_sense_y [expr {$col_sense + 0.67}] [expr {$cas_sense_y + 0.5}]
+rect m3 [expr {$col_use + 0.07}] $cas_use_y $rc_out [expr {$cas_use_y + 0.5}]
+rect m3 [expr {$col_sense + 1.1}] $use_mode_y [expr {$col_det2 + 1.7}] [expr {$use_mode_y + 0.5}]
+rect m3 [expr {$col_use + 1.1}] $sense_mode_y [expr {$col_det2 + 0.67}] [expr {$sense_mode_y + 0.5}]
+tag cas_use m3 [expr {$col_use + 3.0}] [expr {$cas_use_y + 0.25}]
+tag cas_sense m3 [expr {$col_sense - 3.0}] [expr {$cas_sense_y + 0.25}]
+tag use_mode m3 [expr {$col_det2 + 1.4}] [expr {$use_mode_y + 0.25}]
+tag sense_mode m3 [expr {$col_det2}] [expr {$sense_mode_y + 0.25}]
+
 # CASCODE REPLICA RESISTOR
 set rcas_y [expr {$ring_lo - 0.8 - $rcas_l / 2.0 - 2.08}]
 set rcas_cell [device sky130_fd_pr__res_high_po_0p35 w $res_w l $rcas_l guard 0]
@@ -995,7 +1129,9 @@ foreach k {0 1 2 3} {
 }
 pin vdd m4 -1.0 [lindex $vdd_rail 0] 1.0 [lindex $vdd_rail 1]
 pin vss m5 -1.5 [lindex $vss_pin 0] 1.5 [lindex $vss_pin 1]
-foreach {name bus x} [list isense $isense_bus -9.2 ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
+stack -1.1 [lindex $isense_line 0] 1.1 [lindex $isense_line 1] 4 5
+pin isense m5 -1.1 [lindex $isense_line 0] 1.1 [lindex $isense_line 1]
+foreach {name bus x} [list ibias $ibias_bus -13.2 icas $icas_bus 9.2] {
     stack [expr {$x - 0.8}] [lindex $bus 0] [expr {$x + 0.8}] [lindex $bus 1] 4 5
     rect m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [lindex $bus 1]
     pin $name m5 [expr {$x - 0.8}] $bottom_y [expr {$x + 0.8}] [expr {$bottom_y + 1.6}]

@@ -19,6 +19,7 @@ from lofnoise.corners import CELLS, header, kit_root, locked_corners  # noqa: E4
 from lofnoise.netlist import (WIDTH_TOLERANCE, NetlistError, logical_lines, mos_instances, spice_number,  # noqa: E402
                               subcircuit, terminal_key)
 from lofnoise.ngspice import Session, SimulationError, write_spiceinit  # noqa: E402
+from lofnoise.trim import BIAS_SENSE_RATIO  # noqa: E402
 
 CELL = "lna_core"
 FLAT = "lna_core_flat"
@@ -39,13 +40,13 @@ PATHS = (
     ("source, p side", "s_p", ("xm1p",), "s_p"),
     ("source, n side", "s_n", ("xm1n",), "s_n"),
     ("MB source return", "vss", ("xmb",), "vss"),
-    ("MS source return", "vss", ("xms",), "vss"),
     ("ibias to MB gates", "ibias", ("xmb",), "gate"),
-    ("ibias to MS gates", "ibias", ("xms",), "gate"),
-    ("icas to M2p gates", "icas", ("xm2p",), "gate"),
-    ("icas to M2n gates", "icas", ("xm2n",), "gate"),
-    ("icas to MSC and MBC gates", "icas", ("xmsc", "xmbc"), "gate"),
+    ("icas to MBC gates", "icas", ("xmbc",), "gate"),
+    ("sense resistors to M3 drains", "sense_drain", ("xm3p", "xm3n"), "sense_drain"),
 )
+
+# nets without a pin, whose paths start at the resistors that join them to one
+RESISTOR_STARTS = {"sense_drain": "res_high_po"}
 
 # signoff's resistance-extracted core, with the schematic's ports and names, for the DC run
 RC_CONFIG = """include = "signoff/lna_core.limits.toml"
@@ -189,11 +190,28 @@ def gate_ends(resistors, fingers, sheet, distributed):
     return kept, added, ends
 
 
-def path_resistance(resistors, pin, sinks, added=()):
-    """Resistance from the pin node to the sinks shorted together."""
+def resistor_ends(body, net, model):
+    """Nodes of net at the ends of the drawn resistors of the model."""
+    ends = []
+    for _, line in body:
+        words = line.split()
+        if words[0][0].lower() != "x" or not any(model in word.lower() for word in words):
+            continue
+        ends += [node.lower() for node in words[1:3] if net_of(node.lower()) == net]
+    if not ends:
+        raise NetlistError(f"no {model} ends on {net} in the extraction")
+    return ends
+
+
+def path_resistance(resistors, pin, sinks, added=(), starts=()):
+    """Resistance from the pin node, or from the start nodes shorted together, to the sinks
+    shorted together."""
     far = "<far>"
     sink_set = set(sinks)
     edges = [(a, b, r) for a, b, r in resistors if net_of(a) == pin] + list(added)
+    if starts:
+        edges += [("<near>", node, 0.0) for node in starts]
+        pin = "<near>"
     edges = [(far if a in sink_set else a, far if b in sink_set else b, r) for a, b, r in edges]
     edges = [(a, b, r) for a, b, r in edges if a != b]
     index = {}
@@ -239,6 +257,8 @@ def path_table(netlist, sheet):
             wiring = path_resistance(kept, pin, ends, added)
             kept, added, ends = gate_ends(resistors, found, sheet, distributed=True)
             total = path_resistance(kept, pin, ends, added)
+        elif pin in RESISTOR_STARTS:
+            wiring = path_resistance(resistors, pin, sinks, starts=resistor_ends(body, pin, RESISTOR_STARTS[pin]))
         else:
             wiring = path_resistance(resistors, pin, sinks)
         rows.append((label, pin, " and ".join(device.removeprefix("x").upper() for device in devices),
@@ -247,6 +267,11 @@ def path_table(netlist, sheet):
 
 
 # SENSE AGAINST THE PAIR
+
+def sense_error_pct(isense, pair):
+    """The reading that the trim uses, isense over BIAS_SENSE_RATIO, against the pair in use."""
+    return 100 * (isense / BIAS_SENSE_RATIO / pair - 1)
+
 
 def sense_run(core, work, corner_names, codes=SENSE_CODES):
     combined = kit_root()
@@ -278,7 +303,7 @@ def sense_run(core, work, corner_names, codes=SENSE_CODES):
                 pair = bench.read_pair_in_use(code)
                 results.append((name, code, isense, pair))
                 print(f"{name} bc {code}: isense {1e3 * isense:.4f} mA, pair {1e3 * pair:.4f} mA, "
-                      f"{100 * (pair / isense - 1):+.3f}%", flush=True)
+                      f"sense error {sense_error_pct(isense, pair):+.3f}%", flush=True)
     return results
 
 
@@ -338,7 +363,9 @@ def record(paths, sense, sheet):
         "(``signoff extract`` with ``parasitics = \"rc\"``) and the other leaves schematic, in the trim",
         "bench's environment (benches/board.spice) with its lumped rg_wiring and rs_wiring at 0. isense",
         "is read with the pin held at vdd, as in trim, and the pair current (i(ls_p) plus i(ls_n)) with",
-        f"the pin tied low, as in use. The pair must be within {SENSE_LIMIT_PCT:g}% of isense.",
+        "the pin tied low, as in use. The trim takes isense over BIAS_SENSE_RATIO",
+        f"({BIAS_SENSE_RATIO:g}, lofnoise/trim.py) as its reading of the pair, and that reading must be",
+        f"within {SENSE_LIMIT_PCT:g}% of the pair.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -347,16 +374,16 @@ def record(paths, sense, sheet):
         "     - bc",
         "     - isense in trim (mA)",
         "     - Pair in use (mA)",
-        "     - Pair against isense (%)",
+        "     - Sense error (%)",
     ]
     worst = 0.0
     for name, code, isense, pair in sense:
-        offset = 100 * (pair / isense - 1)
+        offset = sense_error_pct(isense, pair)
         worst = max(worst, abs(offset))
         lines += [f"   * - {name}", f"     - {code}", f"     - {1e3 * isense:.4f}", f"     - {1e3 * pair:.4f}",
                   f"     - {offset:+.3f}"]
     verdict = "within" if worst <= SENSE_LIMIT_PCT else "beyond"
-    lines += ["", f"The largest offset is {worst:.3f}%, {verdict} {SENSE_LIMIT_PCT:g}%."]
+    lines += ["", f"The largest sense error is {worst:.3f}%, {verdict} {SENSE_LIMIT_PCT:g}%."]
     RECORD.write_text("\n".join(lines) + "\n")
     return worst
 
@@ -382,7 +409,7 @@ def main(argv=None):
         return 0
     sense = sense_run(extract_rc(WORK), WORK, SENSE_CORNERS)
     worst = record(paths, sense, sheet)
-    print(f"resistance: recorded in {RECORD.relative_to(ROOT)}, largest sense offset {worst:.3f}%")
+    print(f"resistance: recorded in {RECORD.relative_to(ROOT)}, largest sense error {worst:.3f}%")
     return 0 if worst <= SENSE_LIMIT_PCT else 1
 
 

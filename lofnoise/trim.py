@@ -18,10 +18,11 @@ BIAS_START_CODE = 3
 BIAS_DAC_LAW = (299, 320, 342, 366, 392, 420, 449, 480)  # DAC fingers on at bc 0 to 7, spice/lna_bias.spice
 # isense in sense mode over the pair current in use at the same code. Set to the middle of
 # sense_ratio_bc0 to sense_ratio_bc7 of the trim bench's nominal dies at tt, ss_cold, ss_hot and
-# ff_cold on the schematic (signoff sim signoff/lna.toml trim --corner CORNER --samples 0
-# --schematic), which span 0.99294 (ff_cold, bc 7) to 0.99817 (ss_hot, bc 0), so the sense error
-# stays within 0.27% at every code of those corners.
-BIAS_SENSE_RATIO = 0.99556
+# ff_cold with the core extracted (signoff sim signoff/lna.toml trim --corner CORNER --samples 0),
+# which span 0.99212 (ff_cold, bc 7) to 0.99624 (ss_hot, bc 0), so the sense error stays within
+# 0.21% at every code of those corners. The reading falls with the code because the pair's
+# current drops across the sense resistors and lowers M3's drain against M2's.
+BIAS_SENSE_RATIO = 0.99418
 BIAS_LIMIT_PCT = 5.0        # the specification's bias limit
 BIAS_SANE = (0.5, 1.5)      # first reading against nominal
 

@@ -20,8 +20,8 @@ xm2n d_n cas_use x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=
 xm3p sense_drain cas_sense x_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 xm3n sense_drain cas_sense x_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=120 ad=34.8 as=35.38 pd=274.8 ps=279.38
 * About 43 ohm between the joined drains and the pad, so M3 into a tester's lead stays stable
-xrsense1 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrsense2 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsense1 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrsense2 sense_drain isense vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * MATCH ARRAYS
 * Cex is 1, 2, 4 and 8 switched units of 34 fF across each gate-source, top plate on the gate.
@@ -124,10 +124,10 @@ xrbn ibias g_n vss sky130_fd_pr__res_high_po w=0.35 l=9
 * MB carries a quarter of the pair current under a replica cascode, so M1 and MB share one Vds.
 * The trim reads the pair itself, so MB's offset and its return to vss only move the bias code.
 * MBC's drain sits at ibias, near 0.8 V, while M2's is near vdd, so the cascode's DIBL leaves MB
-* about 30 mV short of M1's Vds. MB and MBC share one finger count in the replica row, so MB is
-* 124 um rather than 120 um.
-xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
-xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=124 nf=62 ad=17.98 as=18.56 pd=141.98 ps=146.56
+* about 30 mV short of M1's Vds. The pair's source wiring (about 1.3 ohm) lowers its Vgs by about
+* 2.6 mV against MB's, so MB is 120 um, which keeps the corners' codes near bc 1 to 6.
+xmb mbd ibias vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=60 ad=17.40 as=17.96 pd=137.40 ps=141.83
+xmbc ibias icas mbd vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=60 ad=17.40 as=17.96 pd=137.40 ps=141.83
 * gate decoupling, about 1.9 pF
 xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -139,15 +139,12 @@ xmcr icas icas cas_r vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16
 xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
 
 * MODE DETECTOR
-* An open pin is held low by about 1.8 Mohm of res_xhigh_po (1.5 Mohm at the low resistor
-* corner), which draws about 1 uA from the tester in sense mode. Long nfets in series took the
-* operating point at the ss corners through every stepping method.
-xrpd1 isense pd1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-xrpd2 pd1 pd2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-xrpd3 pd2 pd3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-xrpd4 pd3 pd4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-xrpd5 pd4 pd5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-xrpd6 pd5 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+* An open pin is held low by a long nfet whose gate sits on MB's, a sink of a few hundred nA
+* (several Mohm at the pin) that tracks the pair over the corners and draws under 0.01% of a
+* reading from the tester. res_xhigh_po is unreliable in ngspice, res_high_po needs about 2 mm of
+* poly for 1 Mohm, and long nfets at vdd took the operating point at the ss corners through every
+* stepping method above L 15 um.
+xpd isense ibias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdet1p use_mode isense vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdet1n use_mode isense vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdet2p sense_mode use_mode vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

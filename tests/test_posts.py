@@ -203,12 +203,12 @@ def write_record(path, s, pad, code, termination="ground", pad_n=None, freq=STAB
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
     network = skrf.Network(frequency=frequency, s=np.broadcast_to(s, (freq.size, 4, 4)).copy(), z0=50.0)
     network.renormalize(np.tile(stability_post.PORT_Z0, (freq.size, 1)))
-    # Lg of 9.4 nH with the loss that benches/board.spice gives it at the bench's Q
-    lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / stability_post.LG_Q
+    # Lg of 10.0 nH with the loss that benches/board.spice gives it at the bench's Q
+    lg_ohm = 2 * np.pi * 1575e6 * 10.0e-9 / stability_post.LG_Q
     held = stability_post.TERMINATIONS[termination]
     columns = {"cpad_src_ff": pad, "cpad_src_n_ff": pad if pad_n is None else pad_n, "mc_code": code,
                "lvdd_nh": stability_post.SUPPLY_WIRE_NH, "lvss_nh": stability_post.SUPPLY_WIRE_NH,
-               "lg_p_nh": 9.4, "rlg_p_ohm": lg_ohm, "lg_n_nh": 9.4, "rlg_n_ohm": lg_ohm,
+               "lg_p_nh": 10.0, "rlg_p_ohm": lg_ohm, "lg_n_nh": 10.0, "rlg_n_ohm": lg_ohm,
                "vsense_vdd": held.sense_vdd, "lsense_lead_nh": held.lead_nh, "rsense_lead_ohm": held.lead_ohm}
     columns.update(board or {})
     columns.pop(drop, None)
@@ -369,8 +369,8 @@ def test_stability_post_refuses_an_unknown_termination(tmp_path):
     [
         ({"lvdd_nh": 0.5}, "lvdd_nh at 0.5 nH"),
         ({"lvss_nh": 0.8}, "lvss_nh at 0.8 nH"),
-        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 70}, r"Lg \(p\) at Q 70"),
-        ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 9.4e-9 / 20}, r"Lg \(n\) at Q 20"),
+        ({"rlg_p_ohm": 2 * np.pi * 1575e6 * 10.0e-9 / 70}, r"Lg \(p\) at Q 70"),
+        ({"rlg_n_ohm": 2 * np.pi * 1575e6 * 10.0e-9 / 20}, r"Lg \(n\) at Q 20"),
         ({"rlg_n_ohm": 0.0}, "not a loss"),
     ],
 )
@@ -392,7 +392,7 @@ def test_stability_post_refuses_a_record_without_the_board_columns(tmp_path, col
 
 def test_stability_post_takes_the_sweep_values_when_asked(tmp_path):
     path = tmp_path / stability_post.record_name("sense_short", 250, 15)
-    lg_ohm = 2 * np.pi * 1575e6 * 9.4e-9 / 20
+    lg_ohm = 2 * np.pi * 1575e6 * 10.0e-9 / 20
     write_record(path, four_port(), 250, 15, termination="sense_short",
                  board={"lvdd_nh": 0.4, "lvss_nh": 0.4, "rlg_p_ohm": lg_ohm, "rlg_n_ohm": lg_ohm})
     assert stability_post.load_network(path, "sense_short", 250, 15, supply_nh=0.4, lg_q=20).nports == 4

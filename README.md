@@ -94,7 +94,7 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 The trim is a pure function from measurements to codes (`lofnoise/trim.py`). It reads isense at
 bc 3 with the tester holding the pin at vdd, where the sense cascodes carry the pair's whole
 current to the pin, predicts the code from the DAC's finger table, reads that code and its
-neighbour towards the target, and keeps the nearer. The target is 4.0 mA times 0.99556
+neighbour towards the target, and keeps the nearer. The target is 4.0 mA times 0.99418
 (`BIAS_SENSE_RATIO`), the middle of the ratios of isense to the pair current in use that the trim
 bench reads at every bias code at tt, ss_cold, ss_hot and ff_cold on the schematic, so the sense
 error stays within 0.27%. The trim bench prints that error at the chosen code and over every code

@@ -41,6 +41,28 @@ Input match
   codes and the noise figure, which this design has just been centred for. No row of the
   specification judges the Monte Carlo.
 
+- **Real part held by the pad (review B2).** After the redraw the differential input
+  resistance at the board ports was 64.3 ohm at tt and 61.8 ohm at ss_hot, so the worst in-band
+  S11 was -13.1 and -11.96 dB. Per side the pad plane sees about gm Ls Ct/(Ct + Cp)^2, with Cp
+  the 250 fF pad and about 56 fF of drawn gate wiring to vss. It peaks near Ct = Cp, at about
+  gm Ls/(4 Cp), which is some 33 ohm per side (66 ohm differential) at ss_hot for the 4 mA pair and
+  Ls of 2.0 nH, short of the 69.8 ohm that -15 dB needs. Three attempts were run with the core
+  extracted (``signoff sim signoff/lna.toml trim --samples 0`` at the four corners):
+
+  * the fixed Cex unit removed, Lg at 9.4 nH: 66.7 and 65.2 ohm, S11 -13.77 and -13.22 dB at tt
+    and ss_hot, but NF 3.046 dB at ss_hot against the 3.0 dB stretch row (mc 7);
+  * the gate tracks redrawn for less capacitance: 185.5 to 180.9 fF per gate net (56 fF to vss),
+    since most of it sits in the gate bars (see Layout);
+  * Lg at 10.0 and 10.6 nH: 65.3 and 61.4 ohm at tt, 62.7 and 60.0 ohm at ss_hot, with NF at
+    ss_hot 2.905 and 2.670 dB. Each code of Cex costs about 0.1 dB of NF at ss_hot (2.947,
+    3.046 and 3.210 dB at mc 6, 7 and 8 with bc 7, extracted), while the real part now rises
+    with Ct, because Ct sits below Cp.
+
+  Lg is 10.0 nH, the least that keeps the stretch row with margin. The worst in-band S11 is
+  -12.58 dB at ss_hot (tt -13.33, ss_cold -13.99, ff_cold -14.35 dB), which meets the -10 dB row
+  and misses the -15 dB aim. A larger real part needs more gm, a longer Ls than the bond-wire
+  range or a smaller pad.
+
 Stability
 ---------
 
@@ -168,6 +190,28 @@ Stability
   extracted core). The trim bench at ss_hot reads NF 2.885 dB, gain 15.33 dB and S11 -11.96 dB
   (``--corner ss_hot``, extracted). The real margin at Q 80 is small, +0.10 ohm, which the
   stability sweep maps over the corners.
+
+- **Supply mode undamped once MS was gone (review B3).** MS's channel ran from the on-die vss to
+  the isense pin, which the benches tied to an ideal ground, and it was all that damped the supply
+  mode. Without it the schematic read a common-mode mu of -0.30 at 1.07 GHz at ff_cold with
+  1.2 nH supply wires, and with the pin bonded through 1 nH and a 250 fF pad. Referring the gate
+  pads' 250 fF to the board's ground instead of the on-die vss removed the fault, so the bounce
+  of the on-die vss reaches the pair through the gate pads in common mode. A larger damped decap
+  alone (45 units over 470 ohm) left a mode near 2.1 GHz at 0.87, which no decap moved. The
+  tank's centring MIMs now meet at a centre node that returns to vdd through about 100 ohm, which
+  the differential tank never sees and which damps the drains in common mode. With 45 decap
+  units over 470 ohm each the stability bench holds every corner and every isense termination
+  on the schematic, least mu above 0.5 GHz 1.063 (ss_cold, pin open, 4.72 GHz), and 1.048
+  (ff_cold, pin open, 4.46 GHz) and 1.143 (ss_hot) with the core extracted (``signoff sim
+  signoff/lna.toml stability --corner CORNER --samples 0`` at 1a07033). Centre resistors of 20
+  to 220 ohm and decaps of 11 to 60 units were tried on the schematic; 50 to 150 ohm with 45
+  units over 330 to 470 ohm held, 20 ohm or 880 ohm units did not.
+- **Sense mode with a long tester lead (review B4).** In sense mode the stability bench holds
+  1.09 or more with tester leads of 3 to 20 nH (schematic, ff_cold, mc 0, 7 and 15, 100 and
+  250 fF). At 30 nH the common mode reads -1.08 to -1.25 near 0.81 to 0.93 GHz, with 5 ohm
+  in the lead as well, and 1.9 pF of decap on M3's line moved it to 1.19 GHz at -1.37. The bench
+  runs 10 and 20 nH leads, and the datasheet asks for the force line's bypass within 20 nH of
+  the pin.
 
 Layout
 ------
@@ -304,6 +348,23 @@ Layout
   csn bottom plate reached to 0.07 um of the icas riser beside the ring (Magic met3.2 and
   met4.2, KLayout m3.3cd). csn is now placed from its own size, with its plate 0.62 um outside
   the ring as before, and the bias decaps move out with it.
+
+- **Redraw for the sense path.** MS, MSC and their vss plates left the replica row, and the
+  sense cascodes M3 were drawn as a row of their own between M1 and M2, the same pieces as M2.
+  The detector, its pull-down, the line switches and the isense pin sit above the ring. The cell
+  went from 296.7 by 84.9 um to 260.9 by 101.0 um. Each cascode node's wiring grew from 159 to
+  214 fF, about 40 fF of it to the sense drain line (C-only extraction). With the core extracted
+  at ss_hot and the codes held at bc 7 and mc 7, M3 costs 0.092 dB of NF (3.046 against 2.955 dB
+  with its fingers taken out of the netlist), and 0.030 dB per 80 um of its width. M2 and M3
+  both at 160 um read 3.040 dB, since M2's own gm fell with them, so both stay at the pair's
+  width. Sharing M2's diffusion would save only the wiring, because every cascode node diffusion
+  is already shared between two fingers.
+- **A 0.5 um res_high_po is not drawable.** The kit's generator gives a P+ poly width error
+  (poly.1a) at every width for a 0.5 um long res_high_po, and LVS allows 1% on length. The sense
+  resistors are 0.51 um in the schematic and the drawing.
+- **MB's return retired as a limit.** With the pair sensed in place, MB's offset and its return
+  to vss only move the bias code. The return reads 1.72 ohm (doc/resistance.rst), above the 0.3
+  ohm that the plan set for a replica that the trim read, and that row left signoff/pending.
 
 Load tank
 ---------
@@ -516,7 +577,7 @@ Bias
   back to MB's width and MB to 124 um, which keeps the nominal dies at bc 0.9 (ff_cold, about
   6% from bc 0) to 5.8 (ss_cold, about 8.6% from bc 7). The trim bench then reads bc 4, 6, 6
   and 1 at tt, ss_cold, ss_hot and ff_cold, and 20 samples at ff_cold read -3.38 to +4.38%
-  (schematic).
+  (schematic). MB is now 120 um again, once the source wiring was carried at DC (below).
 - **Headroom of the reference mirror.** The headroom bench read 102.8 mV at ss_cold, set by
   MN, since MN and its cascode share the 0.37 V under the pfet diode's gate. MR and MN at
   160 um lower their Vdsat from 103 to 61 mV, the enable switches xsr and xsn at 40 um drop
@@ -585,6 +646,34 @@ Bias
   Vds over Vdsat, under the 100 mV of the headroom row, while MN kept 123 mV. A cascode's margin
   depends on its gate height, not its width, so the offset resistor went from 7.8 to 7.4 um
   (about 2.0 kohm). The crossing now reads 107 mV and ss_cold 121.5 mV (headroom bench).
+
+- **The trim read a replica, not the pair (review B1).** The pair's offset against MS had a sigma
+  of 1.4 to 1.8% over the seeds, on top of the code residual of up to 3.5%, and put 4 of 60
+  samples beyond 5%. The trim now reads the pair itself. Sense cascodes M3, copies of M2, take
+  the pair's whole current from each cascode node to isense while the tester holds the pin at
+  vdd, and a mode detector on the pin gives vcas to M3's line and grounds M2's. The reading falls
+  from bc 0 to bc 7, because the pair's current drops about 170 mV across the 43 ohm sense
+  resistors and M3's drain sits below M2's. BIAS_SENSE_RATIO is the middle of isense over the
+  pair at every code of the four corners (0.99212 to 0.99624, extracted), so the sense error is
+  within 0.21% on the nominal dies. The 20 samples at ss_cold read the pair at -2.68 to +2.80%
+  and the sense error at -0.25 to +0.33% over every code (``signoff sim signoff/lna.toml trim
+  --corner ss_cold --samples 20`` at 1a07033, extracted), against -5.87 to +6.78% over the
+  three corners before.
+- **Pull-downs that stopped the operating point at the ss corners.** Six 20 um nfets in series
+  held the open pin low, but the kit's ss model gives no operating point for an nfet of 0.42 um
+  width and more than 15 um length at low Vds, and every trim at ss_hot and ss_cold failed.
+  res_xhigh_po is unreliable in ngspice, and res_high_po needs about 2 mm of 0.35 um poly for
+  1 Mohm. The pull-down is now a 4 um nfet with its gate on MB's, a sink of under 1 uA (0.76 uA at
+  ff_cold, schematic) that adds under 0.02% to a reading.
+- **Codes moved up by the source wiring at DC.** The bench environment carried the pair's source
+  wiring at RF only, on the strength of MS's own return. With that reason gone it is carried at DC
+  too, which lowered the pair by about 3.4% at a fixed code (the function bench at ss_cold read
+  3.09 against 3.20 mA) and put the ss corners on bc 7. MB went from 124 to 120 um, and the
+  nominal dies trim at bc 4 (tt), 6 (ss_cold and ss_hot) and 1 (ff_cold), extracted.
+- **M2's line fed through a pass pfet (review B5).** M2's line keeps its 1.9 pF decoupling to vdd
+  and takes vcas through a pfet whose gate is at vss in use (about 13 kohm). The function bench
+  at ss_cold settles in 1723 ns against 1702 ns before (schematic), so the line is not what sets
+  the time.
 
 Model
 -----

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the specificati
 plan, each hunting one kind of failure. A second reading of the plan against the
 specification added three cases (R1 to R3), a reading of the first cut added F1 to F6, and a
 reading of the drawn core and the model, with a resistance extraction of the core, added G1 to
-G7 and N1. Each fault below was shown with a failing case.
+G7 and N1, and a reading of the wiring-resistance work and the bias-sense plan added B1 to B5.
+Each fault below was shown with a failing case.
 The "covered by" column names the test or run that checks it now; where a part is not built
 yet, the case stands in ``signoff/pending``.
 
@@ -236,6 +237,51 @@ yet, the case stands in ``signoff/pending``.
      - Every make target names what it reads; ``make run`` builds the layout and trims and
        measures one nominal die at tt.
      - ``make run`` from a fresh clone with an empty HOME.
+   * - B1
+     - The trim read a sense replica MS, and the pair's offset against MS had a sigma of 1.4 to
+       1.8% over the seeds on top of a code residual of up to 3.55%. CI's 60 samples at ss_cold,
+       ss_hot and ff_cold put 4 beyond 5% (worst +6.78%, ss_cold sample 8).
+     - bias row out of reach by design
+     - The pair sensed in place: sense cascodes M3 take the pair's current to isense while the
+       tester holds it at vdd, a mode detector routes vcas, MS and MSC removed, MB at 120 um,
+       BIAS_SENSE_RATIO refit on the extracted core, the source wiring carried at DC. The Monte
+       Carlo draws the sense error from the trim bench's samples.
+     - ``bias_mismatch`` (tt) and ``bias_mismatch_corners``, 20 samples at each corner;
+       ``sense_error`` and ``sense_error_high`` over every code, 20 samples at every corner;
+       ``bias_trim``; the planted fault cascode_line_gate (``headroom``); ``make resistance``
+       (doc/resistance.rst) and ``make montecarlo`` (doc/montecarlo.rst).
+   * - B2
+     - The differential input resistance fell to 64.3 ohm at tt and 61.8 ohm at ss_hot, so the
+       worst in-band S11 was -13.1 and -11.96 dB.
+     - S11 margin
+     - Fixed Cex unit removed, gate tracks redrawn, Lg at 10.0 nH. Three attempts are recorded
+       in doc/design_notes.rst (Input match): the real part peaks near 66 ohm at ss_hot for this
+       pair current, Ls and pad, and each code of Cex costs about 0.1 dB of NF. The worst S11 is
+       -12.58 dB at ss_hot, short of the -15 dB aim.
+     - ``s11`` at every corner; the trim bench prints ``input_resistance_ohm`` beside ``s11_db``.
+   * - B3
+     - Without MS's channel into an ideally grounded isense pin the supply mode near 1.0 to
+       1.1 GHz was undamped: common-mode mu -0.31 at 1.02 GHz with the pin open (extracted),
+       -0.30 at 1.07 GHz with it bonded (schematic, MS removed).
+     - oscillation that depends on a test pin
+     - isense bonded in the bench environment (250 fF, 1 nH, 0.2 ohm); 45 damped decap units
+       over 470 ohm; the tank's centring MIMs returned to vdd through a 100 ohm centre resistor,
+       which damps the drains in common mode only.
+     - ``stability`` with isense grounded, open and in sense mode at every corner;
+       ``make stability-sweep`` (doc/stability.rst) with the same terminations.
+   * - B4
+     - In sense mode with isense reached through its pad and bond wire, the schematic read
+       common-mode mu 0.92 at 8.1 GHz with M3's line undecoupled and -2.13 with it decoupled.
+     - oscillation in the one reading the trim takes
+     - 43 ohm of res_high_po between the joined M3 drains and the pin, no decap on M3's line; the
+       datasheet asks for the tester's bypass within 20 nH of the pin, since a 30 nH lead
+       oscillates near 0.9 GHz (schematic).
+     - ``stability`` in sense mode with 10 and 20 nH tester leads.
+   * - B5
+     - M2's line fed through 100 or 200 kohm left the pair 8% low at 2 us at ss_cold.
+     - function rows read on an unsettled pair
+     - vcas passed to M2's line by a pfet with its gate at vss in use (about 13 kohm).
+     - ``function`` and ``powerup`` at their corners.
 
 Lesser findings of the same reading: MS and MB sat 14.7 um below the pair (now directly below it,
 G1); with en low lna_bias still sinks iref (stated in the README and datasheet pins); the gates
@@ -243,3 +289,11 @@ coupled 23.3 against 26.7 fF to the cascode nodes (now 40.5 against 41.0 fF, C-o
 the source bond wire's DC resistance is its 1575 MHz skin value (not changed, stated here); the
 bias branches draw about 1.3 mA against the plan's 0.4 mA (not changed, power is 12.7 mW against
 22 mW).
+
+Lesser findings of the bias-sense reading: neither cascode line's pull-down draws from the
+replica, so vcas is the same in both modes; the mode detector's pull-down is a sink of a few
+hundred nA (0.76 uA at ff_cold) rather than a resistor of at least 1 Mohm, and adds under 0.02% to a reading; M3 at
+M2's width costs 0.092 dB of NF at ss_hot with the codes held (extracted), and the stretch row
+holds with Lg at 10.0 nH; the headroom bench runs with isense low and names no removed device;
+the source wiring is carried at DC; the pin tables say that isense is bonded to the board's
+ground in use.

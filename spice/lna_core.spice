@@ -139,8 +139,8 @@ xmcr icas icas cas_r vss sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=3 ad=1.16 as=1.16
 xrcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=6.9
 
 * MODE DETECTOR
-* An open pin is held low by a long nfet whose gate sits on MB's, a sink of a few hundred nA
-* (several Mohm at the pin) that tracks the pair over the corners and draws under 0.01% of a
+* An open pin is held low by a long nfet whose gate sits on MB's, a sink of under 1 uA
+* (over 2 Mohm at the pin) that tracks the pair over the corners and draws under 0.02% of a
 * reading from the tester. res_xhigh_po is unreliable in ngspice, res_high_po needs about 2 mm of
 * poly for 1 Mohm, and long nfets at vdd took the operating point at the ss corners through every
 * stepping method above L 15 um.

@@ -7,19 +7,19 @@ tank de-Q'd by a res_high_po resistor, and a source follower into the mixer. A s
 across each gate-source sets the real part of the input and trims its resonance, so a narrow,
 low-current input device still matches 50 ohm per side behind the pad. A series RC on each
 source damps the source node above the resonance of the bond wire with the source pad, so the
-die holds with Lg's Q from 20 to 80 and 0.4 to 1.2 nH on each supply bond wire (doc/stability.rst). A
-production trim reads the bias-sense pin and a swept S11 and sets a 3-bit bias code and a 4-bit
-match code. lna_core is drawn in Magic; every bench simulates its extracted netlist inside the
+die holds with Lg's Q from 20 to 80 and 0.4 to 1.2 nH on each supply bond wire, whatever the
+bias-sense pin is tied to (doc/stability.rst). A production trim reads the pair's own current
+through the bias-sense pin and a swept S11 and sets a 3-bit bias code and a 4-bit match code. lna_core is drawn in Magic; every bench simulates its extracted netlist inside the
 otherwise schematic macro.
 
 ```
  bench                                      lofnoise_lna
  50R - 22p - Lg (Q 40) - bond - pad/ESD - rf_in_p --+-- lna_core ------------ ld_p --- Ld (Q 10) - vdd
                                                     |   M1p, M2p, Cex_p (mc)   |
-                                 Ls bond - src_p ---+   MB, MS, replicas       +-- lna_tank (de-Q, centring C)
+                                 Ls bond - src_p ---+   M3p, MB, replicas      +-- lna_tank (de-Q, centring C)
                                                                                +-- lna_buffer --- rf_out_p --- mixer
  iref --> lna_bias (MR, DAC of bc, enable) -- ibias, icas --> lna_core ; vbn --> lna_buffer
- isense <-- MS under its own cascode (held at vdd by the tester, tied low in use)
+ isense <-- sense cascodes M3p, M3n and a mode detector (pin at vdd: the pair's current; low: in use)
  lna_decap across vdd and vss; the n half mirrors the p half
 ```
 
@@ -75,14 +75,14 @@ locked row, stay within -4.80 to +4.16%. The Monte Carlo of the trim on the mode
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_in_p, rf_in_n | input | gates of the input devices, behind off-chip Lg (9.4 nH, Q 40) and a 1 nH bond wire |
+| rf_in_p, rf_in_n | input | gates of the input devices, behind off-chip Lg (10.0 nH, Q 40) and a 1 nH bond wire |
 | src_p, src_n | analog | sources of the input devices, each to its own 2.0 nH bond wire |
 | ld_p, ld_n | analog | cascode drains, each to an on-die 10 nH spiral Ld (Q 10) beside the macro, outside the drawn leaves and modelled as a lumped element; never a bonded pad |
 | rf_out_p, rf_out_n | output | follower outputs into the mixer input stage |
 | iref | input | reference current, 100 uA nominal, sunk by the macro |
-| isense | output | copy of the pair current, drawn from the tester holding the pin at vdd; tied low in use, where MS still passes 7 to 23 uA |
+| isense | output | the pair's own current while the tester holds the pin at vdd, through the sense cascodes (sense mode, RF path off; the tester's bypass within 20 nH of the pin); in use bonded to the board's ground, where it draws nothing; the die holds with it open too, pulled low on the die by a sink of under 1 uA |
 | en | input | 1 turns the LNA on; 0 pulls every bias line low, and the macro then draws only leakage from vdd, while lna_bias still sinks iref through its reference diode, so the chip's reference should be stopped with en |
-| mc[3:0] | input | match code, one fixed and mc switched 34 fF units across each gate-source |
+| mc[3:0] | input | match code, mc switched 34 fF units across each gate-source |
 | bc[2:0] | input | bias code, DAC fingers 299, 320, 342, 366, 392, 420, 449 and 480 at codes 0 to 7 (steps of 6.8 to 7.1%) |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
@@ -143,24 +143,26 @@ pair current after the trim carries the code's residual and the sense path's own
 ![lna_core layout](doc/lna_core_layout.png)
 
 `layout/lna_core.tcl` draws lna_core with the kit's device procedures: the input pair as eight
-30-finger pieces in an ABBA BAAB row with end dummies, the cascodes above it, MS and MB in a
-matched row directly below it across the pair's tap strip, the two Cex arrays mirrored about the
+30-finger pieces in an ABBA BAAB row with end dummies, the sense cascodes M3 and the cascodes M2
+in rows above it, MB and its cascode in a row directly below it across the pair's tap strip, the
+mode detector and the cascode line switches above the ring, the two Cex arrays mirrored about the
 axis from one MIM unit cell with each bit's switch, gate resistor and pull-up beside them, and p+
 guard rings around the pair and each switch array. Every pair finger is contacted at both ends in
 three rows, the gates rise on m3 with via arrays to tracks on m5, the sources are doubled on m4
-and m5, and MS and MB return to a vss pin on m5 on the axis through plates over their own rows.
-The cell is 296.7 by 84.9 um. DRC (KLayout and Magic) and LVS (Magic and netgen) are judged by
+and m5, and MB returns to a vss pin on m5 on the axis through a plate over its row.
+The cell is 260.9 by 101.0 um. DRC (KLayout and Magic) and LVS (Magic and netgen) are judged by
 signoff.
 
 The sign-off extraction is capacitance only, so the wiring resistance that a figure depends on is
 recorded by `make resistance` (doc/resistance.rst, Magic's resistance extraction, outside CI; the
-record's run of 2026-12-24 20:46 UTC at 7892220, extracted):
+record's run of 2026-12-25 01:55 UTC at 1a07033, extracted):
 
 | Path, per side | Resistance |
 |---|---|
-| Gate pin to the pair's fingers, finger poly included | 1.48 and 1.58 ohm |
-| Source pin to the pair's sources | 1.33 and 1.40 ohm |
-| MB and MS sources to the vss pin | 1.83 and 0.75 ohm |
+| Gate pin to the pair's fingers, finger poly included | 1.40 and 1.51 ohm |
+| Source pin to the pair's sources | 1.21 and 1.29 ohm |
+| MB's sources to the vss pin | 1.72 ohm |
+| Sense resistors to the joined M3 drains | 1.82 ohm |
 
 The configurations judge the wiring as follows:
 - The lna_core configuration simulates the core's extraction with resistance and capacitance
@@ -168,9 +170,9 @@ The configurations judge the wiring as follows:
 - The lna configuration simulates the core's C-only extraction inside the otherwise schematic
   macro, and its bench environment (benches/board.spice) carries the larger side of the gate and
   source resistances above as lumped elements, so every NF and gain row is judged with them. The
-  source part is bypassed at DC, where MS's own return balances it.
+  source part is carried at DC too, because the trim reads the pair itself.
 - The same record runs the whole macro on the resistance extraction at tt, ss_cold and ff_cold:
-  the pair in use is within 0.35% of isense in trim at bc 0, 3 and 7.
+  the reading that the trim uses is within 0.23% of the pair in use at bc 0, 3 and 7.
 
 ## Using it
 

@@ -5,7 +5,7 @@ on SKY130 for a GPS receiver. Each half is an nfet_01v8 common-source device deg
 source bond wire, under a cascode, with a load tank on an on-die 10 nH spiral and a source
 follower into the mixer. A 4-bit array of MIM units across each gate-source sets the real part of
 the input and centres its resonance, and a 3-bit DAC sets the pair current. A production trim sets
-both codes from the bias-sense pin and a swept S11.
+both codes from the pair's own current, read at the bias-sense pin, and a swept S11.
 
 We mark every figure as extracted (lna_core from its layout, the other cells schematic), schematic
 or model, and name the run that made it. ngspice carries no induced gate noise, so every noise
@@ -20,7 +20,7 @@ figure leaves it out, except the one estimate labelled as such.
 | ld_p, ld_n | analog | cascode drains, each to an on-die spiral load inductor Ld beside the macro (see Load inductors) |
 | rf_out_p, rf_out_n | output | follower outputs into the mixer input stage |
 | iref | input | reference current, sunk by the macro |
-| isense | output | copy of the pair current, read by the tester with the pin at vdd; tied low in use |
+| isense | output | the pair's own current while the tester holds the pin at vdd (sense mode, RF path off); bonded to the board's ground in use, where it draws nothing; the die holds with it open too |
 | en | input | 1 turns the LNA on; 0 pulls every bias line low, leaving leakage from vdd and iref, which lna_bias still sinks |
 | mc[3:0] | input | match code, 0 to 15 |
 | bc[2:0] | input | bias code, 0 to 7 |
@@ -37,13 +37,15 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 | Temperature | -40 to 85 C |
 | iref | 100 uA nominal, within 15% |
 | Source | 100 ohm differential |
-| Gate inductor Lg | 9.4 nH within 5%, Q 40 at 1575 MHz, behind a 22 pF DC block |
+| Gate inductor Lg | 10.0 nH within 5%, Q 40 at 1575 MHz, behind a 22 pF DC block |
 | Gate bond wires | 1.0 nH within 20% |
 | Source bond wires | 2.0 nH within 20% |
 | Pad and ESD | 250 fF on every bonded pad; the source pads are stable from 100 to 250 fF |
 | Gate inductor Q | 20 to 80 with at least 0.5 ohm of core gate and source wiring (stability sweep run 20261224T200825Z, doc/stability.rst); the figures are at Q 40 |
 | Supply bond wires | 0.4 to 1.2 nH each for vdd and vss; the figures are at 0.5 nH |
 | Load inductors | 10 nH, Q 10, on-die spirals (see Load inductors) |
+| isense in use | bonded to the board's ground through its own bond wire, or left open |
+| isense in trim | held at vdd by the tester, whose force line is bypassed within 20 nH of the pin; a 30 nH lead oscillates near 0.9 GHz (schematic, doc/design_notes.rst, Stability) |
 | Load | mixer input stage, 1 pF coupling into an nfet pair |
 
 ## Load inductors
@@ -167,8 +169,10 @@ measured data.
 
 1. With isense held at vdd, read isense at bc 3. Predict the code from the DAC's finger table (299,
    320, 342, 366, 392, 420, 449 and 480 fingers at codes 0 to 7), read that code and its neighbour
-   towards the target, and keep the nearer. The target is 4.0 mA times 1.0013, the ratio of isense
-   in trim to the pair current in use.
+   towards the target, and keep the nearer. With the pin high the sense cascodes carry the pair's
+   whole current to it and the RF path is off. The target is 4.0 mA times 0.99418, the ratio of
+   isense in trim to the pair current in use, which drops from 0.9962 to 0.9921 from bc 0 to bc 7
+   over the corners (trim bench, extracted).
 2. With isense tied low, sweep Sdd11 from 1.2 to 2.0 GHz at mc 8 and find the series resonance of
    the input. Predict the code with 1/f^2 linear in the code (3.3% a step), sweep that code and its
    neighbours, and keep the one whose resonance is nearest 1575 MHz.
@@ -218,10 +222,11 @@ the core was drawn (doc/design_notes.rst, Input match); no row of the specificat
 
 ![lna_core layout](lna_core_layout.png)
 
-lna_core is drawn in Magic with the kit's device procedures (layout/lna_core.tcl), 296.7 by 84.9 um.
-The input pair is split into eight 30-finger pieces in an ABBA BAAB row with end dummies, MS and MB sit
-in a matched row directly below it, and the two Cex arrays are mirrored about the axis of symmetry.
+lna_core is drawn in Magic with the kit's device procedures (layout/lna_core.tcl), 260.9 by 101.0 um.
+The input pair is split into eight 30-finger pieces in an ABBA BAAB row with end dummies, the sense
+cascodes and the cascodes sit in rows above it, MB in a row directly below it, the mode detector
+above the ring, and the two Cex arrays are mirrored about the axis of symmetry.
 DRC and LVS are judged by the sign-off tool. The benches of the macro simulate the core's C-only
 extraction with its recorded gate and source wiring resistance as lumped elements, and the core's
 own configuration simulates its extraction with resistance (doc/resistance.rst gives the paths:
-gate access 1.48 and 1.58 ohm per side with the finger poly, source access 1.33 and 1.40 ohm).
+gate access 1.40 and 1.51 ohm per side with the finger poly, source access 1.21 and 1.29 ohm).

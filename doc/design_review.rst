@@ -193,7 +193,8 @@ yet, the case stands in ``signoff/pending``.
        15 and the trimmed code, 100 and 250 fF source pads: least mu above 0.5 GHz 1.081 (ss_hot,
        common mode at 1.33 GHz), no case below 1 (stability sweep run 20261224T200825Z at
        d7bd7dd, extracted core). The least real part at the board port at Q 80 is +0.10 ohm per
-       side (ff_cold, mc 7, 250 fF).
+       side (ff_cold, mc 7, 250 fF). The sweep with isense bonded, open and in sense mode (run
+       20261225T015648Z at e7b96c5) reads 1.048 at least (see B3).
      - ``stability`` at 1.2 nH supply wires, Q 80 and 0.5 ohm of wiring, every code and four
        source pads, printing the least mu above 0.5 GHz; ``make stability-sweep``
        (doc/stability.rst), failures included.
@@ -268,7 +269,8 @@ yet, the case stands in ``signoff/pending``.
        over 470 ohm; the tank's centring MIMs returned to vdd through a 100 ohm centre resistor,
        which damps the drains in common mode only.
      - ``stability`` with isense grounded, open and in sense mode at every corner;
-       ``make stability-sweep`` (doc/stability.rst) with the same terminations.
+       ``make stability-sweep`` (doc/stability.rst, run 20261225T015648Z at e7b96c5, extracted:
+       no case below 1, least mu above 0.5 GHz 1.048 at ff_cold, common mode, 4.46 GHz, pin open).
    * - B4
      - In sense mode with isense reached through its pad and bond wire, the schematic read
        common-mode mu 0.92 at 8.1 GHz with M3's line undecoupled and -2.13 with it decoupled.

@@ -41,7 +41,7 @@ isense en mc0 mc1 mc2 mc3 bc0 bc1 bc2 vdd vss`.
 | Gate bond wires | 1.0 nH within 20% |
 | Source bond wires | 2.0 nH within 20% |
 | Pad and ESD | 250 fF on every bonded pad; the source pads are stable from 100 to 250 fF |
-| Gate inductor Q | 20 to 80 with at least 0.5 ohm of core gate and source wiring (stability sweep run 20261224T200825Z, doc/stability.rst); the figures are at Q 40 |
+| Gate inductor Q | 20 to 80 with at least 0.5 ohm of core gate and source wiring, with isense bonded, open or held by the tester (stability sweep run 20261225T015648Z at e7b96c5, doc/stability.rst, least mu above 0.5 GHz 1.048); the figures are at Q 40 |
 | Supply bond wires | 0.4 to 1.2 nH each for vdd and vss; the figures are at 0.5 nH |
 | Load inductors | 10 nH, Q 10, on-die spirals (see Load inductors) |
 | isense in use | bonded to the board's ground through its own bond wire, or left open |
@@ -104,15 +104,16 @@ dies land beyond 5% (doc/design_notes.rst, Bias).
 ## Noise parameters
 
 At 1575 MHz, differential at the gate pads, at the codes that the trim picks on the transistors
-(model, from views run 20261224T205426Z at ff472d8, `make views`, one process a corner, lna_core
+At 1575 MHz, differential at the gate pads, at the codes that the trim picks on the transistors
+(model, from views run 20261225T022728Z at 84da744, `make views`, one process a corner, lna_core
 extracted):
 
 | Corner | bc | mc | Fmin | Rn | Yopt | Zopt | NF, model | NF, transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 8 | 1.89 dB | 124 ohm | 1.664 - j5.063 mS | 58.6 + j178.3 ohm | 2.34 dB | 2.37 dB |
-| ss_cold | 6 | 7 | 1.49 dB | 89 ohm | 1.743 - j5.108 mS | 59.8 + j175.4 ohm | 1.86 dB | 1.86 dB |
-| ss_hot | 6 | 5 | 2.34 dB | 184 ohm | 1.438 - j4.897 mS | 55.2 + j188.0 ohm | 2.86 dB | 2.88 dB |
-| ff_cold | 1 | 11 | 1.38 dB | 79 ohm | 1.807 - j5.115 mS | 61.4 + j173.8 ohm | 1.73 dB | 1.74 dB |
+| tt | 4 | 7 | 1.84 dB | 132 ohm | 1.494 - j4.734 mS | 60.6 + j192.1 ohm | 2.27 dB | 2.27 dB |
+| ss_cold | 6 | 6 | 1.44 dB | 96 ohm | 1.538 - j4.744 mS | 61.8 + j190.8 ohm | 1.79 dB | 1.80 dB |
+| ss_hot | 6 | 5 | 2.37 dB | 196 ohm | 1.354 - j4.657 mS | 57.5 + j198.0 ohm | 2.88 dB | 2.91 dB |
+| ff_cold | 1 | 9 | 1.30 dB | 83 ohm | 1.581 - j4.736 mS | 63.4 + j190.0 ohm | 1.63 dB | 1.65 dB |
 
 The model's noise figure is taken through the board's own input network from the 100 ohm source.
 The transistors' figure is the views run's .noise at the same codes. Neither holds induced gate
@@ -124,14 +125,14 @@ A board designer can place the source admittance at the pads with these values. 
 any source admittance Ys at the pads is F = Fmin + (Rn / Gs) |Ys - Yopt|^2, differential. The model
 bench fits the four values from .noise runs at four source admittances around the board's own, at
 match codes 2, 7 and 13, and interpolates between them. Through the board network (Lg and its loss,
-the gate bond wire) the model reads within 0.030 dB of the transistors' noise figure at every corner
+the gate bond wire) the model reads within 0.025 dB of the transistors' noise figure at every corner
 (row model_nf).
 
 The model also gives an estimate of the induced gate noise (delta = 2 gamma, c = 0.395j, Narrowband
 CMOS RF Low-Noise Amplifiers, "Power-Constrained Noise Optimization"), printed by the model bench as
 nf_gate_noise_estimate_db. At the codes of the model's own trim it reads 2.67 dB at tt,
-2.14 dB at ss_cold, 3.41 dB at ss_hot and 1.95 dB at ff_cold (model bench, in the model run of
-`make montecarlo` at 7892220), 0.22 to 0.42 dB above the model's figure without it. It takes the drain noise
+2.08 dB at ss_cold, 3.36 dB at ss_hot and 1.89 dB at ff_cold (model bench, in the model run of
+`make montecarlo` at e7b96c5), 0.26 to 0.48 dB above the model's figure without it. It takes the drain noise
 of the input devices from .noise, alpha from an operating point held at 1 at most, and adds the
 gate noise in the form of the power-constrained analysis, with the correlation term on the side
 that adds noise. It is an estimate, and no row is judged on it.
@@ -144,7 +145,7 @@ that adds noise. It is an estimate, and no row is judged on it.
 
 ![Noise figure](datasheet/noise_figure.png)
 
-The plots come from views run 20261224T205426Z at ff472d8 (`make views`, transistors, lna_core
+The plots come from views run 20261225T022728Z at 84da744 (`make views`, transistors, lna_core
 extracted, other cells schematic, at the trimmed codes). The views of each corner are generated
 into build/views/CORNER and are what a board designer imports:
 
@@ -190,29 +191,31 @@ asks for, and a table of sense readings:
 ![Match frequency against code](datasheet/match_frequency.png)
 
 The input resonance moves by about 1.6% a code (model). With every bond wire 20% long or short, the model
-predicts the transistors' resonance within 5.8 to 13.1 MHz at mc 3, 8 and 13 over the four corners (model
+predicts the transistors' resonance within 3.8 to 14.6 MHz at mc 3, 8 and 13 over the four corners (model
 bench, match_error_max_mhz, model run of `make montecarlo`). The plot is the model at each corner.
 
 ## Monte Carlo
 
-The trim runs on the model over 10,000 dies (`make montecarlo`, seed 1575, doc/montecarlo.rst),
-which spread over the four corners, Lg within 5%, bond wires within 20%, iref within 15% of 100 uA,
-the MIM spread and the kit's mismatch of MS, MB and the DAC groups. Every figure here is a model
-figure, and the run took 11.1 s of processor time.
+The trim runs on the model over 10,000 dies (`make montecarlo`, seed 1575, run 20261225T022701Z at
+75264a5, doc/montecarlo.rst), which spread over the four corners, Lg within 5%, bond wires within
+20%, iref within 15% of 100 uA, the MIM spread and the kit's mismatch of MB and the DAC groups,
+which only move the bias code. Each die's sense error comes from one of the 80 mismatch samples of
+the trim bench (20 a corner, extracted), which read -0.39 to +0.37% over every code. Every other
+figure here is a model figure, and the run took 7.2 s of processor time.
 
 | Limit | Yield |
 |---|---|
-| S11 at most -10 dB | 96.57% |
-| Noise figure at most 3.5 dB, no induced gate noise | 99.93% |
-| Bias current within 5% | 99.04% |
-| The trim accepts the die | 96.42% |
+| S11 at most -10 dB | 98.02% |
+| Noise figure at most 3.5 dB, no induced gate noise | 100.00% |
+| Bias current within 5% | 100.00% |
+| The trim accepts the die | 97.95% |
 
-Before trim the resonance at mc 8 lies within 162 MHz of 1575 MHz (sigma 53 MHz). After trim its
-sigma is 8.8 MHz and its worst 57 MHz. The trim rejects 358 dies: 343 miss -10 dB of S11 in band,
-nearly all at ss_hot with the bond wires near 20% short, where the real part at the pads is
-least, and the 15 dies that land on mc 15. 64 dies trim to bc 7. The bias yield is set by the 7%
-step of the DAC and the 1.1% offset of the sense replica. The match yield fell from 100% before
-the core was drawn (doc/design_notes.rst, Input match); no row of the specification judges it.
+Before trim the resonance at mc 8 lies within 162 MHz of 1575 MHz (sigma 51 MHz). After trim its
+sigma is 7.5 MHz and its worst 46 MHz. The trim rejects 205 dies: 198 miss -10 dB of S11 in band,
+nearly all at ss_hot with the bond wires near 20% short, where the real part at the pads is least,
+2 land on mc 15 and 5 are clamped at bc 7 with isense still low. The bias error after trim is the
+code's residual and the sense error, -3.69% at worst. No row of the specification judges the
+Monte Carlo.
 
 ![Match frequency error](datasheet/montecarlo_error.png)
 

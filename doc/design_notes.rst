@@ -636,8 +636,9 @@ Bias
   nine times in ten. The three recorded attempts (MS twice the pair's width, which left the
   -5.36% sample at -5.36%; the near-geometric DAC law and MB at a quarter of the pair; the
   centred DAC unit above) do not change that, and a finer step needs a fourth bias bit, which
-  the specification's pin list does not hold. The row stays unmet in signoff/pending with its
-  best figure, 6.78%.
+  the specification's pin list does not hold. The row stood unmet in signoff/pending with its
+  best figure, 6.78%, until the trim read the pair itself (below); the clean-clone CI run of
+  c80a341 meets it with -3.21% at worst over the 60 samples.
 
 - **Mirror cascode short of headroom where slow devices meet low passives.** The crossings run
   (``make crossings``, schematic) put ss devices at -40 C and 1.62 V with low res and cap, so
@@ -658,7 +659,8 @@ Bias
   within 0.21% on the nominal dies. The 20 samples at ss_cold read the pair at -2.68 to +2.80%
   and the sense error at -0.25 to +0.33% over every code (``signoff sim signoff/lna.toml trim
   --corner ss_cold --samples 20`` at 1a07033, extracted), against -5.87 to +6.78% over the
-  three corners before.
+  three corners before. The clean-clone CI run of c80a341 reads -3.21 to +2.86% over the 80
+  samples of the four corners, and a sense error of -0.39 to +0.37% over every code.
 - **Pull-downs that stopped the operating point at the ss corners.** Six 20 um nfets in series
   held the open pin low, but the kit's ss model gives no operating point for an nfet of 0.42 um
   width and more than 15 um length at low Vds, and every trim at ss_hot and ss_cold failed.

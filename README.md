@@ -27,49 +27,52 @@ otherwise schematic macro.
 
 The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
 parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
-come from the same runs. CI below is the clean-clone CI run of c24e3f4 (`make check` from
-.ci/run with an empty HOME, 1166 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
+come from the same runs. CI below is the clean-clone CI run of c80a341 (`make check` from
+.ci/run with an empty HOME, 890 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
 mismatch rows over 20 fixed seeds a corner. Every bench of the lna configuration simulates the
 core's C-only extraction with the recorded gate and source wiring resistance as lumped elements.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
-| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.58 dB | ff_cold | extracted | CI |
-| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.29 dB | ff_cold | extracted | CI |
-| Noise figure, 1575 MHz | at most 3.5 dB | 2.88 dB | ss_hot | extracted | CI |
-| Worst Sdd11 in band | at most -10 dB | -11.96 dB | ss_hot | extracted | CI |
-| Match code margin | at least 1 | 4 | ff_cold | extracted | CI |
-| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
-| Imbalance between halves, 20 samples | at most 0.5 dB | 0.16 dB | tt | extracted | CI |
-| Pair current against 4.0 mA | within 5% | +1.10% | tt | extracted | CI |
-| Pair current, 20 samples at tt | within 5% | -4.80% | tt | extracted | CI |
-| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | +6.78%, missed (pending) | ss_cold | extracted | CI |
-| Total power | at most 22 mW | 12.48 mW | tt | extracted | CI |
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.54 dB | ff_cold | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.28 dB | ff_cold | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 2.91 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -12.58 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 5 | ss_hot | extracted | CI |
+| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ss_hot | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.07 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | -2.28% | ff_cold | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | +2.86% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -3.21% | ff_cold | extracted | CI |
+| Sense reading against the pair in use, every bias code, 20 samples a corner | within 0.5% | -0.39%, +0.37% | ff_cold, ss_hot | extracted | CI |
+| Total power | at most 22 mW | 12.41 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
 | Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
-| Transient gain 2 us after enable | at least 12 dB | 14.65 dB | ss_hot | extracted | CI |
+| Transient gain 2 us after enable | at least 12 dB | 14.38 dB | ss_hot | extracted | CI |
 | Transient gain after power-up | at least 12 dB | 14.92 dB | ff_cold | extracted | CI |
-| Stability, least mu over every code, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.94 dB | ss_hot | extracted with resistance | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.030 dB | tt | model against extracted | CI |
-| IIP3 (stretch) | at least -10 dBm | -2.45 dBm | tt | extracted | CI |
-| Noise figure (stretch) | at most 3.0 dB | 2.88 dB | ss_hot | extracted | CI |
+| Stability, least mu over every code and isense termination, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 (1.048 above 0.5 GHz) | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.91 dB | ss_hot | extracted with resistance | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.025 dB | ff_cold | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -2.11 dBm | tt | extracted | CI |
+| Noise figure (stretch) | at most 3.0 dB | 2.91 dB | ss_hot | extracted | CI |
 
-Both configurations are judged by `signoff`. lna_core ended SIGNOFF PASS in that run (DRC, LVS,
-extraction, the core bench on the resistance extraction and the layout fault). The lna
-configuration is of kind models, so signoff labels its rows "on the schematic", but the core in
-every one of its benches is the extraction. lna met every row but the project's own
-bias_mismatch_corners, with both planted circuit faults caught; that row is now in
-signoff/pending, so lna ends SIGNOFF OPEN, which is not a sign-off. Only SIGNOFF PASS is signed
-off.
+The gate row is the finger gate resistance alone. The whole gate access, pin to fingers with the
+finger poly, is 1.40 and 1.51 ohm per side (doc/resistance.rst), and the benches carry it.
 
-The bias rows over 20 samples hold only statistically. The 3-bit DAC's 7% step leaves up to 3.5%
-of residual after the trim, and the pair's offset against the sense replica MS has a sigma of
-1.4 to 1.8% over the seeds, so about 4% of dies land beyond 5%: the 60 samples at ss_cold,
-ss_hot and ff_cold put 4 there (worst +6.78% at ss_cold sample 8), while the 20 at tt, the
-locked row, stay within -4.80 to +4.16%. The Monte Carlo of the trim on the model puts 96 of
-10,000 dies beyond 5% (doc/montecarlo.rst). A finer step needs a fourth bias bit
-(doc/design_notes.rst, Bias).
+Both configurations are judged by `signoff`, and both ended SIGNOFF PASS in that run: lna_core
+with DRC, LVS, extraction, the core bench on the resistance extraction and the layout fault, lna
+with every row of the specification and of the project over corners and mismatch, and its three
+planted faults caught. The lna configuration is of kind models, so signoff labels its rows "on
+the schematic", but the core in every one of its benches is the extraction. Only SIGNOFF PASS is
+signed off.
+
+The trim reads the pair's own current (doc/design_notes.rst, Bias), so the pair error after trim
+is the 3-bit code's residual of up to 3.5% and the sense path's own error. The largest pair error
+of the 80 samples in CI is -3.21% (ff_cold sample 11), and the reading that the trim uses lies
+within -0.39 to +0.37% of the pair in use at every bias code of every sample. The Monte Carlo of
+the trim on the model puts every one of 10,000 dies within 5% (doc/montecarlo.rst). The worst
+in-band S11 of -12.58 dB meets the row but not the -15 dB aim for the input's real part; the
+attempts are in doc/design_notes.rst (Input match).
 
 ## Pins
 
@@ -210,5 +213,5 @@ unit, and have not been run again on this design.
 | doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch, resistance, stability and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
-empty HOME took 1166 s (19 minutes) for `make check` in the CI run of c24e3f4, within the 20-minute
+empty HOME took 890 s (15 minutes) for `make check` in the CI run of c80a341, within the 20-minute
 aim; most of it is the lna configuration's spec check, with lna_core's running beside it.

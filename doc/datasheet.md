@@ -60,46 +60,46 @@ model", G4).
 ## Start-up
 
 Raise en after the supply, or tie it to vdd. After en rises the gates settle through their bias
-resistors against the board's DC blocks, and the pair current enters 2% of its final value 1.46 to
-1.70 us later (function bench, settle_ns, extracted, CI). The gain rows are read 2 us after en.
+resistors against the board's DC blocks, and the pair current enters 2% of its final value 1.43 to
+1.73 us later (function bench, settle_ns, extracted, CI). The gain rows are read 2 us after en.
 With en, the codes and the supply ramping together from 0 V in 10 us, the pair current settles by
 the end of the ramp and the gain 2 us later is at least 14.92 dB (powerup bench, extracted, CI).
 
 ## Results
 
 Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
-20 samples a corner. CI is the clean-clone CI run of c24e3f4 (`make check` from .ci/run with an
-empty HOME, 1166 s). lna_core ended SIGNOFF PASS; lna met every row but bias_mismatch_corners,
-which is in signoff/pending with its analysis, so lna ends SIGNOFF OPEN, not a sign-off. Figures
-come from spec/table.md of each configuration. The bias trim accepted every sample at every
-corner.
+20 samples a corner. CI is the clean-clone CI run of c80a341 (`make check` from .ci/run with an
+empty HOME, 890 s), in which lna_core and lna both ended SIGNOFF PASS. Figures come from
+spec/table.md of each configuration. The bias trim accepted every sample at every corner.
 
 | Row | Limit | Worst | Where | Kind | Run |
 |---|---|---|---|---|---|
-| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.58 dB | ff_cold | extracted | CI |
-| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.29 dB | ff_cold | extracted | CI |
-| Noise figure, 1575 MHz | at most 3.5 dB | 2.88 dB | ss_hot | extracted | CI |
-| Worst Sdd11 in band | at most -10 dB | -11.96 dB | ss_hot | extracted | CI |
-| Match code margin | at least 1 | 4 | ff_cold | extracted | CI |
-| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ff_cold | extracted | CI |
-| Imbalance between halves, 20 samples | at most 0.5 dB | 0.16 dB | tt | extracted | CI |
-| Pair current against 4.0 mA | within 5% | +1.10% | tt | extracted | CI |
-| Pair current, 20 samples at tt | within 5% | -4.80% | tt | extracted | CI |
-| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | +6.78%, missed (pending) | ss_cold | extracted | CI |
-| Total power | at most 22 mW | 12.48 mW | tt | extracted | CI |
+| Gain, pads to mixer gates, 1575 MHz | at least 12 dB | 14.54 dB | ff_cold | extracted | CI |
+| Flatness, 1550 to 1600 MHz | at most 1 dB | 0.28 dB | ff_cold | extracted | CI |
+| Noise figure, 1575 MHz | at most 3.5 dB | 2.91 dB | ss_hot | extracted | CI |
+| Worst Sdd11 in band | at most -10 dB | -12.58 dB | ss_hot | extracted | CI |
+| Match code margin | at least 1 | 5 | ss_hot | extracted | CI |
+| Match code margin, Lg +-5% and bond wires +-20% | at least 1 | 4 | ss_hot | extracted | CI |
+| Imbalance between halves, 20 samples | at most 0.5 dB | 0.07 dB | tt | extracted | CI |
+| Pair current against 4.0 mA | within 5% | -2.28% | ff_cold | extracted | CI |
+| Pair current, 20 samples at tt | within 5% | +2.86% | tt | extracted | CI |
+| Pair current, 20 samples at ss_cold, ss_hot, ff_cold | within 5% | -3.21% | ff_cold | extracted | CI |
+| Sense reading against the pair in use, every bias code, 20 samples a corner | within 0.5% | -0.39%, +0.37% | ff_cold, ss_hot | extracted | CI |
+| Total power | at most 22 mW | 12.41 mW | tt | extracted | CI |
 | Headroom, Vds - Vdsat | at least 100 mV | 121.5 mV | ss_cold | extracted | CI |
 | Finger gate resistance | at most 5 ohm | 0.45 ohm | no corner, geometric | extracted netlist | CI |
-| Transient gain 2 us after enable | at least 12 dB | 14.65 dB | ss_hot | extracted | CI |
+| Transient gain 2 us after enable | at least 12 dB | 14.38 dB | ss_hot | extracted | CI |
 | Transient gain after power-up | at least 12 dB | 14.92 dB | ff_cold | extracted | CI |
-| Stability, least mu over every code, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 | ff_cold | extracted | CI |
-| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.94 dB | ss_hot | extracted with resistance | CI |
-| Model against transistors, noise figure | at most 0.3 dB | 0.030 dB | tt | model against extracted | CI |
-| IIP3 (stretch) | at least -10 dBm | -2.45 dBm | tt | extracted | CI |
-| Noise figure (stretch) | at most 3.0 dB | 2.88 dB | ss_hot | extracted | CI |
+| Stability, least mu over every code and isense termination, 1.2 nH supply wires, Lg at Q 80 | at least 1 | 1.0109 (1.048 above 0.5 GHz) | ff_cold | extracted | CI |
+| Core noise figure, lna_core alone on its resistance extraction (lna_core configuration) | at most 3.5 dB | 2.91 dB | ss_hot | extracted with resistance | CI |
+| Model against transistors, noise figure | at most 0.3 dB | 0.025 dB | ff_cold | model against extracted | CI |
+| IIP3 (stretch) | at least -10 dBm | -2.11 dBm | tt | extracted | CI |
+| Noise figure (stretch) | at most 3.0 dB | 2.91 dB | ss_hot | extracted | CI |
 
-The pair current over 20 samples holds only statistically: the 7% code step leaves up to 3.5% of
-residual and the pair sits against the sense replica with a sigma of 1.4 to 1.8%, so about 4% of
-dies land beyond 5% (doc/design_notes.rst, Bias).
+The pair current after trim carries the 7% code step's residual of up to 3.5% and the sense path's
+own error, within 0.4% over every code (doc/design_notes.rst, Bias). The worst in-band S11 meets
+the -10 dB row; the attempts to raise the input's real part further are in doc/design_notes.rst
+(Input match).
 
 ## Noise parameters
 

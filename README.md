@@ -99,8 +99,8 @@ bc 3 with the tester holding the pin at vdd, where the sense cascodes carry the 
 current to the pin, predicts the code from the DAC's finger table, reads that code and its
 neighbour towards the target, and keeps the nearer. The target is 4.0 mA times 0.99418
 (`BIAS_SENSE_RATIO`), the middle of the ratios of isense to the pair current in use that the trim
-bench reads at every bias code at tt, ss_cold, ss_hot and ff_cold on the schematic, so the sense
-error stays within 0.27%. The trim bench prints that error at the chosen code and over every code
+bench reads at every bias code at tt, ss_cold, ss_hot and ff_cold with the core extracted, so the sense
+error of the nominal dies stays within 0.21%. The trim bench prints that error at the chosen code and over every code
 (`sense_error_pct`, `sense_error_min_pct`, `sense_error_max_pct`) and the raw ratios
 (`sense_ratio_bc0` to `sense_ratio_bc7`) for a refit. With the pin tied low again it sweeps S11dd
 from 1.2 to 2.0 GHz at mc 8, finds the series resonance, predicts the code with 1/f^2 linear in

@@ -17,26 +17,32 @@ SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 FIGURES = ("bias_error_pct", "imbalance_db", "bias_code", "match_code", "trim_accepted")
 
 
-def read_run(out):
-    """Figures of every sample of one `signoff sim ... trim --samples N --out OUT` run."""
+def sample_logs(out):
+    """(corner, sample, command.log) of every sample of one `signoff sim ... trim --samples N --out OUT` run."""
     folder = Path(out) / "spec" / "trim"
     if not folder.is_dir():
-        raise SimulationError(f"{folder} is not there; run the trim bench with --out {out} first")
-    samples = {}
+        raise SimulationError(f"{folder} is not there; run the trim bench with --samples N --out {out} first")
+    found = []
     for sample_folder in sorted(folder.iterdir()):
         match = SAMPLE_FOLDER.match(sample_folder.name)
-        if match is None:
-            continue
-        log = sample_folder / "command.log"
+        if match is not None:
+            found.append((match.group("corner"), int(match.group("sample")), sample_folder / "command.log"))
+    return found
+
+
+def read_run(out):
+    """Figures of every sample of one `signoff sim ... trim --samples N --out OUT` run."""
+    samples = {}
+    for corner, sample, log in sample_logs(out):
         try:
             values = printed_values(log.read_text().splitlines())
         except (OSError, SimulationError) as error:
             values = {"error": str(error)}
         reasons = [line.split(":", 1)[1].strip() for line in log.read_text().splitlines()
                    if line.startswith("trim rejects the die:")] if log.is_file() else []
-        samples[int(match.group("sample"))] = (match.group("corner"), values, reasons)
+        samples[sample] = (corner, values, reasons)
     if not samples:
-        raise SimulationError(f"{folder} holds no sample runs")
+        raise SimulationError(f"{Path(out) / 'spec' / 'trim'} holds no sample runs")
     return samples
 
 

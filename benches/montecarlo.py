@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 import textwrap
 import time
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from lofnoise.model import DieModel, ModelError  # noqa: E402
+from mismatch_record import sample_logs  # noqa: E402
 from views import run_name  # noqa: E402
 from lofnoise.ngspice import SimulationError, printed_values  # noqa: E402
 from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, BIAS_SENSE_RATIO, MATCH_START_CODE, MATCH_TARGET,  # noqa: E402
@@ -45,7 +45,6 @@ DAC_MIRROR_FINGERS = 38
 DAC_GROUPS = ((299, ()), (21, (0,)), (43, (1,)), (93, (2,)), (3, (0, 1)), (7, (0, 2)), (14, (1, 2)))
 
 # SENSE SAMPLES
-SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 SENSE_FIGURES = tuple(f"sense_ratio_bc{code}" for code in range(len(BIAS_DAC_LAW)))
 
 
@@ -74,14 +73,11 @@ def read_sense_samples(runs):
     """
     samples = {}
     for run in runs:
-        folder = Path(run) / "spec" / "trim"
-        if not folder.is_dir():
-            raise SenseError(f"{folder} is not there; run the trim bench with --samples N --out {run} first")
-        for sample_folder in sorted(folder.iterdir()):
-            match = SAMPLE_FOLDER.match(sample_folder.name)
-            if match is None:
-                continue
-            log = sample_folder / "command.log"
+        try:
+            logs = sample_logs(run)
+        except SimulationError as error:
+            raise SenseError(str(error)) from None
+        for corner, _, log in logs:
             try:
                 values = printed_values(log.read_text().splitlines())
             except OSError as error:
@@ -94,7 +90,7 @@ def read_sense_samples(runs):
             ratios = tuple(values[name] for name in SENSE_FIGURES)
             if not all(np.isfinite(ratio) and ratio > 0 for ratio in ratios):
                 raise SenseError(f"{log} gives a sense ratio that is not a positive number")
-            samples.setdefault(match.group("corner"), {})[str(sample_folder)] = ratios
+            samples.setdefault(corner, {})[str(log.parent)] = ratios
     absent = [corner for corner in CORNERS if corner not in samples]
     if absent:
         raise SenseError(f"no mismatch samples of the trim bench at {', '.join(absent)} in {', '.join(map(str, runs))}")

@@ -19,7 +19,7 @@ from lofnoise.corners import CELLS, header, kit_root, locked_corners  # noqa: E4
 from lofnoise.netlist import (WIDTH_TOLERANCE, NetlistError, logical_lines, mos_instances, spice_number,  # noqa: E402
                               subcircuit, terminal_key)
 from lofnoise.ngspice import Session, SimulationError, write_spiceinit  # noqa: E402
-from lofnoise.trim import BIAS_SENSE_RATIO  # noqa: E402
+from lofnoise.trim import BIAS_SENSE_RATIO, sense_error_pct  # noqa: E402
 
 CELL = "lna_core"
 FLAT = "lna_core_flat"
@@ -268,11 +268,6 @@ def path_table(netlist, sheet):
 
 # SENSE AGAINST THE PAIR
 
-def sense_error_pct(isense, pair):
-    """The reading that the trim uses, isense over BIAS_SENSE_RATIO, against the pair in use."""
-    return 100 * (isense / BIAS_SENSE_RATIO / pair - 1)
-
-
 def sense_run(core, work, corner_names, codes=SENSE_CODES):
     combined = kit_root()
     corners = {corner.name: corner for corner in locked_corners(LIMITS)}
@@ -303,7 +298,7 @@ def sense_run(core, work, corner_names, codes=SENSE_CODES):
                 pair = bench.read_pair_in_use(code)
                 results.append((name, code, isense, pair))
                 print(f"{name} bc {code}: isense {1e3 * isense:.4f} mA, pair {1e3 * pair:.4f} mA, "
-                      f"sense error {sense_error_pct(isense, pair):+.3f}%", flush=True)
+                      f"sense error {sense_error_pct(isense / pair):+.3f}%", flush=True)
     return results
 
 
@@ -378,7 +373,7 @@ def record(paths, sense, sheet):
     ]
     worst = 0.0
     for name, code, isense, pair in sense:
-        offset = sense_error_pct(isense, pair)
+        offset = sense_error_pct(isense / pair)
         worst = max(worst, abs(offset))
         lines += [f"   * - {name}", f"     - {code}", f"     - {1e3 * isense:.4f}", f"     - {1e3 * pair:.4f}",
                   f"     - {offset:+.3f}"]

@@ -47,7 +47,10 @@ Input match
   the 250 fF pad and about 56 fF of drawn gate wiring to vss. It peaks near Ct = Cp, at about
   gm Ls/(4 Cp), which is some 33 ohm per side (66 ohm differential) at ss_hot for the 4 mA pair and
   Ls of 2.0 nH, short of the 69.8 ohm that -15 dB needs. Three attempts were run with the core
-  extracted (``signoff sim signoff/lna.toml trim --samples 0`` at the four corners):
+  extracted (``signoff sim signoff/lna.toml trim --samples 0`` at the four corners), the first on
+  the tree of 489186b with the first redraw of the core (MB at 124 um), the third on 1a07033 with
+  Lg edited in board_network.spice. The fitted pad capacitance of the model bench (575 to 590 fF,
+  ``make montecarlo`` at e7b96c5) sits above Ct (0.49 to 0.53 pF):
 
   * the fixed Cex unit removed, Lg at 9.4 nH: 66.7 and 65.2 ohm, S11 -13.77 and -13.22 dB at tt
     and ss_hot, but NF 3.046 dB at ss_hot against the 3.0 dB stretch row (mc 7);
@@ -353,8 +356,9 @@ Layout
   sense cascodes M3 were drawn as a row of their own between M1 and M2, the same pieces as M2.
   The detector, its pull-down, the line switches and the isense pin sit above the ring. The cell
   went from 296.7 by 84.9 um to 260.9 by 101.0 um. Each cascode node's wiring grew from 159 to
-  214 fF, about 40 fF of it to the sense drain line (C-only extraction). With the core extracted
-  at ss_hot and the codes held at bc 7 and mc 7, M3 costs 0.092 dB of NF (3.046 against 2.955 dB
+  214 fF, about 40 fF of it to the sense drain line (C-only extraction). With the first redraw
+  extracted (the tree of 489186b, MB at 124 um, Lg at 9.4 nH), at ss_hot and the codes held at
+  bc 7 and mc 7, M3 costs 0.092 dB of NF (3.046 against 2.955 dB
   with its fingers taken out of the netlist), and 0.030 dB per 80 um of its width. M2 and M3
   both at 160 um read 3.040 dB, since M2's own gm fell with them, so both stay at the pair's
   width. Sharing M2's diffusion would save only the wiring, because every cascode node diffusion
@@ -709,6 +713,12 @@ Model
 Measurement
 -----------
 
+- **Resistance record failed on a reading the trim never takes.** After the sense path moved to
+  the pair, ``make resistance`` judged isense against the pair in use directly and read +0.45 to
+  +0.81% over bc 0, 3 and 7 on the core of 1a07033 (extracted with resistance), beyond its 0.5%, because the sense resistors' drop lowers every
+  reading by a known ratio. The record now judges isense over BIAS_SENSE_RATIO, the reading that
+  the trim uses, which is -0.23 to +0.14% (doc/resistance.rst, run at 1a07033, extracted with
+  resistance).
 - **Source resistor noise temperature.** In ngspice 45, ``temp=16.85`` on a resistor reads
   317 K of noise, not 290 K. The trim bench drives the macro from two noiseless .sp ports in
   antiphase and adds the source's own 4kT0 100 ohm against the EMF gain, so the noise figure

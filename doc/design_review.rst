@@ -258,7 +258,7 @@ yet, the case stands in ``signoff/pending``.
      - Fixed Cex unit removed, gate tracks redrawn, Lg at 10.0 nH. Three attempts are recorded
        in doc/design_notes.rst (Input match): the real part peaks near 66 ohm at ss_hot for this
        pair current, Ls and pad, and each code of Cex costs about 0.1 dB of NF. The worst S11 is
-       -12.58 dB at ss_hot, short of the -15 dB aim.
+       -12.58 dB at ss_hot (clean-clone CI run of c80a341, extracted), short of the -15 dB aim.
      - ``s11`` at every corner; the trim bench prints ``input_resistance_ohm`` beside ``s11_db``.
    * - B3
      - Without MS's channel into an ideally grounded isense pin the supply mode near 1.0 to

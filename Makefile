@@ -1,9 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/lna.toml signoff/lna_core.toml
+CONFIGS := signoff/lna.toml signoff/lna_core.toml signoff/lp.toml
 
-.PHONY: check test signoff run venv clean mismatch crossings montecarlo layout layout-plot views datasheet resistance stability-sweep
+.PHONY: check test signoff run run-lp venv clean mismatch crossings montecarlo layout layout-plot views datasheet resistance stability-sweep
 
 check: test layout signoff
 
@@ -18,7 +18,7 @@ test: venv
 	$(PY) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure stands in signoff/pending.
-# The configurations run side by side, and each log is printed whole once both have ended.
+# The configurations run side by side, and each log is printed whole once all have ended.
 signoff: venv layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -39,6 +39,10 @@ signoff: venv layout
 # imbalance, pair current and power. The mismatch samples are left to CI and make mismatch.
 run: venv layout
 	signoff sim signoff/lna.toml trim --corner tt --samples 0
+
+# The same for lofnoise_lp, whose leaves are all schematics
+run-lp: venv
+	signoff sim signoff/lp.toml trim --corner tt --samples 0
 
 # LAYOUT
 # Magic draws lna_core with the kit's device procedures; signoff extracts it and every bench of

@@ -20,17 +20,19 @@ SATURATED = {
 }
 
 # isense is tied low, so the pair runs through M2 as in use, and bc 7 turns on every DAC group.
+SETTINGS = """* SOURCE
+rsrc_p port_p 0 50
+rsrc_n port_n 0 50
+
+.param mc=8 bc=7 en0=0 ten=20n vsense=0"""
+
 DECK = """headroom: Vds - Vdsat of every saturated device, settled after enable
 .include {header}
 .include {netlist}
 .include {root}/spice/{top}.spice
-.include {root}/benches/board.spice
+.include {root}/benches/{board}
 
-* SOURCE
-rsrc_p port_p 0 50
-rsrc_n port_n 0 50
-
-.param mc=8 bc=7 en0=0 ten=20n vsense=0
+{settings}
 
 .control
 set num_threads=1
@@ -49,13 +51,13 @@ class HeadroomError(Exception):
 
 # DEVICES
 
-def probes(schematic_dir, netlist, top_file):
-    return device_fingers(SATURATED, schematic_dir, netlist, top_file, TOP)
+def probes(schematic_dir, netlist, top_file, saturated=None, top=TOP):
+    return device_fingers(SATURATED if saturated is None else saturated, schematic_dir, netlist, top_file, top)
 
 
 # DECK
 
-def deck_text(header, netlist, found):
+def deck_text(header, netlist, found, top=TOP, board="board.spice", settings=SETTINGS):
     saves, margins = [], []
     index = 0
     for fingers in found.values():
@@ -64,7 +66,7 @@ def deck_text(header, netlist, found):
             margins.append(f"let h{index} = 1e3*(abs(@{finger}[vds][n]) - abs(@{finger}[vdsat][n]))")
             margins.append(f'echo "h{index} = $&h{index}"')
             index += 1
-    return DECK.format(header=header, netlist=netlist, root=ROOT, top=TOP,
+    return DECK.format(header=header, netlist=netlist, root=ROOT, top=top, board=board, settings=settings,
                        saves="\n".join(saves), margins="\n".join(margins))
 
 
@@ -83,19 +85,20 @@ def device_margins(found, printed):
     return margins
 
 
-def main():
+def main(top=TOP, board="board.spice", saturated=None, settings=SETTINGS, prefix="lna_"):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     run_dir = Path(environment("SIGNOFF_DIR"))
 
-    found = probes(ROOT / "spice", netlist, ROOT / "spice" / f"{TOP}.spice")
-    printed = run_batch(deck_text(header, netlist, found), run_dir, kit=True, timeout=TIMEOUT_S)
+    found = probes(ROOT / "spice", netlist, ROOT / "spice" / f"{top}.spice", saturated, top)
+    printed = run_batch(deck_text(header, netlist, found, top, board, settings), run_dir, kit=True,
+                        timeout=TIMEOUT_S)
     margins = device_margins(found, printed)
 
     print(f"probed {sum(len(fingers) for fingers in found.values())} fingers of {len(found)} devices")
     print(f"vds_margin_mv = {min(margins.values()):.2f}")
     for (cell, device), margin in margins.items():
-        print(f"{cell.removeprefix('lna_')}_{device.removeprefix('x')}_margin_mv = {margin:.2f}")
+        print(f"{cell.removeprefix(prefix)}_{device.removeprefix('x')}_margin_mv = {margin:.2f}")
 
 
 if __name__ == "__main__":

@@ -154,6 +154,34 @@ def series_resonance(freq, z):
     return float(freq[k] - reactance[k] * (freq[k + 1] - freq[k]) / (reactance[k + 1] - reactance[k]))
 
 
+def match_frequency(freq, gamma):
+    """Frequency of the least |gamma|, a parabola through the least point and its neighbours.
+
+    A match at either end of the sweep has no frequency that the sweep can give.
+    """
+    freq, gamma = _sweep(freq, gamma, "reflection")
+    magnitude = np.abs(gamma)
+    at = int(np.argmin(magnitude))
+    if at in (0, freq.size - 1):
+        raise ValueError(
+            f"the best match lies at the end of the sweep, {freq[at]:.6g} Hz "
+            f"(sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz)"
+        )
+    f_low, f_mid, f_high = freq[at - 1:at + 2]
+    m_low, m_mid, m_high = magnitude[at - 1:at + 2] ** 2
+    # vertex of the parabola through the three points
+    numerator = (f_mid - f_low) ** 2 * (m_mid - m_high) - (f_mid - f_high) ** 2 * (m_mid - m_low)
+    denominator = (f_mid - f_low) * (m_mid - m_high) - (f_mid - f_high) * (m_mid - m_low)
+    if denominator == 0:
+        return float(f_mid)
+    return float(min(max(f_mid - 0.5 * numerator / denominator, f_low), f_high))
+
+
+def one_port_impedance(gamma, z0=Z0):
+    gamma = np.asarray(gamma, dtype=complex)
+    return z0 * (1 + gamma) / (1 - gamma)
+
+
 def series_q(freq, z, resonance=None):
     """Loaded Q of a series resonance, (f0 / 2R) dX/df at the zero crossing."""
     freq, z = _sweep(freq, z, "impedance")

@@ -92,54 +92,67 @@ def trim_bias(
     law=BIAS_DAC_LAW,
     sense_ratio=BIAS_SENSE_RATIO,
     limit_pct=BIAS_LIMIT_PCT,
+    reading="isense",
+    biased="pair current",
+    share=None,
 ):
-    """Pick the bias code from isense readings, read_isense(code) -> A.
+    """Pick the bias code from readings of one current, read_isense(code) -> A.
 
-    isense is aimed at nominal * sense_ratio, so that the pair carries nominal in use.
-    error_pct is the pair current's predicted error at the chosen code.
+    The reading is aimed at nominal * sense_ratio, so that the biased device carries nominal in
+    use. Where the reading also holds a known share of the biased current that changes with the
+    code (share[code], as a fraction), the aim at each code is nominal * sense_ratio * (1 + share).
+    error_pct is the biased current's predicted error at the chosen code. reading and biased name
+    the two currents in the reasons.
     """
     if len(law) < 2 or any(later <= earlier for earlier, later in zip(law, law[1:])):
         raise ValueError("the DAC law must rise with the code")
     if sense_ratio <= 0:
         raise ValueError("sense_ratio must be positive")
     top = len(law) - 1
-    target = nominal * sense_ratio
+    if share is None:
+        share = (0.0,) * len(law)
+    if len(share) != len(law) or any(not (math.isfinite(part) and part > -1) for part in share):
+        raise ValueError("the share must give one fraction above -1 at every code of the law")
+    targets = [nominal * sense_ratio * (1 + part) for part in share]
     readings = {}
 
     def read(code):
         if code not in readings:
             current = float(read_isense(code))
             if not math.isfinite(current):
-                raise TrimError(f"isense reading at bc {code} is not a number")
+                raise TrimError(f"{reading} reading at bc {code} is not a number")
             readings[code] = current
         return readings[code]
 
     first = read(start_code)
     low, high = BIAS_SANE
-    if not low * nominal <= first <= high * nominal:
+    aim = nominal * (1 + share[start_code])
+    if not low * aim <= first <= high * aim:
         raise TrimError(
-            f"isense reads {first * 1e3:.4g} mA at bc {start_code}, "
-            f"outside {low:.0%} to {high:.0%} of {nominal * 1e3:.4g} mA"
+            f"{reading} reads {first * 1e3:.4g} mA at bc {start_code}, "
+            f"outside {low:.0%} to {high:.0%} of its aim there, {aim * 1e3:.4g} mA"
         )
 
     scale = first / law[start_code]
-    predicted = min(range(top + 1), key=lambda c: abs(scale * law[c] - target))
+    predicted = min(range(top + 1), key=lambda c: abs(scale * law[c] - targets[c]) / targets[c])
     at_predicted = read(predicted)
-    step = 1 if at_predicted < target else -1
+    step = 1 if at_predicted < targets[predicted] else -1
     neighbour = _clamp(predicted + step, top)
     read(neighbour)
 
-    code = min((predicted, neighbour), key=lambda c: (abs(readings[c] - target), c != predicted))
+    code = min((predicted, neighbour),
+               key=lambda c: (abs(readings[c] - targets[c]) / targets[c], c != predicted))
     current = readings[code]
+    target = targets[code]
     error_pct = 100 * (current - target) / target
 
     reasons = []
     if code == top and current < target:
-        reasons.append(f"bias code clamped at bc {top} with isense still {error_pct:+.2f} % low")
+        reasons.append(f"bias code clamped at bc {top} with {reading} still {error_pct:+.2f} % low")
     if code == 0 and current > target:
-        reasons.append(f"bias code clamped at bc 0 with isense still {error_pct:+.2f} % high")
+        reasons.append(f"bias code clamped at bc 0 with {reading} still {error_pct:+.2f} % high")
     if abs(error_pct) > limit_pct:
-        reasons.append(f"pair current {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %")
+        reasons.append(f"{biased} {error_pct:+.2f} % off nominal at bc {code}, limit {limit_pct} %")
     return BiasTrim(
         code=code,
         current=current,
@@ -152,6 +165,10 @@ def trim_bias(
 
 # MATCH STEP
 
+def differential_resonance(freq, sdd11):
+    return rf.series_resonance(freq, rf.differential_impedance(sdd11))
+
+
 def trim_match(
     sweep_match,
     target=MATCH_TARGET,
@@ -160,12 +177,17 @@ def trim_match(
     top=MATCH_TOP_CODE,
     band=rf.BAND,
     s11_limit_db=MATCH_S11_LIMIT_DB,
+    resonance_of=None,
 ):
-    """Pick the match code from swept Sdd11, sweep_match(code) -> (freq, sdd11).
+    """Pick the match code from a swept reflection, sweep_match(code) -> (freq, gamma).
 
     A higher code adds capacitance, so 1/f^2 of the input resonance grows by
-    inverse_square_per_code of its value at the start code per step.
+    inverse_square_per_code of its value at the start code per step. resonance_of(freq, gamma)
+    gives the resonance; by default it is the series resonance of the differential impedance that
+    Sdd11 on 100 ohm gives.
     """
+    if resonance_of is None:
+        resonance_of = differential_resonance
     if inverse_square_per_code <= 0:
         raise ValueError("inverse_square_per_code must be positive")
     sweeps = {}
@@ -175,8 +197,7 @@ def trim_match(
         if code not in sweeps:
             freq, sdd11 = sweep_match(code)
             try:
-                impedance = rf.differential_impedance(sdd11)
-                resonances[code] = rf.series_resonance(freq, impedance)
+                resonances[code] = resonance_of(freq, sdd11)
             except ValueError as exc:
                 raise TrimError(f"match sweep at mc {code}: {exc}") from exc
             sweeps[code] = (freq, sdd11)

@@ -41,7 +41,8 @@ alterparam en0 = 0
 reset
 save v(rf_in)
 tran 2n $&window_s 0 2n
-meas tran gate_final avg v(rf_in) from=$&window_s-100n to=$&window_s
+let final_from = window_s - 100n
+meas tran gate_final avg v(rf_in) from=$&final_from to=$&window_s
 let gate_level = 0.98*gate_final
 meas tran gate_cross when v(rf_in)=$&gate_level cross=last
 let gate_settle = gate_cross - en_s

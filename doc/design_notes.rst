@@ -782,3 +782,73 @@ Measurement
   with the default solver and 14 s with KLU, so the sweeps and the gain run on KLU and only the
   noise run keeps the default solver. The bench takes 2 minutes at ff_cold (``signoff sim
   signoff/lna_core.toml core --corner ff_cold``, extracted with resistance, NF 1.746 dB).
+
+lofnoise_lp
+-----------
+
+The entries below were met while building the first cut of the 1 mW variant. Figures are
+schematic, from ngspice 45 runs of the lp benches (``signoff sim signoff/lp.toml BENCH --corner
+CORNER``) and of first-cut block decks that the project does not keep, as each entry says.
+
+- **M1 5.1% above twenty times ibias.** With MBC at a twentieth of M2, the cascode's DIBL with
+  its drain at vdd lowered M2's Vgs against MBC's, whose drain sits at ibias, so M1 sat at a
+  higher Vds than MB (block deck, tt). MBC now runs at half M2's current density, which lowers
+  its Vgs by about as much, and M1 carries 1.006 times twenty ibias at tt (0.985 to 1.034 over
+  the corners).
+- **Cascode noise at M1's width.** At 80 um M2 gave 14 to 16% of the output noise through the
+  capacitance at its source. At 40 um the noise figure at ss_hot fell from 3.42 to 3.37 dB
+  (block deck).
+- **Too little code range with 14 fF units.** The pad's 250 fF compresses the tuning at the pad
+  plane, and 14 fF units with 6 fixed moved the reactance at the bond wire by only 52 ohm from
+  mc 0 to 15, short of the corners and the board's tolerance ends. 20 fF units with 2 fixed
+  give about 75 ohm, and the trim bench picks codes 5 to 9 with 3 to 5 codes of margin at the
+  tolerance ends.
+- **Negative resistance at the drain near 4.5 GHz.** With 1.2 nH on each supply bond wire the
+  drain showed |S22| above 1 and mu fell to 0.975 at ss_cold (block deck). The centring MIM now
+  returns to vdd through about 29 ohm, which damps the drain where the MIM's reactance is small,
+  and the de-Q resistor grew to keep the tank near 1.2 kohm. The stability bench reads 1.030 to
+  1.082 over the corners.
+- **Tank centred at 1696 MHz** with the first centring MIM. A 12.4 um MIM brings it near 1575
+  MHz at tt.
+- **Supply resonance with an undamped decap.** A 20 pF decap with 0.3 ohm of series resistance
+  in place of lp_decap took mu to 0.535 at 723 MHz, the resonance of the decap with the two
+  1.2 nH supply wires (block deck, ff_cold). lp_decap is 44 pF in series with about 6 ohm, each
+  MIM over its own 145 ohm, as lna_decap does.
+- **Mixer load with the LO running.** Each hold capacitor keeps its half-cycle average, and the
+  switches put that held IF back on the common node, so with the LO running the mixer loads d
+  with about 1.15 kohm at tt (770 ohm at ff_cold) and the tank's RF voltage falls to about half.
+  The gain from d to the IF rises to about +3.4 dB for the same reason, so the IF per unit of
+  tank current is 860 ohm at tt against the 764 ohm that a light load in voltage mode would give
+  (block deck). The conversion gain is therefore read from the port, never from d.
+- **Overlapping switch gates.** The first LO buffer's drivers crossed at 1.18 V, so both switches
+  conducted at once, the duty was 54% and the skew up to 28 ps (block deck, tt). The drivers'
+  pull-ups are now half as strong as their pull-downs and the two gated first stages are
+  balanced, so lop and lon cross near 0.84 V, the duty is 47 to 50% and the skew within 4.4 ps.
+- **One NOR cannot gate the n chain.** A NOR first stage with en low forces its output low, and
+  lon in phase with lo_n would then need an odd number of inverters after it, which would drive
+  lon high with en low. Both chains therefore end in a NOR with en's complement.
+- **Reference headroom.** A 20 kohm offset resistor left MR and MN 100 mV above Vdsat at tt.
+  29 kohm gives 152 to 180 mV over the corners (block deck); the headroom bench reads 168 mV for
+  MN at ss_cold.
+- **MIM side over 30 um.** One 38.7 um MIM for the start pulse broke the kit's limit of 30 um a
+  side, so the pulse capacitor is made of 27.4 um units.
+- **Bias share that moves with the code.** The diode, icas and vcm branches of lp_bias do not
+  scale with the code, so its share of the LNA current falls from 0.128 at bc 0 to 0.089 at
+  bc 15. One aim of 0.33 mA times 1.1035 would leave the LNA 2.2% low at bc 0. The supply trim
+  aims each code at 0.33 mA times (1 + its own share), from the DAC's unit counts
+  (lofnoise/lp.py).
+- **Gate far from its bias 2 us after en.** With the board's 22 pF DC block and a 0.5 us start
+  pulse, the function bench at tt read a supply current of 0.12 mA and a conversion gain of
+  -12.2 dB: the mirror's pgate line takes about 0.2 us to charge from iref, and ibias then needs
+  about 0.8 us to charge 22 pF to 0.7 V, after which Rb's time constant is 2.8 us. Three changes
+  mend it. The DC block is part of the match at 4.7 pF (Lg 17.5 nH, shunt 0.95 pF), the start
+  pulse lasts 0.7 to 1.4 us (6 pF in place of 3 pF), and the start nfet is 8 um wide, because its
+  channel sits near 0.78 V with its gate at 1.62 V at ss_cold, where 1 um left the gate 40 mV
+  short at the end of the pulse. The function bench now reads the gate within 2% 0.53 to 0.74 us
+  after en (``gate_settle_us``).
+- **Transient stopped by two LO sources.** With lo_p and lo_n as two pulse sources, a falling edge
+  of one and a rising edge of the other fell on the same instant by different arithmetic, and
+  the breakpoints 1e-23 s apart stopped the function transient at 1.0216 us with "timestep too
+  small". The bench draws lo_n as the complement of lo_p's phase (benches/board_lp.spice).
+- **S11 needs a second port.** ngspice's sp analysis refuses a single port, so the trim and noise
+  benches add an idle 50 ohm port on a node of its own.

@@ -56,8 +56,10 @@ xrpu3 pu3 b3 vss sky130_fd_pr__res_high_po w=0.35 l=84
 * GATE BIAS
 * 120 kohm keeps the bias resistor's noise near 0.1 dB against the matched source's 0.3 mS at the
 * gate. The start nfet shorts it while fast is high, so the board's DC block charges from ibias.
+* Its channel sits near 0.78 V with fast at 1.62 V at ss_cold, so it is 8 um wide: at 1 um it
+* left the gate 40 mV short when the pulse ended and Rb took over 1 us more, at 4 um 8 mV.
 xrb ibias g vss sky130_fd_pr__res_high_po w=0.35 l=120
-xstart ibias fast g vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart ibias fast g vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * BIAS REPLICA
 * MB is a twentieth of M1 (3 x 2 um), so M1 carries 20 times ibias. MBC runs at half the

@@ -17,6 +17,11 @@ rsrc emf port 50
 .param twindow=0.3u tperiod={1/2.046meg}
 .csparam window_s={twindow} period_s={tperiod} tone_dbm={ptone}
 
+* SOLVER
+* Steps of at most 20 ps, about 32 a period of the tone, carry the whole record, and linearize puts
+* the window on the FFT's grid. A ceiling at the grid's own 7.5 ps took about twice as long and read
+* the conversion gain 0.17 dB higher at tt (function bench, schematic).
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -25,7 +30,7 @@ save v(port) v(if_p) v(if_n)
 let step = period_s/65536
 let start = window_s
 let stop = window_s + period_s
-tran $&step $&stop $&start
+tran $&step $&stop $&start 20p
 linearize v(port) v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 let vport = v(port)

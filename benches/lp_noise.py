@@ -23,6 +23,7 @@ TONE_EMF_V = 2e-3
 SETTLE_S = 300e-9
 IF_PERIOD_S = 1 / IF_HZ
 SAMPLES = 32768
+MAX_STEP_S = 20e-12      # about 32 steps a period of the tone
 
 DECK = """lp noise estimate
 .include {header}
@@ -57,7 +58,7 @@ def conversion_gain(session):
     """IF amplitude over the EMF, one IF period after the LO has run SETTLE_S from a settled start."""
     step = IF_PERIOD_S / SAMPLES
     session.command("save v(if_p) v(if_n)")
-    session.run(f"tran {step:.6g} {SETTLE_S + IF_PERIOD_S:.6g} {SETTLE_S:.6g}")
+    session.run(f"tran {step:.6g} {SETTLE_S + IF_PERIOD_S:.6g} {SETTLE_S:.6g} {MAX_STEP_S:.6g}")
     session.command("linearize v(if_p) v(if_n)")
     wave = session.vectors(["v(if_p)", "v(if_n)"])
     tones = phasors(np.real(wave["time"]), np.real(wave["v(if_p)"] - wave["v(if_n)"]), SETTLE_S, IF_PERIOD_S, [IF_HZ])

@@ -15,6 +15,11 @@ rsrc emf port 50
 .param tramp=0.5u twindow=2.5u tperiod={1/4.092meg}
 .csparam ramp_s={tramp} window_s={twindow} period_s={tperiod} emf_v={atone}
 
+* SOLVER
+* Steps of at most 20 ps, about 32 a period of the tone, carry the whole record, and linearize puts
+* the window on the FFT's grid. A ceiling at the grid's own 7.5 ps took about twice as long and read
+* the conversion gain 0.17 dB higher at tt (function bench, schematic).
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -35,7 +40,7 @@ save v(port) v(if_p) v(if_n) v(vdd) i(vsupply)
 let step = period_s/32768
 let stop = window_s + period_s
 let start = window_s
-tran $&step $&stop $&start
+tran $&step $&stop $&start 20p
 linearize v(port) v(if_p) v(if_n) v(vdd) i(vsupply)
 let vif = v(if_p) - v(if_n)
 let vport = v(port)

@@ -6,6 +6,7 @@ plan, each hunting one kind of failure. A second reading of the plan against the
 specification added three cases (R1 to R3), a reading of the first cut added F1 to F6, and a
 reading of the drawn core and the model, with a resistance extraction of the core, added G1 to
 G7 and N1, and a reading of the wiring-resistance work and the bias-sense plan added B1 to B5.
+The plan of the 1 mW variant, lofnoise_lp, was read on its own (L1 to L5, at the end).
 Each fault below was shown with a failing case.
 The "covered by" column names the test or run that checks it now; where a part is not built
 yet, the case stands in ``signoff/pending``.
@@ -299,3 +300,60 @@ M2's width costs 0.092 dB of NF at ss_hot with the codes held (extracted), and t
 holds with Lg at 10.0 nH; the headroom bench runs with isense low and names no removed device;
 the source wiring is carried at DC; the pin tables say that isense is bonded to the board's
 ground in use.
+
+lofnoise_lp
+-----------
+
+The plan of the 1 mW variant was read once by hand calculation before any design, and five
+faults were mended in the plan (L1 to L5). The first cut was then built to the mended plan. The
+"covered by" column names the row or bench that shows each now, with its figure from the
+clean-clone CI run of 107d64c (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The LO buffer budgeted at 35 fF for one phase, and MB at a tenth of M1, took the total
+       near 1.1 mW against 1.0 mW.
+     - power row missed by arithmetic
+     - 35 fF summed over both phases (2.75 um switches), MB at a twentieth of M1, the LNA at
+       0.33 mA.
+     - ``power`` at tt: 0.824 mW with the LO running; the function bench prints the LO buffer's
+       share, 0.152 mW at tt.
+   * - L2
+     - The pad's 250 fF and Cgd scale the series branch's real part by (Ct/(Ct + Cp))^2, so with a
+       2 nH source bond wire the pad's real part is near 9 ohm and Lg's loss costs up to 1.9 dB.
+     - NF row at risk
+     - Match designed at the pad: Ls is a 1.5 nH bond wire plus a 3.0 nH off-chip inductor, and
+       the DC block, one shunt capacitor and Lg match 50 ohm to the pad.
+     - ``nf`` at every corner, worst 3.446 dB at ss_hot; the trim bench prints ``rpad_ohm`` (24.1 to 26.9 ohm over the corners) and the
+       five largest noise contributors.
+   * - L3
+     - A 10 kohm gate bias resistor adds about 1 dB against the matched source's 0.3 mS, and
+       100 kohm or more against the board's DC block settles in microseconds.
+     - NF, function and start-up rows
+     - Rb of 120 kohm, shorted by an 8 um nfet while the start pulse from lp_bias is high (0.7 to
+       1.4 us after en); the DC block is part of the match at 4.7 pF (doc/design_notes.rst,
+       lofnoise_lp).
+     - ``function`` and ``powerup`` read 2 us after en and after the ramp; the function bench
+       prints ``gate_settle_us``, 0.53 to 0.74 us after en.
+   * - L4
+     - A sense replica adds its offset to M1's, and a 3-bit code stepping 10% leaves up to 5.2%.
+     - bias row out of reach
+     - The bias code is set from the macro's supply current with the LO stopped, 4 bits stepping
+       4.3 to 5.2%, each code aimed at 0.33 mA times one plus the bias block's own share; no sense
+       replica and no sense pin.
+     - ``bias`` at every corner and ``bias_mismatch`` over 20 samples at every corner, -3.79 to +4.43% over the 80 samples.
+   * - L5
+     - With the LO held in one state one switch is on, which loads the tank several times over:
+       .noise reads high and stability sees damping that the LNA lacks with both switches off.
+     - false NF fail, false stability pass
+     - S11, NF and stability with both switches off; stability also with each held on.
+     - ``stability`` at mc 0 and 15 in the three switch states, least 1.030 at ff_cold (both off); held on
+       it reads 1.202 or more.

@@ -169,3 +169,23 @@ def test_the_function_post_reads_known_tones():
 def test_the_function_post_refuses_a_window_not_two_us_after_en():
     with pytest.raises(SimulationError, match="2 us after en"):
         function_post.figures(function_wave(window=2.1e-6), vdd=1.8)
+
+
+# TRANSIENT DECKS AT THE TRIMMED CODES
+
+lp_run = load("lp_run")
+
+
+@pytest.mark.parametrize("name", ["function", "powerup", "iip3"])
+def test_every_transient_deck_runs_at_the_trimmed_codes(name):
+    text = (lp_run.ROOT / "benches" / f"lp_{name}.sp").read_text()
+    deck = lp_run.deck_at_codes(text, "/h.spice", "/n.spice", 11, 4)
+    assert "\n.param mc=11 bc=4 " in deck
+    assert "mc=8 bc=8" not in deck
+    assert deck.index(".include /h.spice") < deck.index(".include /n.spice") < deck.index("board_lp.spice")
+
+
+def test_a_deck_without_its_code_line_is_refused():
+    text = "title\n.include benches/board_lp.spice\n.include spice/lofnoise_lp.spice\n.param mc=7 bc=8\n.end\n"
+    with pytest.raises(SimulationError, match="one '.param mc=8 bc=8"):
+        lp_run.deck_at_codes(text, "/h.spice", "/n.spice", 11, 4)

@@ -27,8 +27,8 @@ otherwise schematic macro.
 
 The datasheet (doc/datasheet.md) holds every figure with the run that made it, the noise
 parameters, the trim, the plots and the Monte Carlo of the trim. Its results table and this one
-come from the same runs. CI below is the clean-clone CI run of c80a341 (`make check` from
-.ci/run with an empty HOME, 890 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
+come from the same runs. CI below is the clean-clone CI run of 107d64c (`make check` from
+.ci/run with an empty HOME, 1486 s), worst case over tt, ss_cold, ss_hot and ff_cold after trim,
 mismatch rows over 20 fixed seeds a corner. Every bench of the lna configuration simulates the
 core's C-only extraction with the recorded gate and source wiring resistance as lumped elements.
 
@@ -59,10 +59,10 @@ core's C-only extraction with the recorded gate and source wiring resistance as 
 The gate row is the finger gate resistance alone. The whole gate access, pin to fingers with the
 finger poly, is 1.40 and 1.51 ohm per side (doc/resistance.rst), and the benches carry it.
 
-Both configurations are judged by `signoff`, and both ended SIGNOFF PASS in that run: lna_core
+The configurations are judged by `signoff`, and all three ended SIGNOFF PASS in that run: lna_core
 with DRC, LVS, extraction, the core bench on the resistance extraction and the layout fault, lna
 with every row of the specification and of the project over corners and mismatch, and its three
-planted faults caught. The lna configuration is of kind models, so signoff labels its rows "on
+planted faults caught, and lp with every row of the 1 mW variant (below). The lna configuration is of kind models, so signoff labels its rows "on
 the schematic", but the core in every one of its benches is the extraction. Only SIGNOFF PASS is
 signed off.
 
@@ -177,12 +177,117 @@ The configurations judge the wiring as follows:
 - The same record runs the whole macro on the resistance extraction at tt, ss_cold and ff_cold:
   the reading that the trim uses is within 0.23% of the pair in use at bc 0, 3 and 7.
 
+## lofnoise_lp, the 1 mW variant
+
+lofnoise_lp is the specification's 1 mW single-ended variant, a second macro with its
+downconversion mixer on the die (architecture-lp.md). It takes the GPS L1 signal from a 50 ohm
+antenna line and gives a differential IF at 4.092 MHz to the receiver's IF stage. The LNA is one
+half of lofnoise_lna scaled to 0.33 mA: an inductively degenerated nfet_01v8 (120 um) with a
+40 um cascode, a switched MIM array across its gate-source and a de-Q'd tank on a 22 nH Ld. The
+match is designed at the pad: the source sees its bond wire plus a 3 nH off-chip inductor, and a
+4.7 pF DC block, a 0.95 pF shunt capacitor and Lg of 17.5 nH bring 50 ohm down to the pad's
+25 ohm or so. The gate is biased through 120 kohm, which a start pulse from lp_bias shorts for
+0.7 to 1.4 us after en rises. The tank drives a single-balanced passive mixer, two 2.75 um nfet
+switches into 2 pF hold capacitors, and an LO buffer of two gated chains squares the chip's LO
+onto the switch gates. Every leaf is a schematic; nothing of this macro is drawn yet.
+
+```
+ board (bench)                                  lofnoise_lp
+ 50R - 4.7p - [0.95p] - Lg 17.5n (Q 40) - bond - pad - rf_in --+-- lp_core ------- ld --- Ld 22n (Q 10) - vdd
+                                                                |  M1 M2 Cex (mc)  |
+               Ls: 1.5 nH bond + 3.0 nH off-chip (Q 40) - src --+  Rb, MB, replicas +-- lp_tank (de-Q, centring C)
+                                                                                   +-- lp_mixer -- if_p, if_n -- IF stage
+ lo_p, lo_n (chip LO) -- lp_lobuf (en) -- lop, lon -----------------------------------------^
+ iref --> lp_bias (MR, 4-bit DAC, en, vcm, start) -- ibias, icas, fast --> lp_core ; vcm --> lp_mixer
+ lp_decap across vdd and vss
+```
+
+### Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf_in | input | gate of M1, behind the board's match network and a 1 nH bond wire |
+| src | analog | source of M1, to its 1.5 nH bond wire and a 3.0 nH off-chip inductor to ground |
+| ld | analog | cascode drain, to Ld (22 nH, Q 10) returned to the die's vdd |
+| lo_p, lo_n | input | the chip's LO at 1571.328 MHz, CMOS levels, 50% duty, opposite phases |
+| if_p, if_n | output | differential IF at 4.092 MHz, about 0.4 V common mode, into the IF stage |
+| en | input | 1 turns the LNA and the LO buffer on; 0 pulls every bias line and both switch gates low, and the macro draws leakage only |
+| mc[3:0] | input | match code, mc switched 20 fF units across the gate-source beside 40 fF fixed |
+| bc[3:0] | input | bias code, DAC units 97, 102, 107, 112, 117, 123, 129, 135, 141, 148, 155, 162, 170, 178, 186 and 194 at codes 0 to 15 (steps of 4.3 to 5.2%) |
+| iref | input | reference current, 10 uA nominal, sunk by the macro |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C, each through its own bond wires |
+
+The subcircuit's port order is `rf_in src ld lo_p lo_n if_p if_n en mc0 mc1 mc2 mc3 bc0 bc1 bc2
+bc3 iref vdd vss`.
+
+### Trim
+
+The trim is the same pure function as lofnoise_lna's, on one port (`lofnoise/lp.py` on
+`lofnoise/trim.py`). The bias code comes from the macro's supply current with the LO stopped: it
+is read at bc 8, the code is predicted from the DAC law, that code and its neighbour towards the
+target are read, and the nearer is kept. lp_bias draws its own share of the supply, (u + 151) /
+20 u of the LNA current for u DAC units on, which the trim adds to 0.33 mA at each code, so M1's
+own offset sits inside the loop and no sense pin is needed. The match code comes from S11 at the
+line, swept from 1.2 to 2.0 GHz with both switches off: the trim finds the frequency of the best
+match at mc 8, predicts the code with 1/f^2 linear in the code (2.8% a step), sweeps it and its
+neighbours, and keeps the one nearest 1575.42 MHz.
+
+### Results
+
+Worst case over tt, ss_cold, ss_hot and ff_cold after trim, every figure schematic, from the
+lp configuration in the clean-clone CI run of 107d64c (lp ended SIGNOFF PASS, its planted fault
+caught). Rows with fewer corners name them.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Power with the LO running, at tt | at most 1.0 mW | 0.824 mW (LO buffer 0.152 mW) | tt |
+| Conversion gain, 50 ohm port to IF, 1575.42 MHz, at tt | at least 20 dB | 24.92 dB | tt |
+| Conversion gain, every corner | at least 20 dB | 24.08 dB | ss_hot |
+| Conversion gain flatness, 1573.37 and 1577.47 MHz | within 1 dB | 0.10 dB | ss_hot |
+| LNA noise figure at 1575.42 MHz, .noise to ld | at most 3.5 dB | 3.446 dB | ss_hot |
+| S11 at the line, 1550 to 1600 MHz | at most -10 dB | -19.07 dB | tt |
+| S11 after re-trim at the tolerance ends of Lg (+-5%), bond wires (+-20%) and off-chip Ls (+-5%) | at most -10 dB | -16.43 dB | ss_cold |
+| Match code margin, nominal and at the tolerance ends | at least 1 | 5 and 3 | ss_cold |
+| LNA current after trim against 0.33 mA | within 5% | -1.80% | ss_hot |
+| LNA current after trim, 20 samples a corner | within 5% | +4.43% | ss_cold sample 16 |
+| Headroom, Vds - Vdsat, at ss_cold | at least 100 mV | 168.1 mV (MN of lp_bias) | ss_cold |
+| Stability, least mu, line to ld, mc 0 and 15, both switches off and each held on | at least 1 | 1.030 | ff_cold, both off |
+| Conversion gain after power-up, at ss_cold and ff_cold | at least 20 dB | 25.47 dB | ff_cold |
+| LO leakage at the line, at tt | at most -70 dBm | -81.95 dBm (floor of the record -105.9 dBm) | tt |
+| Front-end DSB noise figure, an estimate (stretch) | at most 5.0 dB | 3.55 dB | ss_hot |
+| IIP3 at the IF, at tt (stretch) | at least -15 dBm | -13.50 dBm | tt |
+
+The noise figure at ss_hot is the row with the least room, 0.054 dB. The LNA current over the 80
+mismatch samples lies within -3.79 to +4.43%, which is the 4-bit code's residual of up to 2.6%
+and the spread of lp_bias's own share of the supply current. The LO buffer's share, the gate's
+settle time (0.53 to 0.74 us after en) and the five largest noise contributors are printed by the
+function and trim benches. The noise row is the LNA's alone, with both switches off; the DSB
+estimate puts the mixer and the IF nodes on top of it and says so in its output.
+
+### Benches
+
+| Bench | What it does |
+|---|---|
+| trim | both codes, then S11, the code margins (also re-trimmed at the tolerance ends of Lg, the bond wires and the off-chip Ls), the LNA's noise figure at ld, its gain to ld, the pad's real part, the five largest noise contributors and the LNA current |
+| function | trims, then a transient at the trimmed codes: three -50 dBm tones (1573.374, 1575.42 and 1577.466 MHz) and the LO from 1 us before a window that opens 2 us after en and holds one period of 2.046 MHz; one FFT gives the conversion gain, the flatness points, the LO power at the line with the record's own floor, and the power; it also prints the LO buffer's share and the gate's settle time |
+| headroom | Vds - Vdsat of every saturated device at bc 15 with the LO stopped |
+| stability | S-parameters from the line to ld at mc 0 and 15 with both switches off and each held on, 1.2 nH supply wires, Lg at Q 80 |
+| noise | the front end's DSB noise figure, an estimate: ngspice has no periodic noise, so the LNA's noise at ld in both sidebands and at three times the LO, the IF nodes' noise with each switch held on, and the conversion gain of a short transient are put together |
+| powerup | the supply, iref's supply, the LO's rail, en and the codes ramp from 0 V in 0.5 us with the LO running; the conversion gain in one IF period 2 us after the ramp |
+| iip3 | two -40 dBm tones, the products read at the IF |
+
+The small-signal benches hold both switches off (lo_p and lo_n low), the LNA's least damped state.
+The planted fault tests/faults/lo_driver_phase.patch (lon's driver taking lop's phase) is caught
+by function_tt. A second planted case, the mixer's coupling capacitor at a tenth, moves no row
+beyond its margin and is listed in tests/misses.rst.
+
 ## Using it
 
 Two commands, from a fresh clone:
 
 ```
 make run      # one nominal die at tt: both codes from the trim, then its figures, in about 3 minutes
+make run-lp   # the same for lofnoise_lp, in a few seconds
 make check    # the README's test command: pytest, the layout, then signoff run on each configuration
 ```
 
@@ -204,14 +309,15 @@ unit, and have not been run again on this design.
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a leaf (lna_core, lna_bias, lna_tank, lna_buffer, lna_decap) and the top level |
+| spice/ | one subcircuit a leaf (lna_core, lna_bias, lna_tank, lna_buffer, lna_decap; lp_core, lp_bias, lp_tank, lp_mixer, lp_lobuf, lp_decap) and the two top levels |
 | layout/ | the Magic script of lna_core, the plot script, and the resistance extraction with its path table |
-| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, model, core; block benches; the crossings, mismatch, stability-sweep and Monte Carlo records; the views run |
-| lofnoise/ | measurement reductions (scikit-rf), the trim and its command-line tool, the noise and match model, the ngspice session driver, the netlist reader, the corner headers, the Touchstone writer and the view tables |
+| benches/ | board_network.spice and board.spice (the bench environment) and one bench a row: trim, function, powerup, headroom, gate, stability, iip3, model, core; block benches; the crossings, mismatch, stability-sweep and Monte Carlo records; the views run; board_lp.spice and the lp_* benches of lofnoise_lp |
+| lofnoise/ | measurement reductions (scikit-rf), the trim and its command-line tool, the one-port trim of lofnoise_lp and the FFT of its transients, the noise and match model, the ngspice session driver, the netlist reader, the corner headers, the Touchstone writer and the view tables |
 | tests/ | pytest cases on circuits with known answers (tests/cases), the planted faults (tests/faults) and the known misses (tests/misses.rst) |
 | signoff/ | the configurations, the locked limits' copies and the pending list |
 | doc/ | datasheet and its plots with their script, design review, design notes, crossings, mismatch, resistance, stability and Monte Carlo records, layout plot |
 
 CI (`.ci/run`) installs what it uses and calls `make check`. On this 8-core machine a clean clone with an
-empty HOME took 890 s (15 minutes) for `make check` in the CI run of c80a341, within the 20-minute
-aim; most of it is the lna configuration's spec check, with lna_core's running beside it.
+empty HOME took 1486 s (25 minutes) for `make check` in the CI run of 107d64c, within the 30-minute
+aim. The three configurations run side by side; the lna configuration's spec check (1290 s) sets
+the time, and lp's spec check took 801 s and its fault 233 s beside it.

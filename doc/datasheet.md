@@ -68,8 +68,8 @@ the end of the ramp and the gain 2 us later is at least 14.92 dB (powerup bench,
 ## Results
 
 Worst case over tt, ss_cold, ss_hot and ff_cold after trim, with the fixed-seed mismatch rows over
-20 samples a corner. CI is the clean-clone CI run of c80a341 (`make check` from .ci/run with an
-empty HOME, 890 s), in which lna_core and lna both ended SIGNOFF PASS. Figures come from
+20 samples a corner. CI is the clean-clone CI run of 107d64c (`make check` from .ci/run with an
+empty HOME, 1486 s), in which lna_core and lna both ended SIGNOFF PASS. Figures come from
 spec/table.md of each configuration. The bias trim accepted every sample at every corner.
 
 | Row | Limit | Worst | Where | Kind | Run |

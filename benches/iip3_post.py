@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
+from lofnoise.ngspice import SimulationError, read_wrdata, record_constant  # noqa: E402
 from lofnoise.rf import iip3_dbm, tone_power_dbm  # noqa: E402
 
 R_SOURCE = 100.0  # differential source of benches/iip3.sp
@@ -24,15 +24,6 @@ def run_dir():
     if not folder:
         raise SimulationError("SIGNOFF_DIR is not set, so the deck's output can't be found")
     return Path(folder)
-
-
-def constant(vectors, name, path):
-    if name not in vectors:
-        raise SimulationError(f"{path.name} has no {name} column")
-    values = np.real(vectors[name])
-    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
-        raise SimulationError(f"{path.name}: {name} is not constant")
-    return float(values[0])
 
 
 def transducer_gain_db(path, frequencies):
@@ -73,16 +64,16 @@ def two_tone_point(path, gain_path):
     vectors = read_wrdata(path)
     if "time" not in vectors or "vdiff" not in vectors:
         raise SimulationError(f"{path.name} lacks time or vdiff")
-    p_tone = constant(vectors, "ptone_dbm", path)
-    f1 = constant(vectors, "f1_hz", path)
-    f2 = constant(vectors, "f2_hz", path)
+    p_tone = record_constant(vectors, "ptone_dbm", path)
+    f1 = record_constant(vectors, "f1_hz", path)
+    f2 = record_constant(vectors, "f2_hz", path)
     if not 0 < f1 < f2:
         raise SimulationError(f"{path.name}: tone frequencies {f1} and {f2} Hz are not in order")
     spacing = f2 - f1
     tones = {"low": 2 * f1 - f2, "f1": f1, "f2": f2, "high": 2 * f2 - f1}
 
     record_time = np.real(vectors["time"])
-    solver_points = constant(vectors, "tran_points", path)
+    solver_points = record_constant(vectors, "tran_points", path)
     if solver_points != record_time.size:
         raise SimulationError(
             f"{path.name}: the transient took {solver_points:.0f} points where the record holds "

@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lofnoise.ngspice import SimulationError, environment, read_wrdata  # noqa: E402
+from lofnoise.ngspice import SimulationError, environment, read_wrdata, record_constant  # noqa: E402
 from lofnoise.rf import Z0, network_from_sp, renormalized, stability_figures  # noqa: E402
 from lofnoise.spectrum import RF_HZ  # noqa: E402
 
@@ -18,26 +18,17 @@ SUPPLY_WIRE_NH = 1.2
 LG_Q = 80
 
 
-def constant(vectors, name, path):
-    if name not in vectors:
-        raise SimulationError(f"{path.name} has no {name} column")
-    values = np.real(vectors[name])
-    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
-        raise SimulationError(f"{path.name}: {name} is not constant")
-    return float(values[0])
-
-
 def load_network(path, state, code):
     vectors = read_wrdata(path)
-    held = (constant(vectors, "hold_p_vdd", path), constant(vectors, "hold_n_vdd", path))
+    held = (record_constant(vectors, "hold_p_vdd", path), record_constant(vectors, "hold_n_vdd", path))
     if any(abs(value - wanted) > 1e-6 for value, wanted in zip(held, STATES[state])):
         raise SimulationError(f"{path.name} was run with the LO inputs at {held} of vdd, not {STATES[state]}")
-    if abs(constant(vectors, "mc_code", path) - code) > 1e-6:
+    if abs(record_constant(vectors, "mc_code", path) - code) > 1e-6:
         raise SimulationError(f"{path.name} was run at another match code")
     for name in ("lvdd_nh", "lvss_nh"):
-        if abs(constant(vectors, name, path) - SUPPLY_WIRE_NH) > 1e-6:
+        if abs(record_constant(vectors, name, path) - SUPPLY_WIRE_NH) > 1e-6:
             raise SimulationError(f"{path.name} was run with {name} off {SUPPLY_WIRE_NH} nH")
-    q = 2 * np.pi * RF_HZ * constant(vectors, "lg_nh", path) * 1e-9 / constant(vectors, "rlg_ohm", path)
+    q = 2 * np.pi * RF_HZ * record_constant(vectors, "lg_nh", path) * 1e-9 / record_constant(vectors, "rlg_ohm", path)
     if abs(q - LG_Q) > 1e-3 * LG_Q:
         raise SimulationError(f"{path.name} was run with Lg at Q {q:.4g}, not {LG_Q}")
     network = network_from_sp(vectors, z0=PORT_Z0)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from lofnoise import rf  # noqa: E402
 from lofnoise.lp import LNA_NOMINAL, trim_lp_bias, trim_lp_match  # noqa: E402
-from lofnoise.ngspice import Session, SimulationError, environment  # noqa: E402
+from lofnoise.ngspice import Session, SimulationError, environment, largest_contributors  # noqa: E402
 from lofnoise.spectrum import RF_HZ  # noqa: E402
 from lofnoise.trim import TrimError  # noqa: E402
 
@@ -74,15 +74,6 @@ def trim_codes(bench):
 def noise_at_rf(session):
     values = session.noise_summary(f"noise v(ld) vport lin 1 {RF_HZ:.8g} {RF_HZ:.8g} 1")
     return {name: value for name, value in values.items() if name.startswith(("onoise.", "onoise_"))}
-
-
-def largest_contributors(contributions, total, count=5):
-    # a device's own line is its whole noise; lines below it (.id, .rd, ...) are its parts
-    devices = {name: value for name, value in contributions.items()
-               if not name.rsplit(".", 1)[-1] in ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg",
-                                                   "rbpb", "rbpd", "rbps", "rbdb", "rbsb")}
-    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
-    return [(name[len("onoise") + 1:], 100 * value**2 / total**2) for name, value in ranked]
 
 
 def figures_at_codes(bench):

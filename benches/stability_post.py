@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lofnoise.ngspice import SimulationError, read_wrdata  # noqa: E402
+from lofnoise.ngspice import SimulationError, read_wrdata, record_constant  # noqa: E402
 from lofnoise.rf import (CENTRE, Z0, delta_values, differential_and_common, mu_values,  # noqa: E402
                          network_from_sp, renormalized, rollett_k, stability_figures)
 
@@ -57,15 +57,6 @@ def record_name(termination, pad, code):
     return f"stability_{termination}_pad{pad}_mc{code}.dat"
 
 
-def constant(vectors, name, path):
-    if name not in vectors:
-        raise SimulationError(f"{path.name} has no {name} column")
-    values = np.real(vectors[name])
-    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
-        raise SimulationError(f"{path.name}: {name} is not constant")
-    return float(values[0])
-
-
 def close(held, wanted):
     return abs(held - wanted) <= 1e-6 * max(abs(wanted), 1e-9)
 
@@ -78,24 +69,24 @@ def load_network(path, termination, pad, code, supply_nh=SUPPLY_WIRE_NH, lg_q=LG
     wanted = TERMINATIONS[termination]
     for name, value, unit in (("vsense_vdd", wanted.sense_vdd, " of vdd"), ("lsense_lead_nh", wanted.lead_nh, " nH"),
                               ("rsense_lead_ohm", wanted.lead_ohm, " ohm")):
-        held = constant(vectors, name, path)
+        held = record_constant(vectors, name, path)
         if not close(held, value):
             raise SimulationError(f"{path.name} was run with {name} at {held:.6g}{unit}, not {value:g}{unit} "
                                   f"({wanted.about})")
     for name in ("cpad_src_ff", "cpad_src_n_ff"):
-        held = constant(vectors, name, path)
+        held = record_constant(vectors, name, path)
         if abs(held - pad) > 1e-6 * pad:
             raise SimulationError(f"{path.name} was run with {name} at {held:.6g} fF, not {pad} fF")
-    held = constant(vectors, "mc_code", path)
+    held = record_constant(vectors, "mc_code", path)
     if abs(held - code) > 1e-6:
         raise SimulationError(f"{path.name} was run at match code {held:.6g}, not {code}")
     for name in ("lvdd_nh", "lvss_nh"):
-        held = constant(vectors, name, path)
+        held = record_constant(vectors, name, path)
         if abs(held - supply_nh) > 1e-6 * supply_nh:
             raise SimulationError(f"{path.name} was run with {name} at {held:.6g} nH, not {supply_nh:g} nH")
     for side in ("p", "n"):
-        inductance = constant(vectors, f"lg_{side}_nh", path) * 1e-9
-        resistance = constant(vectors, f"rlg_{side}_ohm", path)
+        inductance = record_constant(vectors, f"lg_{side}_nh", path) * 1e-9
+        resistance = record_constant(vectors, f"rlg_{side}_ohm", path)
         if resistance <= 0:
             raise SimulationError(f"{path.name}: rlg_{side}_ohm is {resistance:.6g}, not a loss")
         held = 2 * np.pi * CENTRE * inductance / resistance

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lofnoise import rf  # noqa: E402
-from lofnoise.ngspice import Session, SimulationError  # noqa: E402
+from lofnoise.ngspice import Session, SimulationError, largest_contributors  # noqa: E402
 from lofnoise.trim import (BIAS_DAC_LAW, BIAS_NOMINAL, TrimError, sense_error_pct, trim_bias,  # noqa: E402
                            trim_match)
 
@@ -131,16 +131,6 @@ def noise_at_f0(session):
     values = session.noise_summary(f"noise v(mg_p,mg_n) vport_p lin 1 {F0:.6g} {F0:.6g} 1")
     return {name: value for name, value in values.items()
             if name.startswith(("onoise.", "onoise_"))}
-
-
-def largest_contributors(contributions, total, count=5):
-    # a device's own line is its whole noise; lines below it (.id, .rd, ...) are its parts
-    devices = {name: value for name, value in contributions.items()
-               if not name.rsplit(".", 1)[-1] in ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg",
-                                                   "rbpb", "rbpd", "rbps", "rbdb", "rbsb")}
-    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
-    # devices print as onoise.NAME, resistors as onoise_NAME
-    return [(name[len("onoise") + 1:], 100 * value**2 / total**2) for name, value in ranked]
 
 
 def trim_codes(bench):

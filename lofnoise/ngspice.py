@@ -125,6 +125,27 @@ def read_wrdata(path, names=None):
     return vectors
 
 
+def record_constant(vectors, name, path):
+    """The one value of a column that a deck writes as a constant beside its record."""
+    if name not in vectors:
+        raise SimulationError(f"{path.name} has no {name} column")
+    values = np.real(vectors[name])
+    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
+        raise SimulationError(f"{path.name}: {name} is not constant")
+    return float(values[0])
+
+
+def largest_contributors(contributions, total, count=5):
+    """The count largest devices' shares of the output noise power, in percent, from the
+    onoise lines of a noise summary (devices print as onoise.NAME, resistors as onoise_NAME)."""
+    # a device's own line is its whole noise; lines below it (.id, .rd, ...) are its parts
+    devices = {name: value for name, value in contributions.items()
+               if not name.rsplit(".", 1)[-1] in ("id", "1overf", "igs", "igd", "igb", "rd", "rs", "rg",
+                                                   "rbpb", "rbpd", "rbps", "rbdb", "rbsb")}
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
+    return [(name[len("onoise") + 1:], 100 * value**2 / total**2) for name, value in ranked]
+
+
 def _column_groups(header):
     groups = []
     index = 0

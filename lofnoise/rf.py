@@ -177,11 +177,6 @@ def match_frequency(freq, gamma):
     return float(min(max(f_mid - 0.5 * numerator / denominator, f_low), f_high))
 
 
-def one_port_impedance(gamma, z0=Z0):
-    gamma = np.asarray(gamma, dtype=complex)
-    return z0 * (1 + gamma) / (1 - gamma)
-
-
 def series_q(freq, z, resonance=None):
     """Loaded Q of a series resonance, (f0 / 2R) dX/df at the zero crossing."""
     freq, z = _sweep(freq, z, "impedance")

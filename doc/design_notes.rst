@@ -802,12 +802,12 @@ CORNER``) and of first-cut block decks that the project does not keep, as each e
   plane, and 14 fF units with 6 fixed moved the reactance at the bond wire by only 52 ohm from
   mc 0 to 15, short of the corners and the board's tolerance ends. 20 fF units with 2 fixed
   give about 75 ohm, and the trim bench picks codes 5 to 9 with 3 to 5 codes of margin at the
-  tolerance ends.
+  tolerance ends (clean-clone CI run of 107d64c).
 - **Negative resistance at the drain near 4.5 GHz.** With 1.2 nH on each supply bond wire the
   drain showed |S22| above 1 and mu fell to 0.975 at ss_cold (block deck). The centring MIM now
   returns to vdd through about 29 ohm, which damps the drain where the MIM's reactance is small,
   and the de-Q resistor grew to keep the tank near 1.2 kohm. The stability bench reads 1.030 to
-  1.082 over the corners.
+  1.082 over the corners (clean-clone CI run of 107d64c).
 - **Tank centred at 1696 MHz** with the first centring MIM. A 12.4 um MIM brings it near 1575
   MHz at tt.
 - **Supply resonance with an undamped decap.** A 20 pF decap with 0.3 ohm of series resistance
@@ -829,7 +829,7 @@ CORNER``) and of first-cut block decks that the project does not keep, as each e
   lon high with en low. Both chains therefore end in a NOR with en's complement.
 - **Reference headroom.** A 20 kohm offset resistor left MR and MN 100 mV above Vdsat at tt.
   29 kohm gives 152 to 180 mV over the corners (block deck); the headroom bench reads 168 mV for
-  MN at ss_cold.
+  MN at ss_cold (clean-clone CI run of 107d64c).
 - **MIM side over 30 um.** One 38.7 um MIM for the start pulse broke the kit's limit of 30 um a
   side, so the pulse capacitor is made of 27.4 um units.
 - **Bias share that moves with the code.** The diode, icas and vcm branches of lp_bias do not
@@ -839,16 +839,23 @@ CORNER``) and of first-cut block decks that the project does not keep, as each e
   (lofnoise/lp.py).
 - **Gate far from its bias 2 us after en.** With the board's 22 pF DC block and a 0.5 us start
   pulse, the function bench at tt read a supply current of 0.12 mA and a conversion gain of
-  -12.2 dB: the mirror's pgate line takes about 0.2 us to charge from iref, and ibias then needs
+  -12.2 dB (a working tree before 7bd3a60): the mirror's pgate line takes about 0.2 us to charge from iref, and ibias then needs
   about 0.8 us to charge 22 pF to 0.7 V, after which Rb's time constant is 2.8 us. Three changes
   mend it. The DC block is part of the match at 4.7 pF (Lg 17.5 nH, shunt 0.95 pF), the start
   pulse lasts 0.7 to 1.4 us (6 pF in place of 3 pF), and the start nfet is 8 um wide, because its
   channel sits near 0.78 V with its gate at 1.62 V at ss_cold, where 1 um left the gate 40 mV
   short at the end of the pulse. The function bench now reads the gate within 2% 0.53 to 0.74 us
-  after en (``gate_settle_us``).
+  after en (``gate_settle_us``, clean-clone CI run of 107d64c).
 - **Transient stopped by two LO sources.** With lo_p and lo_n as two pulse sources, a falling edge
   of one and a rising edge of the other fell on the same instant by different arithmetic, and
   the breakpoints 1e-23 s apart stopped the function transient at 1.0216 us with "timestep too
   small". The bench draws lo_n as the complement of lo_p's phase (benches/board_lp.spice).
 - **S11 needs a second port.** ngspice's sp analysis refuses a single port, so the trim and noise
   benches add an idle 50 ohm port on a node of its own.
+- **CI timed out with three configurations side by side.** The lp transients ran on a step
+  ceiling equal to their FFT grid (7.5 ps) for the whole record, 4 to 5 minutes each alone. With
+  lna, lna_core and lp sharing the 8 cores the load stood near 14, lp's power-up passed its 20
+  minutes and lna's stability bench its 10, and both configurations ended SIGNOFF FAIL (first
+  clean-clone CI run of 798624a, 1649 s). The lp transients now run on a 20 ps ceiling, about
+  twice as fast, which reads the tt conversion gain 0.17 dB lower, and lna's stability bench is
+  allowed 20 minutes. The clean-clone CI run of 107d64c passed in 1486 s.

@@ -186,7 +186,7 @@ half of lofnoise_lna scaled to 0.33 mA: an inductively degenerated nfet_01v8 (12
 40 um cascode, a switched MIM array across its gate-source and a de-Q'd tank on a 22 nH Ld. The
 match is designed at the pad: the source sees its bond wire plus a 3 nH off-chip inductor, and a
 4.7 pF DC block, a 0.95 pF shunt capacitor and Lg of 17.5 nH bring 50 ohm down to the pad's
-25 ohm or so. The gate is biased through 120 kohm, which a start pulse from lp_bias shorts for
+real part of 24.1 to 26.9 ohm (trim bench, clean-clone CI run of 107d64c, schematic). The gate is biased through 120 kohm, which a start pulse from lp_bias shorts for
 0.7 to 1.4 us after en rises. The tank drives a single-balanced passive mixer, two 2.75 um nfet
 switches into 2 pF hold capacitors, and an LO buffer of two gated chains squares the chip's LO
 onto the switch gates. Every leaf is a schematic; nothing of this macro is drawn yet.
